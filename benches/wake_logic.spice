@@ -1,0 +1,25 @@
+.subckt hko_wake_cosim vdd vss rst_n en clk_raw core_en clk_out clock_ok
+
+* inputs
+* clk_raw gets a single threshold. Verilog takes 0 to x and x to 1 as two rising edges, so a
+* timestep landing inside the window would clock the logic twice.
+ainputs [%vd(rst_n vss) %vd(en vss)] [rst_n_d en_d] wake_in
+.model wake_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p
+aclock [%vd(clk_raw vss)] [clk_raw_d] wake_clock
+.model wake_clock adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
+
+* logic
+* sim_args is opened from the folder ngspice runs in, so run from the project root or from a
+* run folder with a build link to the project's build folder. Without the file ngspice hangs.
+alogic [rst_n_d en_d clk_raw_d] [core_en_d clk_out_d clock_ok_d] wake_logic
+.model wake_logic d_cosim simulation="ivlng" sim_args=["build/rtl/hko_wake.vvp"] delay=100p
+
+* outputs
+aoutputs [core_en_d clk_out_d clock_ok_d] [%vd(core_en_drive vss) %vd(clk_out_drive vss)
++ %vd(clock_ok_drive vss)] wake_out
+.model wake_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+rcore_en core_en_drive core_en 1k
+rclk_out clk_out_drive clk_out 1k
+rclock_ok clock_ok_drive clock_ok 1k
+
+.ends hko_wake_cosim

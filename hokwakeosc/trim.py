@@ -1,0 +1,94 @@
+"""Trim code search for the geometric timing resistor.
+
+Tap k has R(k) = R16 * step**(16 - k) for codes 0 to 31, so a higher code runs faster.
+"""
+
+import math
+from collections.abc import Mapping
+
+LOWEST = 0
+HIGHEST = 31
+
+
+def _positive(name, value):
+    value = float(value)
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be positive and finite, not {value}")
+    return value
+
+
+def _code(code):
+    if isinstance(code, bool) or int(code) != code or not LOWEST <= code <= HIGHEST:
+        raise ValueError(f"code must be an integer from {LOWEST} to {HIGHEST}, not {code}")
+    return int(code)
+
+
+def predicted_frequency(code, freq_at_16, step=1.0195, delay_share=0.03):
+    """Frequency at code, from the frequency at code 16 and the delay's share of its period."""
+    period_16 = 1 / _positive("freq_at_16", freq_at_16)
+    return 1 / (period_16 * ((1 - delay_share) * step ** (16 - code) + delay_share))
+
+
+def predict_code(freq_at_16, target=1e6, step=1.0195, delay_share=0.03):
+    """Return (code, clipped) for the code whose predicted frequency is nearest target.
+
+    clipped is True when that code lies outside 0 to 31 and was replaced by the end of
+    the range, which means the target cannot be reached.
+    """
+    freq_at_16 = _positive("freq_at_16", freq_at_16)
+    target = _positive("target", target)
+    step = float(step)
+    if not step > 1:
+        raise ValueError("step must be above 1")
+    if not 0 <= delay_share < 1:
+        raise ValueError("delay_share must be from 0 to below 1")
+
+    # solve f(k) = target, then compare the integer codes on either side
+    share = (freq_at_16 / target - delay_share) / (1 - delay_share)
+    if share <= 0:
+        return HIGHEST, True
+    ideal = 16 - math.log(share) / math.log(step)
+    if ideal > HIGHEST + 1:
+        return HIGHEST, True
+    if ideal < LOWEST - 1:
+        return LOWEST, True
+    candidates = (math.floor(ideal), math.floor(ideal) + 1)
+    errors = [
+        abs(predicted_frequency(code, freq_at_16, step, delay_share) / target - 1)
+        for code in candidates
+    ]
+    code = candidates[0] if errors[0] <= errors[1] else candidates[1]
+    clipped_code = min(max(code, LOWEST), HIGHEST)
+    return clipped_code, clipped_code != code
+
+
+def nearest(codes_and_freqs, target=1e6):
+    """Code whose measured frequency is nearest target, ties going to the lower code.
+
+    Takes a mapping of code to frequency or an iterable of (code, frequency) pairs.
+    """
+    target = _positive("target", target)
+    pairs = list(codes_and_freqs.items() if isinstance(codes_and_freqs, Mapping) else codes_and_freqs)
+    if not pairs:
+        raise ValueError("no measured codes")
+
+    seen = {}
+    for code, freq in pairs:
+        code, freq = _code(code), _positive("frequency", freq)
+        if code in seen and seen[code] != freq:
+            raise ValueError(f"code {code} measured twice with different frequencies")
+        seen[code] = freq
+
+    # equal errors in exact arithmetic can differ in the last bit, so compare with a margin
+    errors = {code: abs(freq / target - 1) for code, freq in seen.items()}
+    best = min(errors.values())
+    return min(code for code, error in errors.items() if error <= best + 1e-12)
+
+
+def neighbour(code, freq, target=1e6):
+    """Adjacent code to try next, up when freq is below target, held within 0 to 31."""
+    code = _code(code)
+    freq = _positive("frequency", freq)
+    target = _positive("target", target)
+    following = code + 1 if freq < target else code - 1
+    return min(max(following, LOWEST), HIGHEST)

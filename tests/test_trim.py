@@ -1,0 +1,97 @@
+import math
+
+import pytest
+
+from hokwakeosc import trim
+
+STEP = 1.0195
+SHARE = 0.03
+
+
+def freq_at_16_for(code, target=1e6):
+    """Frequency at code 16 that puts the model's frequency at code exactly on target."""
+    return target * ((1 - SHARE) * STEP ** (16 - code) + SHARE)
+
+
+def test_step_is_under_the_resistor_ratio():
+    ratio = trim.predicted_frequency(17, 1e6) / trim.predicted_frequency(16, 1e6)
+    assert 1.018 < ratio < 1.0195
+    assert trim.predicted_frequency(16, 1e6) == pytest.approx(1e6)
+
+
+@pytest.mark.parametrize("code", [0, 5, 16, 20, 31])
+def test_predict_code_hits_exact_codes(code):
+    assert trim.predict_code(freq_at_16_for(code)) == (code, False)
+
+
+def test_predict_code_direction():
+    # slow at code 16 needs a higher code
+    code, clipped = trim.predict_code(0.95e6)
+    assert code > 16 and not clipped
+    code, clipped = trim.predict_code(1.05e6)
+    assert code < 16 and not clipped
+
+
+def test_predict_code_matches_a_search_of_all_codes():
+    for index in range(400):
+        freq_at_16 = 0.78e6 + index * 0.001e6
+        errors = [abs(trim.predicted_frequency(code, freq_at_16) / 1e6 - 1) for code in range(32)]
+        best = min(range(32), key=lambda code: (errors[code], code))
+        code, clipped = trim.predict_code(freq_at_16)
+        if 0 < best < 31:
+            assert (code, clipped) == (best, False), freq_at_16
+
+
+def test_predict_code_reports_clipping():
+    assert trim.predict_code(0.5e6) == (31, True)
+    assert trim.predict_code(0.01e6) == (31, True)
+    assert trim.predict_code(2e6) == (0, True)
+    assert trim.predict_code(freq_at_16_for(32)) == (31, True)
+    assert trim.predict_code(freq_at_16_for(-1)) == (0, True)
+    assert trim.predict_code(freq_at_16_for(31.4)) == (31, False)
+    assert trim.predict_code(freq_at_16_for(-0.4)) == (0, False)
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [(0.0,), (-1e6,), (float("nan"),), (1e6, 0.0), (1e6, 1e6, 1.0), (1e6, 1e6, STEP, 1.0)],
+)
+def test_predict_code_rejects_bad_input(arguments):
+    with pytest.raises(ValueError):
+        trim.predict_code(*arguments)
+
+
+def test_nearest_in_either_order():
+    measured = [(15, 0.98e6), (16, 1.004e6), (17, 1.022e6)]
+    assert trim.nearest(measured, 1e6) == 16
+    assert trim.nearest(list(reversed(measured)), 1e6) == 16
+    assert trim.nearest(dict(measured), 1e6) == 16
+    assert trim.nearest([(15, 0.98e6), (16, 0.995e6)], 1e6) == 16
+    assert trim.nearest([(16, 0.995e6), (15, 0.98e6)], 1e6) == 16
+
+
+def test_nearest_ties_go_to_the_lower_code():
+    assert trim.nearest([(16, 0.99e6), (17, 1.01e6)], 1e6) == 16
+    assert trim.nearest([(17, 1.01e6), (16, 0.99e6)], 1e6) == 16
+
+
+@pytest.mark.parametrize(
+    "measured",
+    [[], [(16, 0.0)], [(16, -1e6)], [(32, 1e6)], [(16.5, 1e6)], [(16, 1e6), (16, 1.1e6)]],
+)
+def test_nearest_rejects_bad_input(measured):
+    with pytest.raises(ValueError):
+        trim.nearest(measured, 1e6)
+
+
+def test_neighbour():
+    assert trim.neighbour(16, 0.99e6, 1e6) == 17
+    assert trim.neighbour(16, 1.01e6, 1e6) == 15
+    assert trim.neighbour(31, 0.9e6, 1e6) == 31
+    assert trim.neighbour(0, 1.1e6, 1e6) == 0
+
+
+@pytest.mark.parametrize("code, freq", [(32, 1e6), (-1, 1e6), (3.5, 1e6), (16, 0.0), (16, math.nan)])
+def test_neighbour_rejects_bad_input(code, freq):
+    with pytest.raises(ValueError):
+        trim.neighbour(code, freq, 1e6)

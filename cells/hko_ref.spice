@@ -27,10 +27,12 @@ xp1d vg vbpm s1 vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd
 * one unit of the pair
 xm1 vg vg vd vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* diode units in an isolated p-well, anode on the p-well; the deep n-well and its ring go on vd
-* so that the vertical npn collects back into the anode
-xd1 vd vss sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
-xd2 vd vss sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+* diode units in an isolated p-well
+* The deep n-well and its ring go on vd, so the vertical npn collects back into the anode.
+* rs_int=0 drops the model's 1 nohm series resistor, whose 1e10 S internal node leaves vd
+* chattering by millivolts in transient and stalls every run.
+xd1 vd vss sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12 rs_int=0
+xd2 vd vss sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12 rs_int=0
 
 * start-up, pulls vbp down while vg is low
 xsp su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,0 +1,31 @@
+.subckt hko_ramp vdd vss enb vbp rst_a rst_b ramp_a ramp_b
+
+* ramp a source
+xhead_a src_a enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same header as the reference branches, so both drop alike
+xsrc_a1 ramp_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ four mirror units, one for one with the resistor branch
+xsrc_a2 ramp_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xsrc_a3 ramp_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xsrc_a4 ramp_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* ramp b source
+xhead_b src_b enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsrc_b1 ramp_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xsrc_b2 ramp_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xsrc_b3 ramp_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xsrc_b4 ramp_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* reset switches
+xrst_a ramp_a rst_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm, so the shunted 2.5 uA leaves a few mV at the ramp start
+xrst_b ramp_b rst_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* timing capacitors, a b b a along the row for the common centroid
+xcap_a1 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ two units of about 1 pF, under the 30 um that the generator draws
+xcap_b1 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcap_b2 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcap_a2 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* wire loads, estimated
+cw_ramp_a ramp_a vss 20f
+cw_ramp_b ramp_b vss 20f
+cw_vbp vbp vss 15f
+.ends hko_ramp

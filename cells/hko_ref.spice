@@ -33,6 +33,9 @@ xm1 vg vg vd vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.5
 * chattering by millivolts in transient and stalls every run.
 xd1 vd vss sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12 rs_int=0
 xd2 vd vss sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12 rs_int=0
+* about 0.5 pF on vd: it holds the threshold against comparator kickback, and the diode's
+* sidewall capacitance steps at 0.1 V, which stalls a run where vd has little else on it
+xcd vd vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * start-up, pulls vbp down while vg is low
 xsp su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,0 +1,35 @@
+import os
+import sys
+import traceback
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hokwakeosc import measure, search
+
+
+def main(bench):
+    with open(bench.folder / "clock.txt", "w") as notes, \
+            search.Session(bench.folder, bench.folder / "clock.log") as session:
+        code = search.search(session, bench, notes)
+
+        # row's point
+        deck = bench.folder / "clock.cir"
+        deck.write_text(search.oscillator_deck(bench.header, bench.netlist, bench.vdd))
+        session.step(f"source {deck.name}")
+        freq = search.run_code(session, bench.folder, code, bench.vdd, "clock")
+        notes.write(f"code {code} at {bench.vdd:g} V and {bench.temp:g} C: {freq / 1e6:.5f} MHz\n")
+
+    print(f"code = {code}")
+    print(f"freq_mhz = {freq / 1e6:.6f}")
+    print(f"error_pct = {measure.error_pct(freq):.4f}")
+
+
+if __name__ == "__main__":
+    bench = None
+    try:
+        bench = search.bench_from(os.environ)
+        main(bench)
+    except Exception:
+        search.report_failure("clock", traceback.format_exc(), bench and bench.folder)
+        sys.exit(1)

@@ -1,0 +1,80 @@
+hokwakeosc reference start-up and loop gain
+
+.param t_on=1u t_ramp=1u t_stop=8u
+
+* reference with its loads: timing resistor at code 16, both ramps held in reset, both comparators
+.subckt ref_loaded vdd vss core_en vbp vbpm vd rtop
+xref vdd vss core_en enb vbp vbpm vd rtop hko_ref
+xrtim vdd vss rtop vss vss vss vss vdd hko_rtim
+xramp vdd vss enb vbp vdd vdd ramp_a ramp_b hko_ramp
+xcomp_a vdd vss enb vbp ramp_a vd set_a hko_comp
+xcomp_b vdd vss enb vbp ramp_b vd set_b hko_comp
+cset_a set_a vss 20f
+cset_b set_b vss 20f
+cw_vbp vbp vss 40f
+cw_vd vd vss 40f
+cw_rtop rtop vss 20f
+.ends ref_loaded
+
+* start from an en edge
+vsupply_en vdd_en 0 {vdd}
+ven en_drive 0 pwl(0 0 {t_on} 0 {t_on+2n} {vdd})
+ren en_drive en 1k
+xedge vdd_en 0 en vbp_en vbp_en vd_en rtop_en ref_loaded
+
+* start from a supply ramp, en tied high
+vsupply_ramp vdd_ramp 0 pwl(0 0 {t_on} 0 {t_on+t_ramp} {vdd})
+ren_ramp vdd_ramp en_ramp 1k
+xramp vdd_ramp 0 en_ramp vbp_ramp vbp_ramp vd_ramp rtop_ramp ref_loaded
+
+* loop broken at the mirror gate for the return ratio
+* the mirror gate capacitance moves from vbp to the source side, a few percent of vbp's load
+vsupply_loop vdd_loop 0 {vdd}
+xloop vdd_loop 0 vdd_loop vbp_loop vbpm_loop vd_loop rtop_loop ref_loaded
+lbreak vbp_loop vbpm_loop 1g
+cbreak vbpm_loop loop_drive 1
+vloop loop_drive 0 dc 0 ac 1
+.nodeset v(vbp_loop)={vdd-0.42} v(xloop.xref.vg)=1.15 v(vd_loop)=0.6 v(rtop_loop)=0.65
+
+.save v(vd_en) v(rtop_en) v(vd_ramp) v(rtop_ramp) v(vdd_ramp) v(vbp_loop) v(vbpm_loop)
+.save @m.xedge.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xedge.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xedge.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xedge.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xedge.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xedge.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.tran 2n {t_stop}
+
+.control
+run
+
+* settled within 1% of the final values
+let vd_final = v(vd_en)[length(time) - 1]
+let rtop_final = v(rtop_en)[length(time) - 1]
+let vd_error = abs(v(vd_en) - vd_final) / vd_final
+let rtop_error = abs(v(rtop_en) - rtop_final) / rtop_final
+meas tran vd_settled_en when vd_error=0.01 fall=last
+meas tran rtop_settled_en when rtop_error=0.01 fall=last
+let vd_final_ramp = v(vd_ramp)[length(time) - 1]
+let rtop_final_ramp = v(rtop_ramp)[length(time) - 1]
+let vd_error_ramp = abs(v(vd_ramp) - vd_final_ramp) / vd_final_ramp
+let rtop_error_ramp = abs(v(rtop_ramp) - rtop_final_ramp) / rtop_final_ramp
+meas tran vd_settled_ramp when vd_error_ramp=0.01 fall=last
+meas tran rtop_settled_ramp when rtop_error_ramp=0.01 fall=last
+let start_en_us = 1e6 * (max(vd_settled_en, rtop_settled_en) - 1e-6)
+let start_ramp_us = 1e6 * (max(vd_settled_ramp, rtop_settled_ramp) - 1e-6)
+let start_us = max(start_en_us, start_ramp_us)
+
+* saturation margins at the end of the run
+let last = length(time) - 1
+let margin_m1_mv = 1e3 * (abs(@m.xedge.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vds][last]) - abs(@m.xedge.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat][last]))
+let margin_m2_mv = 1e3 * (abs(@m.xedge.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds][last]) - abs(@m.xedge.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat][last]))
+let margin_p1_mv = 1e3 * (abs(@m.xedge.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vds][last]) - abs(@m.xedge.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]))
+let v_d = vd_final
+let v_r = rtop_final
+print start_us start_en_us start_ramp_us margin_m1_mv margin_m2_mv margin_p1_mv v_d v_r
+
+ac dec 20 1k 1g
+let return_ratio = mag(v(vbp_loop) / v(vbpm_loop))
+let loop_gain_db = db(vecmax(return_ratio))
+let loop_dc_db = db(return_ratio[0])
+print loop_gain_db loop_dc_db
+.endc
+.end

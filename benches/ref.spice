@@ -36,7 +36,7 @@ cbreak vbpm_loop loop_drive 1
 vloop loop_drive 0 dc 0 ac 1
 .nodeset v(vbp_loop)={vdd-0.42} v(xloop.xref.vg)=1.15 v(vd_loop)=0.6 v(rtop_loop)=0.65
 
-.save v(vd_en) v(rtop_en) v(vd_ramp) v(rtop_ramp) v(vdd_ramp) v(vbp_loop) v(vbpm_loop)
+.save v(vd_en) v(rtop_en) v(vd_ramp) v(rtop_ramp) v(vdd_ramp) v(vbp_loop) v(vbpm_loop) v(vd_loop) v(rtop_loop)
 .save @m.xedge.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xedge.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xedge.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xedge.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xedge.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xedge.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -45,31 +45,28 @@ vloop loop_drive 0 dc 0 ac 1
 .control
 run
 
-* settled within 1% of the final values
-let vd_final = v(vd_en)[length(time) - 1]
-let rtop_final = v(rtop_en)[length(time) - 1]
-let vd_error = abs(v(vd_en) - vd_final) / vd_final
-let rtop_error = abs(v(rtop_en) - rtop_final) / rtop_final
-meas tran vd_settled_en when vd_error=0.01 fall=last
-meas tran rtop_settled_en when rtop_error=0.01 fall=last
-let vd_final_ramp = v(vd_ramp)[length(time) - 1]
-let rtop_final_ramp = v(rtop_ramp)[length(time) - 1]
-let vd_error_ramp = abs(v(vd_ramp) - vd_final_ramp) / vd_final_ramp
-let rtop_error_ramp = abs(v(rtop_ramp) - rtop_final_ramp) / rtop_final_ramp
-meas tran vd_settled_ramp when vd_error_ramp=0.01 fall=last
-meas tran rtop_settled_ramp when rtop_error_ramp=0.01 fall=last
-let start_en_us = 1e6 * (max(vd_settled_en, rtop_settled_en) - 1e-6)
-let start_ramp_us = 1e6 * (max(vd_settled_ramp, rtop_settled_ramp) - 1e-6)
+* settled within 1% of the loop copy's operating point
+* Each start time is the last sample outside that band, so a reference that never starts
+* reads as the whole record rather than settling on its own dead level.
+let last = length(time) - 1
+let vd_target = v(vd_loop)[last]
+let rtop_target = v(rtop_loop)[last]
+let out_vd_en = abs(v(vd_en) - vd_target) gt 0.01 * vd_target
+let out_rtop_en = abs(v(rtop_en) - rtop_target) gt 0.01 * rtop_target
+let out_vd_ramp = abs(v(vd_ramp) - vd_target) gt 0.01 * vd_target
+let out_rtop_ramp = abs(v(rtop_ramp) - rtop_target) gt 0.01 * rtop_target
+let start_en_us = 1e6 * (max(vecmax(out_vd_en * time), vecmax(out_rtop_en * time)) - 1e-6)
+let start_ramp_us = 1e6 * (max(vecmax(out_vd_ramp * time), vecmax(out_rtop_ramp * time)) - 1e-6)
 let start_us = max(start_en_us, start_ramp_us)
+let settled = (out_vd_en[last] + out_rtop_en[last] + out_vd_ramp[last] + out_rtop_ramp[last]) eq 0
 
 * saturation margins at the end of the run
-let last = length(time) - 1
 let margin_m1_mv = 1e3 * (abs(@m.xedge.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vds][last]) - abs(@m.xedge.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat][last]))
 let margin_m2_mv = 1e3 * (abs(@m.xedge.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds][last]) - abs(@m.xedge.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat][last]))
 let margin_p1_mv = 1e3 * (abs(@m.xedge.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vds][last]) - abs(@m.xedge.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]))
-let v_d = vd_final
-let v_r = rtop_final
-print start_us start_en_us start_ramp_us margin_m1_mv margin_m2_mv margin_p1_mv v_d v_r
+let v_d = v(vd_en)[last]
+let v_r = v(rtop_en)[last]
+print start_us start_en_us start_ramp_us settled margin_m1_mv margin_m2_mv margin_p1_mv v_d v_r
 
 ac dec 20 1k 1g
 let return_ratio = mag(v(vbp_loop) / v(vbpm_loop))

@@ -40,12 +40,12 @@ while code lt 32
   let level2 = bit2 * supply
   let level1 = bit1 * supply
   let level0 = bit0 * supply
-  destroy
   alter vt4 dc = $&level4
   alter vt3 dc = $&level3
   alter vt2 dc = $&level2
   alter vt1 dc = $&level1
   alter vt0 dc = $&level0
+  destroy
 
   * period from rising edges 3 to 7
   tran 2n 13u

@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed before design work by hand calculation from the kit's model files. Each fault below was shown with a failing case, and the plan carries its fix. A second reading of the plan and the specification added cases 10 to 12. No limit was eased for any of them.
+
+The last column names the test or run that covers the fault, or says that it is still to come. Parts still to come stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - serious
+     - The diode in its isolated p-well is also a vertical NPN with the deep n-well as collector. With the deep n-well on vdd about 94 µA flows from vdd at tt, which breaks the current budget and moves V_D.
+     - The deep n-well and its ring are tied to the anode (vd), so the collected current returns to the anode.
+     - ``make npn`` runs the reference with npn_05v5 devices standing in for the junction, collector on the anode and then on vdd, outside CI. Still to come: the drawn core's LVS with the deep n-well on vd.
+   * - 2
+     - serious
+     - At ss, 1.6 V, -40 °C the loop as first planned leaves M2 25 to 40 mV of V_DS, so V_R collapses and the frequency follows vdd. The comparator tail keeps about zero margin.
+     - Loop diode connections swapped, mirror at W/L 100, diode as low-density units, comparator pair n-well on its common source, pair W/L 66.
+     - The ref bench prints the margins of M1, M2 and the mirror, and the osc bench those of the charging source, comparator tail and pair and the loop. Their ss_cold figures are in doc/failures.md. Rows clock and lowv_start.
+   * - 3
+     - serious
+     - At ff, 1.95 V, 105 °C an lvt PMOS with its gate at vdd leaks about 1 nA per square, and the charging sources, tails and selector inverters exceed 100 nA.
+     - Every branch with an lvt device has a standard-Vt switch that core_en turns off, selector devices at L ≥ 0.5 µm.
+     - The sleep bench at ff_hot prints each cell's current at codes 0, 16 and 31 (row sleep).
+   * - 4
+     - serious
+     - Magic's MIM generator clamps a side to 30 µm, so one 31 µm capacitor is drawn 6.3% small and the extracted frequency is over osc_typical.
+     - Each 2 pF ramp is two 22.2 µm units, placed with the other ramp's units in common centroid.
+     - The schematic uses the 22.2 µm units. Still to come: the extracted capacitance within 1% of the schematic, and osc_typical and clock on the extracted core.
+   * - 5
+     - serious
+     - The trim leaves 0.5 to 1.3 spare codes at ff_hot when t_d is 18 ns, so the clock row fails for a fast sample.
+     - t_d ≤ 15 ns at tt and ≤ 25 ns at ss_cold, code-16 resistance centred for equal spare codes.
+     - Still to come: the trim search on 30 mismatch samples at ss_cold, ff_hot and the passive crossings, as a make target.
+   * - 6
+     - serious
+     - A short en-low pulse while running releases the asynchronous reset out of step with clk_raw, so flops can go metastable and clock_ok can rise early.
+     - core_en = en OR busy, the reset is the inverse of core_en, en is synchronised on clk_raw.
+     - rtl/tb_hko_wake.sv sweeps en-low widths against clk_raw phases (``make rtl``). The wake bench includes one short en-low pulse. Still to come: the logic row of signoff.
+   * - 7
+     - serious
+     - A failed operating point silently becomes a transient one, so a bench with en high from the start never shows the start-up.
+     - Every transient deck starts with en low and steps en through a source with a real edge. The runner fails a log that shows a transient operating point.
+     - tests/test_runner.py on a log with a transient operating point. The startup_open fault fails ref_start.
+   * - 8
+     - minor
+     - The wake-up margin rests on the reference settling well inside its own row.
+     - Design target of 1.5 µs settling at ss_cold, ramps released at en.
+     - The wake bench at every corner (row wake_time).
+   * - 9
+     - minor
+     - A fresh ngspice for every search step repeats the library load and exceeds the CI time.
+     - The clock and wake benches run their whole search in one ngspice session, a code-16 run, the predicted code and its neighbours.
+     - hokwakeosc/search.py with tests/test_search.py. CI's own time is printed by signoff.
+   * - 10
+     - serious
+     - The reference loop as first drawn had its diode connections the wrong way round, which gives a return ratio near 11 and a 40 mV margin at 1.6 V.
+     - M1 is diode-connected over the diode and the PMOS mirror input over M2 and the resistor.
+     - The ref bench breaks the loop at the mirror gate. Its peak return ratio is -20.1 dB at tt (row ref_loop).
+   * - 11
+     - serious
+     - busy can hold off its own reset at power-on, so outputs start high while vdd ramps.
+     - An rst_n input, asserted by the system while vdd ramps, clears the logic and forces core_en low.
+     - rtl/tb_hko_wake.sv starts every flop and the gate latch at 1 without initial values in the RTL. The wake bench releases rst_n before en.
+   * - 12
+     - serious
+     - The analog core is never drawn as one cell, so its wiring is neither checked nor extracted, and one ramp cell used twice cannot match a layout that interleaves both ramps.
+     - Both ramps are in one schematic cell, hko_ramp. One drawn core cell of kind analog is to follow.
+     - Still to come: the drawn and extracted core, listed in signoff/pending.

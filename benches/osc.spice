@@ -25,6 +25,8 @@ cclk clk_raw 0 20f
 .save @m.xosc.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xosc.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xosc.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xosc.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xosc.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xosc.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xosc.xramp.xcas_a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xosc.xramp.xcas_a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xosc.xref.xbs.msky130_fd_pr__nfet_01v8[vds] @m.xosc.xref.xbs.msky130_fd_pr__nfet_01v8[vdsat]
 .tran 2n {t_stop}
 
 .control
@@ -64,7 +66,11 @@ if started
   let m1_sat = abs(@m.xosc.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xosc.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let m2_sat = abs(@m.xosc.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xosc.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let p1_sat = abs(@m.xosc.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xosc.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let cas_sat = abs(@m.xosc.xramp.xcas_a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xosc.xramp.xcas_a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let bias_sat = abs(@m.xosc.xref.xbs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xosc.xref.xbs.msky130_fd_pr__nfet_01v8[vdsat])
   meas tran low_src min src_sat from=$&t_rise4 to=$&t_rise9
+  meas tran low_cas min cas_sat from=$&t_rise4 to=$&t_rise9
+  meas tran low_bias min bias_sat from=$&t_rise4 to=$&t_rise9
   meas tran low_m1 min m1_sat from=$&t_rise4 to=$&t_rise9
   meas tran low_m2 min m2_sat from=$&t_rise4 to=$&t_rise9
   meas tran low_p1 min p1_sat from=$&t_rise4 to=$&t_rise9
@@ -73,12 +79,14 @@ if started
   meas tran low_tail find tail_sat at=$&t_cross
   meas tran low_pair find pair_sat at=$&t_cross
   let margin_src_mv = 1e3 * low_src
+  let margin_cas_mv = 1e3 * low_cas
+  let margin_bias_mv = 1e3 * low_bias
   let margin_m1_mv = 1e3 * low_m1
   let margin_m2_mv = 1e3 * low_m2
   let margin_p1_mv = 1e3 * low_p1
   let margin_tail_mv = 1e3 * low_tail
   let margin_pair_mv = 1e3 * low_pair
-  print margin_src_mv margin_tail_mv margin_pair_mv margin_m1_mv margin_m2_mv margin_p1_mv
+  print margin_src_mv margin_cas_mv margin_bias_mv margin_tail_mv margin_pair_mv margin_m1_mv margin_m2_mv margin_p1_mv
 end
 .endc
 .end

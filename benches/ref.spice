@@ -4,14 +4,15 @@ hokwakeosc reference start-up and loop gain
 
 * reference with its loads: timing resistor at code 16, both ramps held in reset, both comparators
 .subckt ref_loaded vdd vss core_en vbp vbpm vd rtop
-xref vdd vss core_en enb vbp vbpm vd rtop hko_ref
+xref vdd vss core_en enb vbp vbpm vcas vd rtop hko_ref
 xrtim vdd vss rtop vss vss vss vss vdd hko_rtim
-xramp vdd vss enb vbp vdd vdd ramp_a ramp_b hko_ramp
+xramp vdd vss enb vbp vcas vdd vdd ramp_a ramp_b hko_ramp
 xcomp_a vdd vss enb vbp ramp_a vd set_a hko_comp
 xcomp_b vdd vss enb vbp ramp_b vd set_b hko_comp
 cset_a set_a vss 20f
 cset_b set_b vss 20f
 cw_vbp vbp vss 40f
+cw_vcas vcas vss 20f
 cw_vd vd vss 40f
 cw_rtop rtop vss 20f
 .ends ref_loaded

@@ -12,9 +12,9 @@ vm_ramp vdd vdd_ramp 0
 vm_comp_a vdd vdd_comp_a 0
 vm_comp_b vdd vdd_comp_b 0
 vm_latch vdd vdd_latch 0
-xref vdd_ref vss vss enb vbp vbp vd rtop hko_ref
+xref vdd_ref vss vss enb vbp vbp vcas vd rtop hko_ref
 xrtim vdd_rtim vss rtop t0 t1 t2 t3 t4 hko_rtim
-xramp vdd_ramp vss enb vbp rst_a rst_b ramp_a ramp_b hko_ramp
+xramp vdd_ramp vss enb vbp vcas rst_a rst_b ramp_a ramp_b hko_ramp
 xcomp_a vdd_comp_a vss enb vbp ramp_a vd set_a hko_comp
 xcomp_b vdd_comp_b vss enb vbp ramp_b vd set_b hko_comp
 xlatch vdd_latch vss vss enb set_a set_b rst_a rst_b clk_raw hko_latch

@@ -15,9 +15,11 @@ alogic [rst_n_d en_d clk_raw_d] [core_en_d clk_out_d clock_ok_d] wake_logic
 .model wake_logic d_cosim simulation="ivlng" sim_args=["build/rtl/hko_wake.vvp"] delay=100p
 
 * outputs
+* Edges of 300 ps, about the slew of a small standard-cell buffer into these loads. With 100 ps
+* edges ngspice stalls where the core_en kick carries vd across the diode model's charge step.
 aoutputs [core_en_d clk_out_d clock_ok_d] [%vd(core_en_drive vss) %vd(clk_out_drive vss)
 + %vd(clock_ok_drive vss)] wake_out
-.model wake_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+.model wake_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=300p t_fall=300p
 rcore_en core_en_drive core_en 1k
 rclk_out clk_out_drive clk_out 1k
 rclock_ok clock_ok_drive clock_ok 1k

@@ -1,18 +1,20 @@
-.subckt hko_ramp vdd vss enb vbp rst_a rst_b ramp_a ramp_b
+.subckt hko_ramp vdd vss enb vbp vcas rst_a rst_b ramp_a ramp_b
 
 * ramp a source
 xhead_a src_a enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same header as the reference branches, so both drop alike
-xsrc_a1 ramp_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ four mirror units, one for one with the resistor branch
-xsrc_a2 ramp_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xsrc_a3 ramp_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xsrc_a4 ramp_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xsrc_a1 cas_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ four mirror units, one for one with the resistor branch
+xsrc_a2 cas_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xsrc_a3 cas_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xsrc_a4 cas_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcas_a ramp_a vcas cas_a vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ eight times the replica cascode in hko_ref
 
 * ramp b source
 xhead_b src_b enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsrc_b1 ramp_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xsrc_b2 ramp_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xsrc_b3 ramp_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xsrc_b4 ramp_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xsrc_b1 cas_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xsrc_b2 cas_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xsrc_b3 cas_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xsrc_b4 cas_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcas_b ramp_b vcas cas_b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * reset switches
 xrst_a ramp_a rst_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm, so the shunted 2.5 uA leaves a few mV at the ramp start

@@ -1,4 +1,4 @@
-.subckt hko_ref vdd vss core_en enb vbp vbpm vd rtop
+.subckt hko_ref vdd vss core_en enb vbp vbpm vcas vd rtop
 
 * enable inverter
 xie_p enb core_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -11,12 +11,11 @@ xp2a vbp vbp s2 vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd
 xp2b vbp vbp s2 vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xp2c vbp vbp s2 vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xp2d vbp vbp s2 vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* k units, sets the ptat share of v_r that nulls the resistor tempco
+* k = 3 units, tuned so that the ptat share of v_r nulls the resistor tempco and the
+* comparator's earlier trip when hot
 xm2a vbp vg rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2b vbp vg rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2c vbp vg rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2d vbp vg rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2e vbp vg rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * diode branch, m1 diode-connected over the diode
 xh1 s1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -33,9 +32,25 @@ xm1 vg vg vd vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.5
 * chattering by millivolts in transient and stalls every run.
 xd1 vd vss sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12 rs_int=0
 xd2 vd vss sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12 rs_int=0
-* about 0.5 pF on vd: it holds the threshold against comparator kickback, and the diode's
-* sidewall capacitance steps at 0.1 V, which stalls a run where vd has little else on it
-xcd vd vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* threshold hold and start kick
+* xcd holds the threshold against comparator kickback. xck lifts vd by about 0.3 V on the
+* core_en edge and so speeds the start. It also carries vd past 0.1 V on a fast edge, which
+* ngspice needs: its diode model puts a charge step into the sidewall there (it uses the
+* bottom junction's F1), and a run that crosses it on a fraction of a microamp stalls.
+xcd vd vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.5 pF
+xck core_en vd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.13 pF, a sixth of the vd node
+
+* cascode bias for the charging sources
+* The replica stack runs at one eighth of the mirror input and ramp cascode currents, so vcas
+* holds the charging sources at a v_sd equal to the mirror input's v_sg at any supply.
+xbh bias_supply enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few mV at the two branches' 0.6 uA, like xh2
+xbc vbn vbp bias_supply vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ one eighth of the mirror input, about 0.3 uA
+xbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ w/l 1 keeps xbs saturated with vcas near 0.16 V at ss cold
+xbs vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbr replica replica bias_supply vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ mirror input density, so replica sits near vbp
+xbk vcas vcas replica vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one eighth of a ramp cascode
+* vcas starts from vss, so the cascodes are on while the bias settles
+xbz vcas enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * start-up, pulls vbp down while vg is low
 xsp su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

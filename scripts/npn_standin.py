@@ -59,9 +59,9 @@ def deck(process, vdd, temp, collector):
 vsupply vdd 0 {vdd}
 ven en_drive 0 pwl(0 0 1u 0 1.002u {vdd})
 ren en_drive en 1k
-xref vdd 0 en enb vbp vbp vd rtop hko_ref
+xref vdd 0 en enb vbp vbp vcas vd rtop hko_ref
 xrtim vdd 0 rtop 0 0 0 0 vdd hko_rtim
-xramp vdd 0 enb vbp vdd vdd ramp_a ramp_b hko_ramp
+xramp vdd 0 enb vbp vcas vdd vdd ramp_a ramp_b hko_ramp
 xcomp_a vdd 0 enb vbp ramp_a vd set_a hko_comp
 xcomp_b vdd 0 enb vbp ramp_b vd set_b hko_comp
 

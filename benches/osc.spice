@@ -1,7 +1,7 @@
 hokwakeosc oscillator at the reset code
 
 .include ../cells/hokwakeosc.spice
-.param t_on=1u t_stop=14u
+.param t_on=1u t_stop=18u
 
 * supply and enable
 vsupply vdd 0 {vdd}

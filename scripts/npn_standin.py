@@ -34,7 +34,7 @@ def reference_with(collector):
         if match and collector is not None:
             name = match.group(1)
             for unit in range(UNITS_PER_DIODE):
-                lines.append(f"q{name}_{unit} {collector} vd vss vss sky130_fd_pr__npn_05v5_W1p00L1p00")
+                lines.append(f"{name}_npn{unit} {collector} vd vss vss sky130_fd_pr__npn_05v5_W1p00L1p00")
             swapped += 1
         else:
             lines.append(line)

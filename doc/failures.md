@@ -8,21 +8,25 @@ Every run of the whole oscillator crawled at femtosecond timesteps, about 26 New
 
 Fix: every diode instance sets rs_int=0, so the internal node is dropped. The unit's real series resistance is a few ohms against a 100 kΩ level of impedance on vd.
 
-## Reference stalled at vd = 0.1 V on a supply ramp
+## Runs stalled where vd crosses 0.1 V
 
-The ref bench's supply-ramp start failed with "timestep too small" on vd. The diode's sidewall capacitance has a step where the junction crosses fc·php (0.1 V), and a node with nothing else on it and a current source into it cannot step across it. The bare diode node also took 44 mV of comparator kickback at tt.
+The ref bench's supply-ramp start failed with "timestep too small" on vd at 0.1 V, and later a clock search run at ss, 27 °C and code 29 failed the same way 54 ns after en. In ngspice 45 the diode's sidewall depletion charge above fc·php (0.1 V for pw2nd) is computed with the bottom junction's F1 rather than its own, so the charge steps up by about a third of the sidewall capacitance times one volt, about 0.27 fC for the two units. A run can only cross the step in one timestep of at least ΔQ/I, and at the crossing the start-up drove only 0.15 µA into vd (a 1.8 ns step) while the rest of the circuit held the step near 40 ps. Bigger capacitance on vd passed or failed with no pattern (15, 18, 22 and 25 µm sides passed that case, 20 µm failed), and so did tolerance options.
 
-Fix: a 0.5 pF MIM capacitor (15 × 15 µm) on vd in hko_ref. It holds the threshold against kickback and smooths the step.
+Fix: a 0.13 pF MIM capacitor from core_en to vd (xck) kicks vd up by about 0.3 V on the enable edge, where the current is large, and also shortens the start. The 0.5 pF capacitor on vd stays to hold the threshold against comparator kickback (44 mV at tt without it). The wake bench's logic bridges use 300 ps edges, since with 100 ps edges the kick itself stalled at the step. The step is a property of the simulator's diode model, not of the silicon, so it stays a hazard for any new bench that powers the core down through vd = 0.1 V.
 
 ## Frequency 18% high at the first code-16 resistance
 
 The first schematic ran at 1.179 MHz at tt and code 16 with R(16) = 259 kΩ. The charging sources deliver more than V_R/R, because the lvt PMOS copies at L = 2 µm see a much larger V_SD than the diode-connected mirror input and drain-induced barrier lowering raises their current.
 
-Fix: R(16) raised to 308 kΩ in scripts/gen_rtim.py, which gives 1.002 MHz at tt (osc bench, schematic). The cause itself is the next entry.
+Fix: R(16) raised to 308 kΩ in scripts/gen_rtim.py, which gave 1.002 MHz at tt (osc bench, schematic). The cause itself is the next entry, and its fix brought R(16) back to 256.9 kΩ.
 
-## Frequency follows the supply
+## Frequency follows the supply and temperature
 
-With R(16) = 259 kΩ the frequency at tt and code 16 was 1.127 MHz at 1.6 V and 1.216 MHz at 1.95 V, about ±3.8% against a budget of ±1.0% for the supply term. The charging sources see V_SD from about 1.2 to 1.8 V while the mirror input sits at its own V_SG near 0.4 V, so the copy ratio follows vdd through channel-length modulation and drain-induced barrier lowering.
+At tt and code 16 the frequency was 0.958, 1.002 and 1.037 MHz at 1.6, 1.8 and 1.95 V, about ±4% against a ±1.0% budget for the supply term, and it rose 5.4% from 27 to 105 °C. The charging sources saw V_SD from about 1.2 to 1.8 V while the mirror input sat at its own V_SG near 0.4 V, so the copy ratio was 1.174, 1.213 and 1.241 over the three supplies.
+
+Fix: each charging source has a pfet_01v8_lvt cascode whose gate (vcas) comes from a replica stack in hko_ref at one eighth of the current, which holds the source at a V_SD equal to the mirror input's V_SG. The copy ratio is now 0.9996 to 1.0017. With the ratio right the hot end still rose 2.8%, and the pair ratio K was lowered from 5 to 3 to null it, since the comparator also fires earlier when hot. R(16) went from 308 kΩ to 256.9 kΩ. Measured at the default reltol of 1e-3, tt and code 16 then give -1.37% and +0.91% at 1.6 and 1.95 V, and +0.32% and +0.88% at -40 and 105 °C against 27 °C.
+
+The supply term still misses its budget at 1.6 V. About -0.9% of it is the comparator, whose trip offset moves from -9.7 to -17.3 mV from 1.6 to 1.95 V through channel-length modulation in its mirror and fold outputs. Longer channels there cut the DC drift to 3.6 mV but slowed the comparator to 44 ns and made the transient drift worse, so a comparator redesign is still to come. The reference adds about ±0.4%, because P1's V_SD is vdd minus vg.
 
 ## Wake-up logic clocked twice by the input bridge
 
@@ -31,6 +35,10 @@ The first d_cosim bridge on clk_raw had a 0.45 to 0.55 vdd window. Verilog takes
 ## Trim bench set no code
 
 The first trim deck destroyed each operating-point plot before the alter commands that used its vectors, so every alter failed and all 32 runs ran at code 0 (0.750 MHz each). Fix: the alter commands run before the plot is destroyed.
+
+## Cascode headroom in the replica bias
+
+A cascode on the mirror input itself, with vbp taken at its drain, was tried first. At ff_hot V_SG of the mirror input is only 0.15 V, so the input and its cascode could not both saturate (margins of -125 to -211 mV) and the copy ratio was 1.05. The input was left bare and only the charging sources were cascoded. In the replica stack xbs at w=1 l=4 kept 72 mV at ss_cold, with vcas near 0.16 V, and w=4 l=4 for xbs and xbn gives 90 mV.
 
 ## Trim step over 2% from simulator tolerance
 

@@ -1,6 +1,4 @@
-import os
 import sys
-import traceback
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -26,10 +24,4 @@ def main(bench):
 
 
 if __name__ == "__main__":
-    bench = None
-    try:
-        bench = search.bench_from(os.environ)
-        main(bench)
-    except Exception:
-        search.report_failure("clock", traceback.format_exc(), bench and bench.folder)
-        sys.exit(1)
+    search.run_command("clock", main)

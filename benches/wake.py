@@ -1,8 +1,6 @@
-import os
 import shutil
 import subprocess
 import sys
-import traceback
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -98,10 +96,4 @@ def main(bench):
 
 
 if __name__ == "__main__":
-    bench = None
-    try:
-        bench = search.bench_from(os.environ)
-        main(bench)
-    except Exception:
-        search.report_failure("wake", traceback.format_exc(), bench and bench.folder)
-        sys.exit(1)
+    search.run_command("wake", main)

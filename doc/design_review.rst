@@ -18,12 +18,12 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - The diode in its isolated p-well is also a vertical NPN with the deep n-well as collector. With the deep n-well on vdd about 94 µA flows from vdd at tt, which breaks the current budget and moves V_D.
      - The deep n-well and its ring are tied to the anode (vd), so the collected current returns to the anode.
-     - ``make npn`` runs the reference with npn_05v5 devices standing in for the junction, collector on the anode and then on vdd, outside CI. Still to come: the drawn core's LVS with the deep n-well on vd.
+     - ``make npn`` runs the reference with npn_05v5 devices standing in for the junction, outside CI. At tt the supply current is 22.7 µA with the diode, 24.7 µA with the collector on the anode and 144.7 µA with it on vdd (README). Still to come: the drawn core's LVS with the deep n-well on vd.
    * - 2
      - serious
      - At ss, 1.6 V, -40 °C the loop as first planned leaves M2 25 to 40 mV of V_DS, so V_R collapses and the frequency follows vdd. The comparator tail keeps about zero margin.
-     - Loop diode connections swapped, mirror at W/L 100, diode as low-density units, comparator pair n-well on its common source, pair W/L 66.
-     - The ref bench prints the margins of M1, M2 and the mirror, and the osc bench those of the charging source, comparator tail and pair and the loop. Their ss_cold figures are in doc/failures.md. Rows clock and lowv_start.
+     - Loop diode connections swapped, mirror at W/L 100, diode as low-density units, comparator pair n-well on its common source, pair W/L 66. The charging sources were later cascoded from a replica bias to fix their supply dependence.
+     - The ref bench prints the margins of M1, M2 and the mirror input, and the osc bench those of the charging source, its cascode and bias, the comparator tail and pair and the loop. The smallest at ss_cold is 90 mV (README). Rows clock and lowv_start.
    * - 3
      - serious
      - At ff, 1.95 V, 105 °C an lvt PMOS with its gate at vdd leaks about 1 nA per square, and the charging sources, tails and selector inverters exceed 100 nA.

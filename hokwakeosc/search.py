@@ -4,8 +4,10 @@ The code is chosen at 1.8 V and 27 C with the corner's process, and then run at 
 row's own supply and temperature.
 """
 
+import os
 import re
 import sys
+import traceback
 import shutil
 import subprocess
 from pathlib import Path
@@ -348,3 +350,14 @@ def report_failure(bench_name, error, folder=None):
         with open(Path(folder) / f"{bench_name}_failure.txt", "w") as note:
             note.write(text + "\n")
     print(text.replace("=", ":"), file=sys.stderr)
+
+
+def run_command(bench_name, main):
+    """Run main on the command bench's environment, and exit non-zero on any failure."""
+    bench = None
+    try:
+        bench = bench_from(os.environ)
+        main(bench)
+    except Exception:
+        report_failure(bench_name, traceback.format_exc(), bench and bench.folder)
+        sys.exit(1)

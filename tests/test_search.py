@@ -205,3 +205,13 @@ def test_bench_from_environment(tmp_path):
         broken = dict(environment, **{name: value})
         with pytest.raises(SimulationError):
             search.bench_from(broken)
+
+
+def test_run_command_exits_non_zero_on_failure(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    called = []
+    with pytest.raises(SystemExit) as stop:
+        search.run_command("clock", called.append)
+    assert stop.value.code == 1 and called == []
+    error = capsys.readouterr().err
+    assert "clock failed" in error and "=" not in error

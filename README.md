@@ -28,24 +28,40 @@ core_en -->| hko_ref   |------------>| hko_ramp  |----------------->| hko_comp  
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, from `signoff sim signoff/hokwakeosc.toml BENCH --corner CORNER --samples 0` at reltol 1e-4 unless the row says otherwise. No block is drawn yet, so nothing here is extracted, and the model is not built yet. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, res and cap high) and ff_hot (ff, 1.95 V, 105 °C, res and cap low).
+Every figure below is from the schematic with estimated wire loads, at reltol 1e-4, in the run of `signoff run signoff/hokwakeosc.toml` that `make check` makes. No block is drawn yet, so nothing here is extracted, and the model is not built yet. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, res and cap high) and ff_hot (ff, 1.95 V, 105 °C, res and cap low).
 
-| Figure | Limit | tt | ss_cold | ff_hot | Run |
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | frequency at code 16 (MHz) | 0.95 to 1.05 at tt, 0.5 to 2.0 everywhere | 0.997 | 0.779 | 1.337 | osc |
 | duty cycle at code 16 (%) | 40 to 60 | 49.99 | 49.98 | 49.99 | osc |
 | active supply current (µA) | 40 at tt | 23.5 | 22.0 | 25.1 | osc |
-| error after trim, 1.6 V and -40 °C (%) | 5 | | 1.92 (code 28) | | clock |
-| reference settling (µs) | 3 | 1.11 | 1.12 | | ref |
-| reference return ratio (dB) | -6 | -19.9 | -22.5 | | ref |
-| clock_ok after en (µs) | 12 | 7.98 | | | wake |
-| narrowest clk_out pulse over period | 0.4 | 0.500 | | | wake |
-| trim range up, down (%) | 20 each | 31.0, 25.1 | | | trim, before the cascode change |
-| largest trim step (%) | 2 | 1.83 | | | trim, before the cascode change |
+| trim code chosen at 1.8 V, 27 °C | | 16 | 28 | 2 | clock |
+| worst error after trim over 1.6 to 1.95 V, -40 to 105 °C (%) | 5 (stretch 2) | 1.84 | 2.11 | 3.67 | clock |
+| reference settling from en or a supply ramp (µs) | 3 | 1.11 | 1.12 | 1.19 | ref |
+| reference return ratio (dB) | -6 | -19.9 | -22.5 | -16.5 | ref |
+| clock_ok after en (µs) | 12 | 7.98 | 8.34 | 7.31 | wake |
+| clock_ok after an en-low pulse while running (µs) | | 10.98 | 10.62 | 10.59 | wake |
+| narrowest clk_out pulse over period | 0.4 | 0.500 | 0.500 | 0.500 | wake |
+| power-down supply current (nA) | 100 at ff_hot | | | 3.31 | sleep |
+| trim range above and below code 16 (%) | 20 each at tt | 33.0, 26.2 | | | trim |
+| largest step between codes (%) | 2 at tt | 1.92 | | | trim |
 
-The whole-circuit figures at every corner and point, with the mismatch rows, come from `make check` and stand in build/signoff/hokwakeosc/report.json. Rows still unmet, and parts not built yet, are listed in signoff/pending. The supply term of the frequency error is the largest open item (doc/failures.md).
+Over 30 mismatch samples at ss_cold every sample starts, the duty cycle stays within 48.4 to 51.0%, and the untrimmed frequency has a sigma over mean of 1.61% (limit 4%, design target 0.6%). The clock row's 18 points, six at each corner, lie from -2.11% to +3.67%, so the stretch limit of 2% is missed at two of them (ss_cold at 1.6 V and 27 °C, and ff_hot at 1.95 V and 105 °C). Rows still unmet, and parts not built yet, are listed in signoff/pending. The supply term of the frequency error is the largest open item (doc/failures.md).
 
 Saturation margins (V_DS − V_DSAT) at ss_cold from the osc bench, the smallest over the running cycles, are 564 mV for the charging source, 193 mV for its cascode, 90 mV for the cascode bias (xbs), 183 mV for M2, 214 mV for the mirror input P1 and 576 mV for M1. The comparator's tail keeps 296 mV and its input pair 650 mV with the ramp at 95% of vd. At ff_hot the input pair keeps only 34 mV there, which the comparator redesign must raise.
+
+The diode's isolated p-well is also a vertical NPN, so its deep n-well is tied to the anode. `make npn` replaces each 9 µm² diode unit with nine 1 × 1 µm npn_05v5 devices and runs the reference with its loads for 8 µs (schematic, resistors and capacitors typical):
+
+| Corner | Junction | Supply current (µA) | V_D (V) |
+|---|---|---|---|
+| tt | pw2nd diode | 22.67 | 0.5975 |
+| tt | npn, collector on the anode | 24.74 | 0.6675 |
+| tt | npn, collector on vdd | 144.70 | 0.7685 |
+| ss_cold | pw2nd diode | 24.71 | 0.7158 |
+| ss_cold | npn, collector on the anode | 26.97 | 0.7964 |
+| ss_cold | npn, collector on vdd | 82.83 | 0.8582 |
+
+With the collector on vdd the current budget is broken several times over. On the anode the junction stays a two-terminal diode, and the V_D difference is that between the npn card's emitter and the pw2nd card, not a collector current.
 
 ## Use
 

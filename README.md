@@ -28,7 +28,7 @@ core_en -->| hko_ref   |------------>| hko_ramp  |----------------->| hko_comp  
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, at reltol 1e-4, in the run of `signoff run signoff/hokwakeosc.toml` that `make check` makes. No block is drawn yet, so nothing here is extracted, and the model is not built yet. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, res and cap high) and ff_hot (ff, 1.95 V, 105 °C, res and cap low).
+Every figure below is from the schematic with estimated wire loads, at reltol 1e-4, in a run of `signoff run signoff/hokwakeosc.toml`, the last step of `make check`. No block is drawn yet, so nothing here is extracted, and the model is not built yet. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, res and cap high) and ff_hot (ff, 1.95 V, 105 °C, res and cap low).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|

@@ -37,7 +37,7 @@ cbreak vbpm_loop loop_drive 1
 vloop loop_drive 0 dc 0 ac 1
 .nodeset v(vbp_loop)={vdd-0.42} v(xloop.xref.vg)=1.15 v(vd_loop)=0.6 v(rtop_loop)=0.65
 
-.save v(vd_en) v(rtop_en) v(vd_ramp) v(rtop_ramp) v(vdd_ramp) v(vbp_loop) v(vbpm_loop) v(vd_loop) v(rtop_loop)
+.save i(vsupply_en) v(vd_en) v(rtop_en) v(vd_ramp) v(rtop_ramp) v(vdd_ramp) v(vbp_loop) v(vbpm_loop) v(vd_loop) v(rtop_loop)
 .save @m.xedge.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xedge.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xedge.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xedge.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xedge.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xedge.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -67,6 +67,9 @@ let margin_m2_mv = 1e3 * (abs(@m.xedge.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vd
 let margin_p1_mv = 1e3 * (abs(@m.xedge.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vds][last]) - abs(@m.xedge.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]))
 let v_d = v(vd_en)[last]
 let v_r = v(rtop_en)[last]
+meas tran supply avg i(vsupply_en) from=7e-6 to=8e-6
+let supply_ua = -1e6 * supply
+print supply_ua
 print start_us start_en_us start_ramp_us settled margin_m1_mv margin_m2_mv margin_p1_mv v_d v_r
 
 ac dec 20 1k 1g

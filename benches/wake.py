@@ -73,19 +73,17 @@ def main(bench):
         session.step(f"source {deck.name}", f"tran 2n {T_STOP:g}",
                      f"wrdata {data.name} v(en) v(clk_raw) v(clk_out) v(clock_ok)")
 
-    names = ["en", "clk_raw", "clk_out", "clock_ok"]
-    t, columns = read_wrdata(data, names)
-    ready, rewake = search.wake_times(t, columns["en"], columns["clock_ok"], bench.vdd)
+        names = ["en", "clk_raw", "clk_out", "clock_ok"]
+        t, columns = read_wrdata(data, names)
+        ready, rewake = search.wake_times(t, columns["en"], columns["clock_ok"], bench.vdd)
 
-    # clk_raw period from the running stretch before the pulse
-    running = t < T_PULSE
-    freq = search.clock_frequency(t[running], columns["clk_raw"][running], bench.vdd)
-    try:
-        ratio = measure.narrowest_pulse_ratio(t, columns["clk_out"], bench.vdd / 2, 1 / freq)
-    except ValueError as error:
-        raise SimulationError(f"clk_out: {error}") from None
-    notes_path = bench.folder / "wake.txt"
-    with open(notes_path, "a") as notes:
+        # clk_raw period from the running stretch before the pulse
+        running = t < T_PULSE
+        freq = search.clock_frequency(t[running], columns["clk_raw"][running], bench.vdd)
+        try:
+            ratio = measure.narrowest_pulse_ratio(t, columns["clk_out"], bench.vdd / 2, 1 / freq)
+        except ValueError as error:
+            raise SimulationError(f"clk_out: {error}") from None
         notes.write(f"code {code} at {bench.vdd:g} V and {bench.temp:g} C: {freq / 1e6:.5f} MHz\n")
 
     print(f"code = {code}")

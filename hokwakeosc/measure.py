@@ -44,7 +44,8 @@ def crossings(t, v, level, edge):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def _rises_after_skip(t, v, level, skip, periods):
+def rises_after_skip(t, v, level, skip, periods):
+    """Rising crossings after the first skip, at least periods + 1 of them."""
     if skip < 0:
         raise ValueError("skip must not be negative")
     rises = crossings(t, v, level, "rise")[skip:]
@@ -59,7 +60,7 @@ def frequency(t, v, level, skip=2, count=None):
     """Mean frequency over count rising-edge periods (all if None) after skip rising edges."""
     if count is not None and count < 2:
         raise ValueError("count must be at least 2 periods")
-    rises = _rises_after_skip(t, v, level, skip, count or 2)
+    rises = rises_after_skip(t, v, level, skip, count or 2)
     if count is not None:
         rises = rises[: count + 1]
     return float((len(rises) - 1) / (rises[-1] - rises[0]))
@@ -67,7 +68,7 @@ def frequency(t, v, level, skip=2, count=None):
 
 def duty(t, v, level, skip=2):
     """High time over period in percent, averaged over whole cycles from rise to rise."""
-    rises = _rises_after_skip(t, v, level, skip, 1)
+    rises = rises_after_skip(t, v, level, skip, 1)
     falls = crossings(t, v, level, "fall")
     ratios = []
     for start, end in zip(rises[:-1], rises[1:]):

@@ -99,9 +99,8 @@ def header_at(text, vdd, temp):
 
 def trim_bits(code):
     """Levels of t0 to t4 for code, 0 or 1, with t4 the most significant bit."""
-    if isinstance(code, bool) or int(code) != code or not trim.LOWEST <= code <= trim.HIGHEST:
-        raise ValueError(f"code must be an integer from {trim.LOWEST} to {trim.HIGHEST}, not {code}")
-    return {f"t{bit}": (int(code) >> bit) & 1 for bit in range(BITS)}
+    code = trim.checked_code(code)
+    return {f"t{bit}": (code >> bit) & 1 for bit in range(BITS)}
 
 
 def trim_commands(code, vdd):
@@ -117,15 +116,10 @@ def clock_frequency(t, v, vdd):
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    level = vdd / 2
     try:
-        rises = measure.crossings(t, v, level, "rise")[SKIP:]
+        rises = measure.rises_after_skip(t, v, vdd / 2, SKIP, PERIODS)
     except ValueError as error:
-        raise SimulationError(f"clk_raw: {error}") from None
-    if len(rises) < PERIODS + 1:
-        raise SimulationError(
-            f"clk_raw does not run: {len(rises)} rising edges after the first {SKIP}, needs {PERIODS + 1}"
-        )
+        raise SimulationError(f"clk_raw does not run: {error}") from None
 
     running = v[t >= rises[0]]
     if running.min() > 0.1 * vdd or running.max() < 0.9 * vdd:

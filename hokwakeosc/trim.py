@@ -17,7 +17,8 @@ def _positive(name, value):
     return value
 
 
-def _code(code):
+def checked_code(code):
+    """code as an int, or ValueError when it is not an integer from 0 to 31."""
     if isinstance(code, bool) or int(code) != code or not LOWEST <= code <= HIGHEST:
         raise ValueError(f"code must be an integer from {LOWEST} to {HIGHEST}, not {code}")
     return int(code)
@@ -74,7 +75,7 @@ def nearest(codes_and_freqs, target=1e6):
 
     seen = {}
     for code, freq in pairs:
-        code, freq = _code(code), _positive("frequency", freq)
+        code, freq = checked_code(code), _positive("frequency", freq)
         if code in seen and seen[code] != freq:
             raise ValueError(f"code {code} measured twice with different frequencies")
         seen[code] = freq
@@ -87,7 +88,7 @@ def nearest(codes_and_freqs, target=1e6):
 
 def neighbour(code, freq, target=1e6):
     """Adjacent code to try next, up when freq is below target, held within 0 to 31."""
-    code = _code(code)
+    code = checked_code(code)
     freq = _positive("frequency", freq)
     target = _positive("target", target)
     following = code + 1 if freq < target else code - 1

@@ -1,13 +1,13 @@
-"""Reference with npn_05v5 devices standing in for the diode junction.
+"""The ref bench with npn_05v5 devices standing in for the diode junction.
 
 The pw2nd diode in its isolated p-well is also a vertical NPN. Each 9 um2 diode unit is
 replaced by nine 1 x 1 um npn_05v5 devices, emitter on vss and base on the anode, with the
-collector (the deep n-well) on the anode and then on vdd. The kit's combined library sets
-the process corner, and resistors and capacitors stay typical.
+collector (the deep n-well) on the anode and then on vdd. Each variant is a copy of the
+project in build/npn, where the ref bench runs under signoff at tt and ss_cold.
 """
 
-import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,21 +15,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hokwakeosc.runner import SimulationError, check_log, read_log
+from hokwakeosc.runner import SimulationError, read_log
 
 FOLDER = ROOT / "build" / "npn"
-CELLS = ["hko_ref", "hko_rtim", "hko_ramp", "hko_comp"]
 DIODE = re.compile(r"^(xd\w*)\s+vd\s+vss\s+sky130_fd_pr__diode_pw2nd_05v5\s+area=9\s", re.IGNORECASE)
 UNITS_PER_DIODE = 9
-CORNERS = {"tt": ("tt", 1.8, 27), "ss_cold": ("ss", 1.6, -40)}
+CORNERS = ["tt", "ss_cold"]
 COLLECTORS = {"diode": None, "anode": "vd", "vdd": "vdd"}
 
 
-def reference_with(collector):
+def reference_with(text, collector):
     """hko_ref text with its diode units swapped for npn devices, collector on collector."""
     lines = []
     swapped = 0
-    for line in (ROOT / "cells" / "hko_ref.spice").read_text().splitlines():
+    for line in text.splitlines():
         match = DIODE.match(line)
         if match and collector is not None:
             name = match.group(1)
@@ -43,62 +42,35 @@ def reference_with(collector):
     return "\n".join(lines) + "\n"
 
 
-def deck(process, vdd, temp, collector):
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not library.is_file():
-        raise SimulationError(f"kit library not found: {library}")
-    cells = "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS[1:])
-    return f"""hokwakeosc reference, diode junction as npn
-.lib {library} {process}
-.option seed=1 method=gear
-.temp {temp}
-.param vdd={vdd}
-{reference_with(collector)}
-{cells}
-
-vsupply vdd 0 {vdd}
-ven en_drive 0 pwl(0 0 1u 0 1.002u {vdd})
-ren en_drive en 1k
-xref vdd 0 en enb vbp vbp vcas vd rtop hko_ref
-xrtim vdd 0 rtop 0 0 0 0 vdd hko_rtim
-xramp vdd 0 enb vbp vcas vdd vdd ramp_a ramp_b hko_ramp
-xcomp_a vdd 0 enb vbp ramp_a vd set_a hko_comp
-xcomp_b vdd 0 enb vbp ramp_b vd set_b hko_comp
-
-.save v(vdd) v(vd) v(rtop) i(vsupply)
-.tran 5n 8u
-
-.control
-run
-meas tran idd avg i(vsupply) from=7u to=8u
-meas tran vd_end avg v(vd) from=7u to=8u
-let idd_ua = -1e6 * idd
-let v_d = vd_end
-print idd_ua v_d
-.endc
-.end
-"""
+def ref_figures(copy, corner):
+    """Run the ref bench in copy at corner and return its supply current and V_D."""
+    command = ["signoff", "sim", "signoff/hokwakeosc.toml", "ref", "--corner", corner, "--samples", "0"]
+    result = subprocess.run(command, cwd=copy, capture_output=True, text=True)
+    log = copy / "build" / "signoff" / "hokwakeosc.sim.ref" / "spec" / "ref" / corner / "run.log"
+    if result.returncode != 0 or not log.is_file():
+        raise SimulationError(f"{copy.name} at {corner}: signoff sim failed\n{result.stdout}{result.stderr}")
+    values = read_log(log.read_text())
+    missing = [name for name in ("supply_ua", "v_d") if name not in values]
+    if missing:
+        raise SimulationError(f"{copy.name} at {corner}: no {', '.join(missing)} in {log}")
+    return values["supply_ua"], values["v_d"]
 
 
 def main():
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    (FOLDER / ".spiceinit").write_text("set num_threads=1\n")
+    if shutil.which("signoff") is None:
+        raise SimulationError("signoff not found on PATH")
     rows = []
-    for corner, (process, vdd, temp) in CORNERS.items():
-        for variant, collector in COLLECTORS.items():
-            path = FOLDER / f"{corner}_{variant}.spice"
-            path.write_text(deck(process, vdd, temp, collector))
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=FOLDER, capture_output=True, text=True)
-            text = result.stdout + result.stderr
-            (FOLDER / f"{corner}_{variant}.log").write_text(text)
-            if result.returncode != 0:
-                raise SimulationError(f"{path.name}: ngspice exited with code {result.returncode}")
-            check_log(text)
-            values = read_log(text)
-            rows.append((corner, variant, values["idd_ua"], values["v_d"]))
+    for variant, collector in COLLECTORS.items():
+        copy = FOLDER / variant
+        shutil.rmtree(copy, ignore_errors=True)
+        shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git"))
+        reference = copy / "cells" / "hko_ref.spice"
+        reference.write_text(reference_with(reference.read_text(), collector))
+        for corner in CORNERS:
+            rows.append((corner, variant, *ref_figures(copy, corner)))
 
     table = ["| corner | junction | supply current (µA) | V_D (V) |", "|---|---|---|---|"]
-    table += [f"| {corner} | {variant} | {idd:.2f} | {v_d:.4f} |" for corner, variant, idd, v_d in rows]
+    table += [f"| {corner} | {variant} | {idd:.2f} | {v_d:.4f} |" for corner, variant, idd, v_d in sorted(rows)]
     text = "\n".join(table) + "\n"
     (FOLDER / "results.md").write_text(text)
     print(text, end="")

@@ -50,16 +50,16 @@ Over 30 mismatch samples at ss_cold every sample starts, the duty cycle stays wi
 
 Saturation margins (V_DS − V_DSAT) at ss_cold from the osc bench, the smallest over the running cycles, are 564 mV for the charging source, 193 mV for its cascode, 90 mV for the cascode bias (xbs), 183 mV for M2, 214 mV for the mirror input P1 and 576 mV for M1. The comparator's tail keeps 296 mV and its input pair 650 mV with the ramp at 95% of vd. At ff_hot the input pair keeps only 34 mV there, which the comparator redesign must raise.
 
-The diode's isolated p-well is also a vertical NPN, so its deep n-well is tied to the anode. `make npn` replaces each 9 µm² diode unit with nine 1 × 1 µm npn_05v5 devices and runs the reference with its loads for 8 µs (schematic, resistors and capacitors typical):
+The diode's isolated p-well is also a vertical NPN, so its deep n-well is tied to the anode. `make npn` replaces each 9 µm² diode unit with nine 1 × 1 µm npn_05v5 devices in a copy of the project and runs the ref bench there under `signoff sim` (schematic). The supply current is that of the en-edge copy of the reference, averaged from 7 to 8 µs:
 
 | Corner | Junction | Supply current (µA) | V_D (V) |
 |---|---|---|---|
 | tt | pw2nd diode | 22.67 | 0.5975 |
 | tt | npn, collector on the anode | 24.74 | 0.6675 |
 | tt | npn, collector on vdd | 144.70 | 0.7685 |
-| ss_cold | pw2nd diode | 24.71 | 0.7158 |
-| ss_cold | npn, collector on the anode | 26.97 | 0.7964 |
-| ss_cold | npn, collector on vdd | 82.83 | 0.8582 |
+| ss_cold | pw2nd diode | 21.86 | 0.7124 |
+| ss_cold | npn, collector on the anode | 23.99 | 0.7981 |
+| ss_cold | npn, collector on vdd | 105.11 | 0.8701 |
 
 With the collector on vdd the current budget is broken several times over. On the anode the junction stays a two-terminal diode, and the V_D difference is that between the npn card's emitter and the pw2nd card, not a collector current.
 

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by hand calculation from the kit's model files. Each fault below was shown with a failing case, and the plan carries its fix. A second reading of the plan and the specification added cases 10 to 12. No limit was eased for any of them.
 
-The last column names the test or run that covers the fault, or says that it is still to come. Parts still to come stand in signoff/pending.
+The last column names the test or run that covers the fault, or says that it is still to come. "The whole run" is ``signoff run signoff/hokwakeosc.toml`` as ``make check`` runs it on a clean clone, on the schematic with estimated wire loads. Parts still to come stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -18,17 +18,17 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - The diode in its isolated p-well is also a vertical NPN with the deep n-well as collector. With the deep n-well on vdd about 94 µA flows from vdd at tt, which breaks the current budget and moves V_D.
      - The deep n-well and its ring are tied to the anode (vd), so the collected current returns to the anode.
-     - ``make npn`` runs the reference with npn_05v5 devices standing in for the junction, outside CI. At tt the supply current is 22.7 µA with the diode, 24.7 µA with the collector on the anode and 144.7 µA with it on vdd (README). Still to come: the drawn core's LVS with the deep n-well on vd.
+     - ``make npn`` runs the ref bench with npn_05v5 devices standing in for the junction, outside CI. At tt the supply current is 22.7 µA with the diode, 24.7 µA with the collector on the anode and 144.7 µA with it on vdd, and at ss_cold 21.9, 24.0 and 105.1 µA (README). Still to come: the drawn core's LVS with the deep n-well on vd.
    * - 2
      - serious
      - At ss, 1.6 V, -40 °C the loop as first planned leaves M2 25 to 40 mV of V_DS, so V_R collapses and the frequency follows vdd. The comparator tail keeps about zero margin.
      - Loop diode connections swapped, mirror at W/L 100, diode as low-density units, comparator pair n-well on its common source, pair W/L 66. The charging sources were later cascoded from a replica bias to fix their supply dependence.
-     - The ref bench prints the margins of M1, M2 and the mirror input, and the osc bench those of the charging source, its cascode and bias, the comparator tail and pair and the loop. The smallest at ss_cold is 90 mV (README). Rows clock and lowv_start.
+     - The ref bench prints the margins of M1, M2 and the mirror input, and the osc bench those of the charging source, its cascode and bias, the comparator tail and pair and the loop. In the whole run the smallest at ss_cold is 90 mV, for the cascode bias xbs (README). The whole run meets clock and lowv_start.
    * - 3
      - serious
      - At ff, 1.95 V, 105 °C an lvt PMOS with its gate at vdd leaks about 1 nA per square, and the charging sources, tails and selector inverters exceed 100 nA.
      - Every branch with an lvt device has a standard-Vt switch that core_en turns off, selector devices at L ≥ 0.5 µm.
-     - The sleep bench at ff_hot prints each cell's current at codes 0, 16 and 31 (row sleep).
+     - The sleep bench at ff_hot prints each cell's current at codes 0, 16 and 31. The whole run gives 3.31 nA (row sleep).
    * - 4
      - serious
      - Magic's MIM generator clamps a side to 30 µm, so one 31 µm capacitor is drawn 6.3% small and the extracted frequency is over osc_typical.
@@ -38,32 +38,32 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - The trim leaves 0.5 to 1.3 spare codes at ff_hot when t_d is 18 ns, so the clock row fails for a fast sample.
      - t_d ≤ 15 ns at tt and ≤ 25 ns at ss_cold, code-16 resistance centred for equal spare codes.
-     - Still to come: the trim search on 30 mismatch samples at ss_cold, ff_hot and the passive crossings, as a make target.
+     - Still to come: the trim search on 30 mismatch samples at ss_cold, ff_hot and the passive crossings, as a make target (trim_spare_codes in signoff/pending). In the whole run the nominal searches pick codes 16, 28 and 2 at tt, ss_cold and ff_hot.
    * - 6
      - serious
      - A short en-low pulse while running releases the asynchronous reset out of step with clk_raw, so flops can go metastable and clock_ok can rise early.
      - core_en = en OR busy, the reset is the inverse of core_en, en is synchronised on clk_raw.
-     - rtl/tb_hko_wake.sv sweeps en-low widths against clk_raw phases (``make rtl``). The wake bench includes one short en-low pulse. Still to come: the logic row of signoff.
+     - rtl/tb_hko_wake.sv sweeps en-low widths against clk_raw phases (``make rtl``, 22815 checks, no failure). The wake bench includes one 50 ns en-low pulse, and in the whole run clock_ok returns 10.6 to 11.0 µs after it at every corner. Still to come: the logic rows of signoff.
    * - 7
      - serious
      - A failed operating point silently becomes a transient one, so a bench with en high from the start never shows the start-up.
      - Every transient deck starts with en low and steps en through a source with a real edge. The runner fails a log that shows a transient operating point.
-     - tests/test_runner.py on a log with a transient operating point. The startup_open fault fails ref_start.
+     - tests/test_runner.py on a log with a transient operating point. In the whole run the startup_open fault is caught by ref_start.
    * - 8
      - minor
      - The wake-up margin rests on the reference settling well inside its own row.
      - Design target of 1.5 µs settling at ss_cold, ramps released at en.
-     - The wake bench at every corner (row wake_time).
+     - The wake bench at every corner (row wake_time). The whole run gives 8.34 µs at ss_cold, inside the 11 µs design target, and the reference settles in 1.12 µs there (ref).
    * - 9
      - minor
      - A fresh ngspice for every search step repeats the library load and exceeds the CI time.
      - The clock and wake benches run their whole search in one ngspice session, a code-16 run, the predicted code and its neighbours.
-     - hokwakeosc/search.py with tests/test_search.py. CI's own time is printed by signoff.
+     - hokwakeosc/search.py with tests/test_search.py. A point costs two to four search transients and one at the row's point. The whole run took 11 minutes and 40 CPU-minutes.
    * - 10
      - serious
      - The reference loop as first drawn had its diode connections the wrong way round, which gives a return ratio near 11 and a 40 mV margin at 1.6 V.
      - M1 is diode-connected over the diode and the PMOS mirror input over M2 and the resistor.
-     - The ref bench breaks the loop at the mirror gate. Its peak return ratio is -20.1 dB at tt (row ref_loop).
+     - The ref bench breaks the loop at the mirror gate. In the whole run the peak return ratio is -19.9, -22.5 and -16.5 dB at tt, ss_cold and ff_hot (row ref_loop).
    * - 11
      - serious
      - busy can hold off its own reset at power-on, so outputs start high while vdd ramps.
@@ -73,4 +73,4 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - The analog core is never drawn as one cell, so its wiring is neither checked nor extracted, and one ramp cell used twice cannot match a layout that interleaves both ramps.
      - Both ramps are in one schematic cell, hko_ramp. One drawn core cell of kind analog is to follow.
-     - Still to come: the drawn and extracted core, listed in signoff/pending.
+     - Still to come: the drawn and extracted core, listed in signoff/pending as drawn_core.

@@ -46,9 +46,9 @@ Every figure below is from the schematic with estimated wire loads, at reltol 1e
 | trim range above and below code 16 (%) | 20 each at tt | 33.0, 26.2 | | | trim |
 | largest step between codes (%) | 2 at tt | 1.92 | | | trim |
 
-Over 30 mismatch samples at ss_cold every sample starts, the duty cycle stays within 48.4 to 51.0%, and the untrimmed frequency has a sigma over mean of 1.61% (limit 4%, design target 0.6%). The clock row's 18 points, six at each corner, lie from -2.11% to +3.67%, so the stretch limit of 2% is missed at two of them (ss_cold at 1.6 V and 27 °C, and ff_hot at 1.95 V and 105 °C). Rows still unmet, and parts not built yet, are listed in signoff/pending. The supply term of the frequency error is the largest open item (doc/failures.md).
+Over 30 mismatch samples at ss_cold every sample starts, the duty cycle stays within 48.4 to 51.0%, and the untrimmed frequency has a sigma over mean of 1.61% (limit 4%, design target 0.6%). The clock row's 18 points, six at each corner, lie from -2.11% to +3.67%, so the stretch limit of 2% is missed at two of them (ss_cold at 1.6 V and 27 °C, and ff_hot at 1.95 V and 105 °C). Rows still unmet, and parts not built yet, are listed in signoff/pending. Three design targets of the plan are missed without a row failing: the supply term of the frequency error (-1.37% at 1.6 V against ±1.0%, doc/failures.md), the untrimmed sigma above, and the comparator pair's margin at ff_hot below.
 
-Saturation margins (V_DS − V_DSAT) at ss_cold from the osc bench, the smallest over the running cycles, are 564 mV for the charging source, 193 mV for its cascode, 90 mV for the cascode bias (xbs), 183 mV for M2, 214 mV for the mirror input P1 and 576 mV for M1. The comparator's tail keeps 296 mV and its input pair 650 mV with the ramp at 95% of vd. At ff_hot the input pair keeps only 34 mV there, which the comparator redesign must raise.
+Saturation margins (V_DS − V_DSAT) at ss_cold from the osc bench in the same run, the smallest over the running cycles, are 564 mV for the charging source, 193 mV for its cascode, 90 mV for the cascode bias (xbs), 183 mV for M2, 214 mV for the mirror input P1 and 576 mV for M1. The comparator's tail keeps 296 mV and its input pair 650 mV with the ramp at 95% of vd. At ff_hot the input pair keeps only 34 mV there. No row or review bar applies at ff_hot, but the comparator redesign that the supply term needs must raise it too.
 
 The diode's isolated p-well is also a vertical NPN, so its deep n-well is tied to the anode. `make npn` replaces each 9 µm² diode unit with nine 1 × 1 µm npn_05v5 devices in a copy of the project and runs the ref bench there under `signoff sim` (schematic). The supply current is that of the en-edge copy of the reference, averaged from 7 to 8 µs:
 
@@ -70,7 +70,7 @@ With the collector on vdd the current budget is broken several times over. On th
 | `make sim` | runs the oscillator at tt and code 16 and prints frequency, duty cycle and supply current |
 | `make check` | runs the netlist lint, the Python tests, the wake-up logic's bench and `signoff run signoff/hokwakeosc.toml`, then prints signoff/pending |
 
-`make lint`, `make test` and `make rtl` run the parts of `make check` alone. `make npn` runs the reference with npn_05v5 devices standing in for the diode junction, outside CI. CI runs `.ci/run`, which installs what it uses and calls `make check`.
+`make lint`, `make test` and `make rtl` run the parts of `make check` alone. `make npn` runs the ref bench at tt and ss_cold with npn_05v5 devices standing in for the diode junction, outside CI. CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
 The project needs `signoff`, the sign-off command of this design flow, on the PATH, with ngspice 45, Icarus Verilog and Python 3 with numpy, scipy and pytest. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 

@@ -1,32 +1,36 @@
 # Design failures
 
-Each entry is a failure met in simulation, with its cause and the fix that went in. Figures are from the schematic.
+Each entry is a failure met in simulation, with its cause, the fix that went in and the run that showed it. Every figure is from the schematic with estimated wire loads. "osc at tt" means `signoff sim signoff/hokwakeosc.toml osc --corner tt --samples 0`, and so on for the other benches and corners. Runs marked as a copy used a bench netlist with the supply, temperature or code changed by hand in ngspice outside the repository, and those decks are not committed.
 
 ## Every transient stalled in the reference
 
-Every run of the whole oscillator crawled at femtosecond timesteps, about 26 Newton iterations a point, with vd chattering by millivolts. The pw2nd diode model carries a series resistance of 981 pΩ, which puts a 1e10 S internal node under the anode. A tighter abstol only delayed the stall, and gear, trap, itl4 and the KLU solver did not help.
+Every run of the whole oscillator (osc at tt) crawled at femtosecond timesteps, about 26 Newton iterations a point, with vd chattering by millivolts. The pw2nd diode model carries a series resistance of 981 pΩ, which puts a 1e10 S internal node under the anode. A tighter abstol only delayed the stall, and gear, trap, itl4 and the KLU solver did not help.
 
 Fix: every diode instance sets rs_int=0, so the internal node is dropped. The unit's real series resistance is a few ohms against a 100 kΩ level of impedance on vd.
 
 ## Runs stalled where vd crosses 0.1 V
 
-The ref bench's supply-ramp start failed with "timestep too small" on vd at 0.1 V, and later a clock search run at ss, 27 °C and code 29 failed the same way 54 ns after en. In ngspice 45 the diode's sidewall depletion charge above fc·php (0.1 V for pw2nd) is computed with the bottom junction's F1 rather than its own, so the charge steps up by about a third of the sidewall capacitance times one volt, about 0.27 fC for the two units. A run can only cross the step in one timestep of at least ΔQ/I, and at the crossing the start-up drove only 0.15 µA into vd (a 1.8 ns step) while the rest of the circuit held the step near 40 ps. Bigger capacitance on vd passed or failed with no pattern (15, 18, 22 and 25 µm sides passed that case, 20 µm failed), and so did tolerance options.
+The supply-ramp start of ref at tt failed with "timestep too small" on vd at 0.1 V. Later the search of clock at ss_cold (ss, 1.8 V, 27 °C, code 29) failed the same way 54 ns after en, and the wake deck at tt did too once the kick below was in but with 100 ps logic edges. In ngspice 45 the diode's sidewall depletion charge above fc·php (0.1 V for pw2nd) is computed with the bottom junction's F1 rather than its own, so the charge steps up by about a third of the sidewall capacitance times one volt, about 0.27 fC for the two units. A run can only cross the step in one timestep of at least ΔQ/I. In the clock case the start-up drove only 0.15 µA into vd at the crossing (a 1.8 ns step) while the rest of the circuit held the step near 40 ps. In a copy of that search deck, bigger capacitance on vd passed or failed with no pattern (15, 18, 22 and 25 µm sides passed, 20 µm failed), and so did tolerance options.
 
-Fix: a 0.13 pF MIM capacitor from core_en to vd (xck) kicks vd up by about 0.3 V on the enable edge, where the current is large, and also shortens the start. The 0.5 pF capacitor on vd stays to hold the threshold against comparator kickback (44 mV at tt without it). The wake bench's logic bridges use 300 ps edges, since with 100 ps edges the kick itself stalled at the step. The step is a property of the simulator's diode model, not of the silicon, so it stays a hazard for any new bench that powers the core down through vd = 0.1 V.
+Fix: a 0.13 pF MIM capacitor from core_en to vd (xck) kicks vd up by about 0.3 V on the enable edge, where the current is large, and also shortens the start. The 0.5 pF capacitor on vd (xcd) went in first for the supply-ramp case and stays to hold the threshold against comparator kickback. The wake bench's logic bridges use 300 ps edges. The step belongs to the simulator's diode model, not to the silicon, and the kick is a circuit change made for it, so it remains a hazard for any new bench that powers the core down through vd = 0.1 V.
 
 ## Frequency 18% high at the first code-16 resistance
 
-The first schematic ran at 1.179 MHz at tt and code 16 with R(16) = 259 kΩ. The charging sources deliver more than V_R/R, because the lvt PMOS copies at L = 2 µm see a much larger V_SD than the diode-connected mirror input and drain-induced barrier lowering raises their current.
+The first schematic ran at 1.179 MHz (osc at tt, code 16) with R(16) = 259 kΩ. The charging sources delivered more than V_R/R, because the lvt PMOS copies at L = 2 µm saw a much larger V_SD than the diode-connected mirror input, and drain-induced barrier lowering raised their current.
 
-Fix: R(16) raised to 308 kΩ in scripts/gen_rtim.py, which gave 1.002 MHz at tt (osc bench, schematic). The cause itself is the next entry, and its fix brought R(16) back to 256.9 kΩ.
+Fix: R(16) was raised to 308 kΩ in scripts/gen_rtim.py, which gave 1.002 MHz in osc at tt. The cause itself is the next entry, and its fix brought R(16) back to 256.9 kΩ.
 
 ## Frequency follows the supply and temperature
 
-At tt and code 16 the frequency was 0.958, 1.002 and 1.037 MHz at 1.6, 1.8 and 1.95 V, about ±4% against a ±1.0% budget for the supply term, and it rose 5.4% from 27 to 105 °C. The charging sources saw V_SD from about 1.2 to 1.8 V while the mirror input sat at its own V_SG near 0.4 V, so the copy ratio was 1.174, 1.213 and 1.241 over the three supplies.
+In copies of the osc bench at tt and code 16 (reltol 1e-3), the frequency was 0.958, 1.002 and 1.037 MHz at 1.6, 1.8 and 1.95 V, about ±4% against a ±1.0% budget for the supply term, and it rose 5.4% from 27 to 105 °C. The charging sources saw V_SD from about 1.2 to 1.8 V while the mirror input sat at its own V_SG near 0.4 V, so the copy ratio (one source unit over one mirror-input unit) was 1.174, 1.213 and 1.241 over the three supplies.
 
-Fix: each charging source has a pfet_01v8_lvt cascode whose gate (vcas) comes from a replica stack in hko_ref at one eighth of the current, which holds the source at a V_SD equal to the mirror input's V_SG. The copy ratio is now 0.9996 to 1.0017. With the ratio right the hot end still rose 2.8%, and the pair ratio K was lowered from 5 to 3 to null it, since the comparator also fires earlier when hot. R(16) went from 308 kΩ to 256.9 kΩ. Measured at the default reltol of 1e-3, tt and code 16 then give -1.37% and +0.91% at 1.6 and 1.95 V, and +0.32% and +0.88% at -40 and 105 °C against 27 °C.
+Fix: each charging source has a pfet_01v8_lvt cascode whose gate (vcas) comes from a replica stack in hko_ref at one eighth of the current, which holds the source at a V_SD equal to the mirror input's V_SG. The copy ratio is now 0.9996 to 1.0017. With the ratio right the hot end still rose 2.8%, and the pair ratio K was lowered from 5 to 3 to null it, since the comparator also fires earlier when hot. R(16) went from 308 kΩ to 256.9 kΩ. The same copies then give -1.37% and +0.91% at 1.6 and 1.95 V, and +0.32% and +0.88% at -40 and 105 °C, against 27 °C.
 
-The supply term still misses its budget at 1.6 V. About -0.9% of it is the comparator, whose trip offset moves from -9.7 to -17.3 mV from 1.6 to 1.95 V through channel-length modulation in its mirror and fold outputs. Longer channels there cut the DC drift to 3.6 mV but slowed the comparator to 44 ns and made the transient drift worse, so a comparator redesign is still to come. The reference adds about ±0.4%, because P1's V_SD is vdd minus vg.
+The supply term still misses its budget at 1.6 V, and no row fails for it (the clock row's worst point is 3.67%, README). About -0.9% of it is the comparator, whose trip offset in a DC copy of hko_comp moves from -9.7 to -17.3 mV from 1.6 to 1.95 V through channel-length modulation in its mirror and fold outputs. Longer channels there cut the DC drift to 3.6 mV but slowed the comparator to 44 ns and made the transient drift worse, so the comparator is still to be redesigned. The reference adds about ±0.4%, because P1's V_SD is vdd minus vg.
+
+## Cascode headroom in the replica bias
+
+A cascode on the mirror input itself, with vbp taken at its drain, was tried first in a copy of osc at ff_hot. There V_SG of the mirror input is only 0.15 V, so the input and its cascode could not both saturate (margins of -125 to -211 mV) and the copy ratio was 1.05. The input was left bare and only the charging sources were cascoded. In the replica stack xbs at w=1 l=4 kept 72 mV in osc at ss_cold, with vcas near 0.16 V, and w=4 l=4 for xbs and xbn gives 90 mV.
 
 ## Wake-up logic clocked twice by the input bridge
 
@@ -34,12 +38,20 @@ The first d_cosim bridge on clk_raw had a 0.45 to 0.55 vdd window. Verilog takes
 
 ## Trim bench set no code
 
-The first trim deck destroyed each operating-point plot before the alter commands that used its vectors, so every alter failed and all 32 runs ran at code 0 (0.750 MHz each). Fix: the alter commands run before the plot is destroyed.
-
-## Cascode headroom in the replica bias
-
-A cascode on the mirror input itself, with vbp taken at its drain, was tried first. At ff_hot V_SG of the mirror input is only 0.15 V, so the input and its cascode could not both saturate (margins of -125 to -211 mV) and the copy ratio was 1.05. The input was left bare and only the charging sources were cascoded. In the replica stack xbs at w=1 l=4 kept 72 mV at ss_cold, with vcas near 0.16 V, and w=4 l=4 for xbs and xbn gives 90 mV.
+The first trim deck destroyed each operating-point plot before the alter commands that used its vectors, so every alter failed and all 32 runs of trim at tt ran at code 0 (0.750 MHz each). Fix: the alter commands run before the plot is destroyed.
 
 ## Trim step over 2% from simulator tolerance
 
-The trim bench gave a largest step of 2.03% at tt, with steps scattered from 1.62% to 2.03%, while a DC run of hko_rtim alone gave exactly 1.94% on every resistor step. At the default reltol of 1e-3 each code's limit cycle carried its own timestep error of up to 0.4% of the period. Fix: every bench runs at reltol = 1e-4, which at a 2 ns step limit gives the same periods as a 0.5 ns limit to 0.01 ns (codes 15 and 16, 1018.86 and 1000.65 ns).
+Trim at tt gave a largest step of 2.03%, with steps scattered from 1.62% to 2.03%, while a DC copy of hko_rtim alone gave 1.94% on every resistor step. At the default reltol of 1e-3 each code's limit cycle carried its own timestep error of up to 0.4% of the period. Fix: every bench runs at reltol = 1e-4, which at a 2 ns step limit gave the same periods as a 0.5 ns limit to 0.01 ns (copies of trim at codes 15 and 16, 1018.86 and 1000.65 ns).
+
+## Start-up read as settled on a dead reference
+
+The first ref bench took each start time from the last 1% crossing of the run's own final value. A reference that never starts settles on its own dead level, so with the start-up disconnected the bench gave either a tiny start time or no value at all. Fix: the target is the operating point of the loop copy in the same deck, and each start time is the last sample outside its 1% band, so a dead reference reads as the whole 7 µs record. With the planted fault, ref at tt gives 7 µs.
+
+## Comparator margins not found at ff_hot
+
+Osc at ff_hot lost every figure because the pair and tail margins were read where ramp a crosses vd. The comparator fires a few millivolts early by design, so at ff_hot the ramp never reaches vd. Fix: the margins are read with the ramp at 95% of vd.
+
+## Too few edges at ss_cold
+
+Osc at ss_cold counted exactly 10 rising edges in its 14 µs run at 0.779 MHz, the least that "started" accepts, so a slower mismatch sample would have read as not started. Fix: the run is 18 µs long.

@@ -10,7 +10,8 @@ check: lint test rtl
 	@cat signoff/pending
 
 sim:
-	signoff sim $(CONFIG) osc --corner tt --samples 0 | grep -E '^ *(freq_mhz|duty_pct|idd_ua) '
+	signoff sim $(CONFIG) osc --corner tt --samples 0 > /dev/null
+	grep -E '^(freq_mhz|duty_pct|idd_ua) =' build/signoff/hokwakeosc.sim.osc/spec/osc/tt/run.log
 
 lint:
 	$(PYTHON) -m hokwakeosc.lint cells/*.spice benches/*.spice

@@ -2,19 +2,14 @@ hokwakeosc reference start-up and loop gain
 
 .param t_on=1u t_ramp=1u t_stop=8u
 
-* reference with its loads: timing resistor at code 16, both ramps held in reset, both comparators
+* the core with its loads: timing resistor at code 16, both ramps held in reset
 .subckt ref_loaded vdd vss core_en vbp vbpm vd rtop
-xref vdd vss core_en enb vbp vbpm vcas vd rtop hko_ref
+xcore vdd vss core_en enb rtop vdd vdd set_a set_b vd vg vbp vbpm vcas ramp_a ramp_b hko_core
 xrtim vdd vss rtop vss vss vss vss vdd hko_rtim
-xramp vdd vss enb vbp vcas vdd vdd ramp_a ramp_b hko_ramp
-xcomp_a vdd vss enb vbp ramp_a vd set_a hko_comp
-xcomp_b vdd vss enb vbp ramp_b vd set_b hko_comp
 cset_a set_a vss 20f
 cset_b set_b vss 20f
-cw_vbp vbp vss 40f
-cw_vcas vcas vss 20f
-cw_vd vd vss 40f
 cw_rtop rtop vss 20f
+cw_enb enb vss 30f
 .ends ref_loaded
 
 * start from an en edge
@@ -35,12 +30,9 @@ xloop vdd_loop 0 vdd_loop vbp_loop vbpm_loop vd_loop rtop_loop ref_loaded
 lbreak vbp_loop vbpm_loop 1g
 cbreak vbpm_loop loop_drive 1
 vloop loop_drive 0 dc 0 ac 1
-.nodeset v(vbp_loop)={vdd-0.42} v(xloop.xref.vg)=1.15 v(vd_loop)=0.6 v(rtop_loop)=0.65
+.nodeset v(vbp_loop)={vdd-0.42} v(xloop.vg)=1.15 v(vd_loop)=0.6 v(rtop_loop)=0.65
 
 .save i(vsupply_en) v(vd_en) v(rtop_en) v(vd_ramp) v(rtop_ramp) v(vdd_ramp) v(vbp_loop) v(vbpm_loop) v(vd_loop) v(rtop_loop)
-.save @m.xedge.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xedge.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xedge.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xedge.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xedge.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xedge.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .tran 2n {t_stop}
 
 .control
@@ -61,16 +53,12 @@ let start_ramp_us = 1e6 * (max(vecmax(out_vd_ramp * time), vecmax(out_rtop_ramp 
 let start_us = max(start_en_us, start_ramp_us)
 let settled = (out_vd_en[last] + out_rtop_en[last] + out_vd_ramp[last] + out_rtop_ramp[last]) eq 0
 
-* saturation margins at the end of the run
-let margin_m1_mv = 1e3 * (abs(@m.xedge.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vds][last]) - abs(@m.xedge.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat][last]))
-let margin_m2_mv = 1e3 * (abs(@m.xedge.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds][last]) - abs(@m.xedge.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat][last]))
-let margin_p1_mv = 1e3 * (abs(@m.xedge.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vds][last]) - abs(@m.xedge.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]))
 let v_d = v(vd_en)[last]
 let v_r = v(rtop_en)[last]
 meas tran supply avg i(vsupply_en) from=7e-6 to=8e-6
 let supply_ua = -1e6 * supply
 print supply_ua
-print start_us start_en_us start_ramp_us settled margin_m1_mv margin_m2_mv margin_p1_mv v_d v_r
+print start_us start_en_us start_ramp_us settled v_d v_r
 
 ac dec 20 1k 1g
 let return_ratio = mag(v(vbp_loop) / v(vbpm_loop))

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hokwakeosc import measure, search
+from hokwakeosc import measure, search, trim
 from hokwakeosc.runner import SimulationError, read_wrdata
 
 RTL = ROOT / "rtl" / "hko_wake.sv"
@@ -35,24 +35,20 @@ def build_logic(folder):
 
 
 def wake_deck(header, netlist, vdd, code):
-    levels = search.trim_bits(code)
-    trim = "\n".join(f"v{name} {name} 0 {level * vdd:g}" for name, level in levels.items())
     v = f"{vdd:g}"
     return f"""hokwakeosc wake-up with the logic in d_cosim
 .include {header}
 .include {netlist}
 .include {search.TOP}
 .include {WAKE_LOGIC}
+.param code={trim.checked_code(code)}
+.include {search.OSCILLATOR}
 
-vsupply vdd 0 {v}
 vrst rst_n 0 pwl(0 0 {T_RESET:g} 0 {T_RESET + 2e-9:g} {v})
 ven en 0 pwl(0 0 {T_ON:g} 0 {T_ON + 2e-9:g} {v} {T_PULSE:g} {v} {T_PULSE + 2e-9:g} 0
 + {T_PULSE + PULSE_WIDTH:g} 0 {T_PULSE + PULSE_WIDTH + 2e-9:g} {v})
-{trim}
 
 xlogic vdd 0 rst_n en clk_raw core_en clk_out clock_ok hko_wake_cosim
-xosc vdd 0 core_en t0 t1 t2 t3 t4 clk_raw hokwakeosc
-cclk clk_raw 0 20f
 cout clk_out 0 20f
 
 .save v(en) v(clk_raw) v(clk_out) v(clock_ok) v(core_en)

@@ -25,9 +25,4 @@ xcap_a1 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ two units of about
 xcap_b1 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcap_b2 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcap_a2 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-
-* wire loads, estimated
-cw_ramp_a ramp_a vss 20f
-cw_ramp_b ramp_b vss 20f
-cw_vbp vbp vss 15f
 .ends hko_ramp

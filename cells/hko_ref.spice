@@ -1,4 +1,4 @@
-.subckt hko_ref vdd vss core_en enb vbp vbpm vcas vd rtop
+.subckt hko_ref vdd vss core_en enb vbp vbpm vcas vd vg rtop
 
 * enable inverter
 xie_p enb core_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,9 +61,4 @@ xsk vbp su vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 * power-down clamps
 xcu vbp core_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcg vg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads, estimated
-cw_vbp vbp vss 30f
-cw_vd vd vss 30f
-cw_vg vg vss 10f
 .ends hko_ref

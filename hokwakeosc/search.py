@@ -20,6 +20,7 @@ from hokwakeosc.runner import SimulationError, check_log, read_log, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "hokwakeosc.spice"
+OSCILLATOR = ROOT / "benches" / "oscillator.spice"
 
 SEARCH_VDD = 1.8
 SEARCH_TEMP = 27
@@ -290,18 +291,11 @@ def oscillator_deck(header, netlist, vdd):
 .include {header}
 .include {netlist}
 .include {TOP}
+.param code=16
+.include {OSCILLATOR}
 
-vsupply vdd 0 {vdd:g}
 ven en_drive 0 pwl(0 0 1u 0 1.002u {vdd:g})
 ren en_drive core_en 1k
-vt4 t4 0 {vdd:g}
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
-
-xosc vdd 0 core_en t0 t1 t2 t3 t4 clk_raw hokwakeosc
-cclk clk_raw 0 20f
 
 .save v(clk_raw)
 .end

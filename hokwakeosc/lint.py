@@ -6,13 +6,21 @@ word "sleep" or "off-state" in any case.
 A first line that starts with a dot is read as a statement rather than a title, as in a
 cell file that opens with .subckt.
 
-Usage: python3 -m hokwakeosc.lint FILE...
+A file named after --extracted is a layout extraction that benches simulate. Magic writes
+each pw2nd diode there with area and perimeter only, so every such line must also carry
+rs_int=0 (the schematic cells set it by hand).
+
+Usage: python3 -m hokwakeosc.lint FILE... [--extracted FILE...]
 """
 
 import re
 import sys
 
 DIODE_MODEL = "sky130_fd_pr__diode_"
+PW2ND_MODEL = "sky130_fd_pr__diode_pw2nd_05v5"
+
+# a square millimetre and its perimeter, far above any junction of this die
+LARGEST = {"area": 1e6, "perim": 4e3}
 OFF_STATE_TITLE = re.compile(r"\b(sleep|off-state)\b", re.IGNORECASE)
 PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^{}]*\}|[^\s{}=]+)")
 BARE_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -63,8 +71,9 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
 
 
-def geometry_problem(name, value):
+def geometry_problem(name, value, largest):
     """Reason why a diode area or perimeter value is not in square microns or microns, or None."""
+    too_large = f"{name}={value} is too large to be in microns, like a symbol's default"
     if value.startswith("{"):
         for number in NUMBER_IN_EXPRESSION.finditer(value):
             literal = float(number.group(1) + (number.group(2) or ""))
@@ -72,6 +81,8 @@ def geometry_problem(name, value):
                 return f"{name}={value} has a unit suffix, give square microns or microns as bare numbers"
             if 0 < literal < 1e-3:
                 return f"{name}={value} looks like metres, give square microns or microns"
+            if literal > largest:
+                return too_large
         return None
     if spice_number(value) is not None and not BARE_NUMBER.fullmatch(value):
         return f"{name}={value} has a unit suffix, give square microns or microns as bare numbers"
@@ -79,10 +90,12 @@ def geometry_problem(name, value):
         return f"{name}={value} is not a number"
     if float(value) < 1e-3:
         return f"{name}={value} looks like metres or is not positive, give square microns or microns"
+    if float(value) > largest:
+        return too_large
     return None
 
 
-def check_diode(statement):
+def check_diode(statement, extracted=False):
     parameters = {key.lower(): value for key, value in PARAMETER.findall(statement)}
     if statement.count("{") != statement.count("}"):
         return ["unbalanced braces"]
@@ -101,9 +114,15 @@ def check_diode(statement):
         if not given:
             problems.append(f"kit diode {words[0]} has no {' or '.join(k + '=' for k in keys)}")
             continue
-        problem = geometry_problem(given[0], parameters[given[0]])
+        problem = geometry_problem(given[0], parameters[given[0]], LARGEST[name])
         if problem:
             problems.append(f"kit diode {words[0]}: {problem}")
+
+    # the model's default rs_int leaves a 1e10 S node that stalls every run from power-down
+    if extracted and model.lower() == PW2ND_MODEL:
+        resistance = parameters.get("rs_int")
+        if resistance is None or spice_number(resistance) != 0:
+            problems.append(f"kit diode {words[0]} in an extraction has no rs_int=0")
     return problems
 
 
@@ -120,7 +139,7 @@ def check_gmin(statements):
     return "off-state bench does not set .option gmin=1e-15"
 
 
-def check_text(text):
+def check_text(text, extracted=False):
     """Return (line number, reason) of each problem in a deck's text."""
     lines = text.splitlines()
     if not lines or not text.strip():
@@ -140,7 +159,7 @@ def check_text(text):
         elif lowered.startswith(".endc"):
             in_control = False
         elif not in_control and lowered[0] in "xd":
-            problems.extend((number, reason) for reason in check_diode(statement))
+            problems.extend((number, reason) for reason in check_diode(statement, extracted))
 
     if has_title(lines) and OFF_STATE_TITLE.search(lines[0]):
         reason = check_gmin(statements)
@@ -149,22 +168,26 @@ def check_text(text):
     return sorted(problems)
 
 
-def check_file(path):
+def check_file(path, extracted=False):
     try:
         with open(path, encoding="utf-8") as deck:
             text = deck.read()
     except (OSError, UnicodeDecodeError) as error:
         return [(0, f"cannot read: {error}")]
-    return check_text(text)
+    return check_text(text, extracted)
 
 
 def main(arguments):
-    if not arguments:
-        print("usage: python3 -m hokwakeosc.lint FILE...", file=sys.stderr)
+    files, extractions = list(arguments), []
+    if "--extracted" in files:
+        split = files.index("--extracted")
+        files, extractions = files[:split], files[split + 1:]
+    if not extractions and (not files or "--extracted" in arguments):
+        print("usage: python3 -m hokwakeosc.lint FILE... [--extracted FILE...]", file=sys.stderr)
         return 2
     failed = False
-    for path in arguments:
-        for number, reason in check_file(path):
+    for path, extracted in [(path, False) for path in files] + [(path, True) for path in extractions]:
+        for number, reason in check_file(path, extracted):
             print(f"{path}:{number}: {reason}")
             failed = True
     return 1 if failed else 0

@@ -155,3 +155,40 @@ def test_every_file_is_reported():
     assert result.returncode == 1
     reported = {line.split(":")[0] for line in result.stdout.splitlines()}
     assert reported == {str(bad), str(CASES / "lint_sleep_no_gmin.cir")}
+
+
+def test_diode_too_large_for_microns_fails():
+    path = CASES / "lint_diode_large.spice"
+    result = run_lint(path)
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    for number, value in ((3, "area=1e12"), (3, "perim=4e6"), (4, "perim=4e6"), (5, "area={1e12*1}")):
+        assert any(line.startswith(f"{path}:{number}: ") and value in line for line in lines), value
+    assert len(lines) == 4
+
+
+def test_extraction_needs_rs_int_on_pw2nd():
+    path = CASES / "lint_extracted_rs_int.spice"
+    result = run_lint("--extracted", path)
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == [
+        f"{path}:4: kit diode X1 in an extraction has no rs_int=0",
+        f"{path}:5: kit diode X2 in an extraction has no rs_int=0",
+    ]
+
+
+def test_rs_int_is_asked_only_of_extractions():
+    assert run_lint(CASES / "lint_extracted_rs_int.spice").returncode == 0
+    assert run_lint(CASES / "lint_diode_ok.spice", "--extracted", CASES / "lint_extracted_rs_int.spice").returncode == 1
+
+
+def test_extracted_flag_without_file_is_an_error():
+    assert run_lint(CASES / "lint_diode_ok.spice", "--extracted").returncode == 2
+    assert run_lint("--extracted").returncode == 2
+
+
+def test_missing_extraction_fails():
+    path = CASES / "absent_extraction.spice"
+    result = run_lint("--extracted", path)
+    assert result.returncode == 1
+    assert result.stdout.startswith(f"{path}:0: cannot read")

@@ -44,7 +44,8 @@ def reference_with(text, collector):
 
 def ref_figures(copy, corner):
     """Run the ref bench in copy at corner and return its supply current and V_D."""
-    command = ["signoff", "sim", "signoff/hokwakeosc.toml", "ref", "--corner", corner, "--samples", "0"]
+    # the stand-in changes the schematic only, so the drawn core's extraction is left out
+    command = ["signoff", "sim", "signoff/hokwakeosc.toml", "ref", "--corner", corner, "--samples", "0", "--schematic"]
     result = subprocess.run(command, cwd=copy, capture_output=True, text=True)
     log = copy / "build" / "signoff" / "hokwakeosc.sim.ref" / "spec" / "ref" / corner / "run.log"
     if result.returncode != 0 or not log.is_file():

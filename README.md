@@ -4,6 +4,8 @@ hokwakeosc is a 1 MHz relaxation-oscillator hard macro on SKY130 that serves as 
 
 Two MIM capacitors are charged in turn by a current that one pw2nd diode voltage sets across a res_high_po timing resistor, and each ramp is compared with that same diode voltage. The diode's spread cancels and the period follows R·C. The pair ratio K of the self-biased reference adds a PTAT term that nulls the resistor's tempco, and the trim taps are geometric (1.95% a step).
 
+The timing resistor has no res_generic_po segment. In the kit's ngspice models the res_high_po body has a first-order tempco of +0.514e-3/K and res_generic_po one of +0.892e-3/K, so both are positive and a series segment of the second can only add to the first. The null is set instead by the pair ratio K, since V_R = V_D + n·U_T·ln K makes V_D/V_R fall with temperature while R rises.
+
 ```
               t[4:0]
                  |

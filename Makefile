@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG = signoff/hokwakeosc.toml
+JOBS ?= 3
 VVP = build/rtl/hko_wake.vvp
 
-.PHONY: check sim lint test rtl npn clean
+.PHONY: check sim lint test rtl npn trim-margin crossings margins layout-gds layout layout-check layout-png clean
 
 check: lint test rtl
 	signoff run $(CONFIG)
@@ -32,6 +33,38 @@ rtl: $(VVP)
 
 npn:
 	$(PYTHON) scripts/npn_standin.py
+
+trim-margin:
+	$(PYTHON) scripts/trim_margin.py -j $(JOBS)
+
+crossings:
+	$(PYTHON) scripts/crossings.py -j $(JOBS)
+
+margins:
+	$(PYTHON) scripts/margins.py -j $(JOBS)
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout-gds:
+	rm -f build/layout/hko_core.gds build/layout/hko_core.mag
+	mkdir -p build/layout
+	$(MAGIC) layout/hko_core.tcl < /dev/null > build/layout/magic.log 2>&1; tail -1 build/layout/magic.log
+	test -s build/layout/hko_core.gds
+	test -s build/layout/hko_core.mag
+
+# signoff extract checks the named file while extracted is set, so it runs with the key empty
+layout: layout-gds
+	rm -f build/layout/hko_core.extracted.spice
+	signoff extract signoff/hko_core.toml hko_core -D extracted= --to build/layout/extract --out build/layout/extract_run
+	$(PYTHON) scripts/extract_core.py build/layout/extract/hko_core.spice build/layout/hko_core.extracted.spice --diodes 2
+	$(MAKE) layout-check
+
+layout-check:
+	$(MAGIC) scripts/check_dnw_tie.tcl < /dev/null 2>&1 | grep '^dnw tie' | tee build/layout/dnw_tie.log
+	grep -q '^dnw tie: pass' build/layout/dnw_tie.log
+
+layout-png:
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/hko_core.gds doc/hko_core.png
 
 clean:
 	rm -rf build

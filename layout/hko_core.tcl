@@ -1,0 +1,613 @@
+# hko_core layout from the kit's device generators, wired with straight metal.
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/hko_core.tcl
+
+set out_dir build/layout
+file mkdir $out_dir
+
+# device sizes
+# mirror row (xp2, xp1, xsrc_a, xsrc_b and the end dummies)
+set size(mirror)      {w 50 l 2}
+set size(cascode)     {w 40 l 2}
+set size(header)      {w 10 l 0.5}
+set size(bias_header) {w 2 l 0.5}
+set size(replica)     {w 25 l 2}
+set size(replica_cas) {w 5 l 2}
+set size(bias_nmos)   {w 4 l 4}
+# m1:m2 pair, drawn as half units of the schematic's w=20
+set size(pair_half)   {w 10 l 2}
+set size(startup_p)   {w 0.42 l 8}
+set size(startup_n)   {w 2 l 0.5}
+set size(startup_k)   {w 1 l 1}
+set size(small_n)     {w 0.5 l 0.5}
+set size(clamp)       {w 1 l 0.5}
+set size(reset)       {w 4 l 0.5}
+set size(diode)       {w 3 l 3}
+set size(cap_unit)    {w 22.2 l 22.2}
+set size(cap_hold)    {w 15 l 15}
+set size(cap_kick)    {w 8 l 8}
+
+# comparator (hko_comp), used twice
+set size(c_en_p)      {w 0.42 l 0.5}
+set size(c_en_n)      {w 0.42 l 0.5}
+set size(c_tail_sw)   {w 12.5 l 0.5}
+set size(c_tail)      {w 25 l 1}
+# input pair, each side drawn as two halves of the schematic's w=33
+set size(c_input)     {w 16.5 l 0.5}
+set size(c_fold)      {w 6 l 0.7}
+set size(c_foot)      {w 10 l 0.5}
+set size(c_mirror)    {w 4 l 0.5}
+set size(c_mirror_out) {w 4.8 l 0.5}
+set size(c_park)      {w 0.42 l 0.5}
+set size(c_clamp)     {w 0.42 l 0.15}
+set size(c_gain_sw)   {w 10 l 0.5}
+set size(c_gain_load) {w 25 l 1}
+set size(c_gain)      {w 2 l 0.5}
+set size(c_pullup)    {w 0.42 l 0.5}
+set size(c_out_p)     {w 1.5 l 0.25}
+set size(c_out_n)     {w 0.5 l 0.15}
+
+set kind(p)  sky130_fd_pr__pfet_01v8
+set kind(pl) sky130_fd_pr__pfet_01v8_lvt
+set kind(n)  sky130_fd_pr__nfet_01v8
+set kind(nl) sky130_fd_pr__nfet_01v8_lvt
+
+# drawing rules
+set item_gap 0.8
+set track_pitch 1.0
+set riser_pitch 1.2
+set quiet_clearance 3
+set channel_margin 1.5
+
+# helpers
+proc fmt {v} {return [format %.3f [expr {round($v * 200.0) / 200.0}]]}
+
+proc bx {x1 y1 x2 y2} {
+    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    bx [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+proc via1 {x y} {bx [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]; sky130::via1_draw}
+proc via2 {x y} {bx [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]; sky130::via2_draw}
+proc via3 {x y} {bx [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]; sky130::via3_draw}
+
+proc i2um {v} {return [expr {$v * [magic::i2u 1]}]}
+
+proc layer_bbox {layer} {
+    bx -200 -200 200 200
+    select clear
+    select area $layer
+    set b [select bbox]
+    select clear
+    return [lmap v $b {i2um $v}]
+}
+
+# substrate or well tie strip, contacts up to metal1
+proc tap_paint {type x1 y1 x2 y2} {
+    if {$type eq "n"} {set diff nsubdiff; set contact nsubdiffcont} else {set diff psubdiff; set contact psubdiffcont}
+    rect $diff $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect li [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect mcon [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect m1 [expr {$x1 + 0.09}] [expr {$y1 + 0.09}] [expr {$x2 - 0.09}] [expr {$y2 - 0.09}]
+}
+
+# one cell for each device size, drawn at its origin by the generator
+set cell_count 0
+proc device_cell {type params} {
+    global cell_count geometry
+    set key "$type $params"
+    if {[info exists geometry($key)]} {return $key}
+    set name hko_dev_[incr cell_count]
+    load $name -silent
+    box values 0 0 0 0
+    sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
+    set all [layer_bbox *]
+    if {[string match *cap_mim* $type]} {
+        set geometry($key) [dict create cell $name bbox $all \
+            plate [layer_bbox mimcapcontact] bottom [layer_bbox via3]]
+    } elseif {[string match *diode* $type]} {
+        set geometry($key) [dict create cell $name bbox $all]
+    } else {
+        set diff_contact [expr {[string match *pfet* $type] ? "pdiffc" : "ndiffc"}]
+        lassign [layer_bbox $diff_contact] x1 y1 x2 y2
+        lassign [layer_bbox polycont] gx1 gy1 gx2 gy2
+        set geometry($key) [dict create cell $name bbox $all \
+            left [expr {$x1 + 0.085}] right [expr {$x2 - 0.085}] top $y2 \
+            gate_x [expr {($gx1 + $gx2) / 2}] gate_y [expr {($gy1 + $gy2) / 2 - 0.05}]]
+    }
+    return $key
+}
+
+# row items
+proc mos {type size_name left gate right} {
+    global kind size
+    set params [dict merge $size($size_name) {nf 1 guard 0 topc 0 botc 1}]
+    return [list mos [device_cell $kind($type) $params] $left $gate $right]
+}
+proc tap {type net} {return [list tap $type $net]}
+proc gap {width} {return [list gap $width]}
+proc diode {anode cathode} {
+    global size
+    return [list diode [device_cell sky130_fd_pr__diode_pw2nd_05v5 $size(diode)] $anode $cathode]
+}
+proc cap {size_name top bottom} {
+    global size
+    return [list cap [device_cell sky130_fd_pr__cap_mim_m3_1 $size($size_name)] $top $bottom]
+}
+
+# comparator rows, side a as written, side b mirrored about the vertical axis
+proc comp_net {side net} {
+    switch -- $net {
+        vdd - vss - enb - vbp - vd {return $net}
+        inp {return ramp_$side}
+        out {return set_$side}
+        default {return ${side}_$net}
+    }
+}
+proc comp_items {side items} {
+    set result {}
+    foreach item $items {
+        if {[lindex $item 0] eq "mos"} {
+            lassign $item tag cell left gate right
+            lappend result [list mos $cell [comp_net $side $left] [comp_net $side $gate] [comp_net $side $right]]
+        } elseif {[lindex $item 0] eq "tap"} {
+            lappend result [list tap [lindex $item 1] [comp_net $side [lindex $item 2]]]
+        } else {
+            lappend result $item
+        }
+    }
+    if {$side eq "b"} {
+        set mirrored {}
+        foreach item [lreverse $result] {
+            if {[lindex $item 0] eq "mos"} {
+                lassign $item tag cell left gate right
+                set item [list mos $cell $right $gate $left]
+            }
+            lappend mirrored $item
+        }
+        set result $mirrored
+    }
+    return $result
+}
+
+set comp_nmos [list \
+    [tap p vss] \
+    [mos n c_en_n en enb vss] \
+    [mos n c_clamp first enb vss] \
+    [mos n c_out_n out second vss] \
+    [mos n c_foot foot en vss] \
+    [mos nl c_gain second first foot] \
+    [mos nl c_fold first fold_p foot] \
+    [mos nl c_fold fold_p fold_p vss] \
+    [tap p vss] \
+    [mos nl c_fold fold_n fold_n vss] \
+    [mos nl c_fold mirror fold_n foot] \
+    [tap p vss]]
+
+# the pair sits in its own n-well on the common source, ABBA between dummies
+set comp_pmos [list \
+    [tap n vdd] \
+    [mos p c_en_p en enb vdd] \
+    [mos p c_park mirror en vdd] \
+    [mos p c_mirror mirror mirror vdd] \
+    [mos p c_mirror_out first mirror vdd] \
+    [mos p c_pullup second en vdd] \
+    [mos p c_out_p out second vdd] \
+    [mos p c_gain_sw gain_supply enb vdd] \
+    [mos pl c_gain_load second vbp gain_supply] \
+    [tap n vdd] \
+    [mos p c_tail_sw tail_supply enb vdd] \
+    [mos pl c_tail tail vbp tail_supply] \
+    [mos pl c_tail tail vbp tail_supply] \
+    [mos pl c_tail tail vbp tail_supply] \
+    [mos pl c_tail tail vbp tail_supply] \
+    [mos pl c_tail tail vbp tail_supply] \
+    [tap n vdd] \
+    [gap 3] \
+    [tap n tail] \
+    [mos pl c_input tail tail tail] \
+    [mos pl c_input fold_p inp tail] \
+    [mos pl c_input fold_n vd tail] \
+    [mos pl c_input fold_n vd tail] \
+    [mos pl c_input fold_p inp tail] \
+    [mos pl c_input tail tail tail] \
+    [tap n tail]]
+
+# mirror row in common centroid, groups 1 to 4 = xp2, xp1, xsrc_a, xsrc_b
+set mirror_group(1) {vbp vbp s2}
+set mirror_group(2) {vg vbpm s1}
+set mirror_group(3) {cas_a vbp src_a}
+set mirror_group(4) {cas_b vbp src_b}
+set mirror_items [list [tap n vdd] [mos pl mirror vdd vdd vdd]]
+# an n-tap after every fourth unit keeps each p-diffusion within 15 um of a tap (LU.3)
+set unit 0
+foreach group {1 2 3 4 4 3 2 1 1 2 3 4 4 3 2 1} {
+    lassign $mirror_group($group) drain gate source
+    lappend mirror_items [mos pl mirror $drain $gate $source]
+    if {[incr unit] % 4 == 0 && $unit < 16} {lappend mirror_items [tap n vdd]}
+}
+lappend mirror_items [mos pl mirror vdd vdd vdd] [tap n vdd]
+
+# rows from the bottom: capacitors, reference nmos, comparator nmos, comparator pmos, mirror
+set rows {}
+# caps a b b a share one centroid, the hold and kick caps sit at the end;
+# the gaps hold capm 1.34 um from the next bottom plate (capm.11)
+lappend rows [list \
+    [cap cap_unit ramp_a vss] [gap 1] [cap cap_unit ramp_b vss] [gap 1] \
+    [cap cap_unit ramp_b vss] [gap 1] [cap cap_unit ramp_a vss] [gap 1] \
+    [cap cap_hold vd vss] [gap 1] [cap cap_kick core_en vd]]
+
+# the deep n-well of the diodes keeps 7.5 um from every other device
+lappend rows [list \
+    [tap p vss] \
+    [mos n small_n enb core_en vss] \
+    [mos n clamp vg enb vss] \
+    [mos n startup_n su vg vss] \
+    [mos n small_n su enb vss] \
+    [mos n startup_k vbp su vss] \
+    [mos n small_n vcas enb vss] \
+    [mos n bias_nmos vbn vbn vss] \
+    [mos n bias_nmos vcas vbn vss] \
+    [tap p vss] \
+    [mos nl pair_half vbp vg rtop] \
+    [mos nl pair_half rtop vg vbp] \
+    [mos nl pair_half vbp vg rtop] \
+    [mos nl pair_half vg vg vd] \
+    [mos nl pair_half vd vg vg] \
+    [mos nl pair_half rtop vg vbp] \
+    [mos nl pair_half vbp vg rtop] \
+    [mos nl pair_half rtop vg vbp] \
+    [tap p vss] \
+    [mos n reset ramp_a rst_a vss] \
+    [mos n reset vss rst_b ramp_b] \
+    [tap p vss] \
+    [gap 8] \
+    [diode vd vss] \
+    [gap 8] \
+    [diode vd vss]]
+
+lappend rows [concat [comp_items a $comp_nmos] [list [gap 4]] [comp_items b $comp_nmos]]
+lappend rows [concat [comp_items a $comp_pmos] [list [gap 3]] [comp_items b $comp_pmos]]
+
+# replica, headers and switches on the left of the mirror, cascodes on the right
+lappend rows [concat [list \
+    [tap n vdd] \
+    [mos p clamp enb core_en vdd] \
+    [mos p clamp vbp core_en vdd] \
+    [mos p startup_p su enb vdd] \
+    [mos p bias_header bias_supply enb vdd] \
+    [tap n vdd] \
+    [mos pl replica vbn vbp bias_supply] \
+    [mos pl replica replica replica bias_supply] \
+    [mos pl replica_cas vcas vcas replica] \
+    [tap n vdd] \
+    [mos p header s2 enb vdd] \
+    [mos p header s1 enb vdd] \
+    [mos p header src_a enb vdd] \
+    [mos p header src_b enb vdd]] \
+    $mirror_items \
+    [list [mos pl cascode ramp_a vcas cas_a] [mos pl cascode cas_b vcas ramp_b] [tap n vdd]]]
+
+# item sizes, then x positions with every row centred on the axis
+proc item_size {item} {
+    global geometry
+    switch -- [lindex $item 0] {
+        gap {return [list [lindex $item 1] 0]}
+        tap {return {0.6 0}}
+        diode {return {8.8 8.8}}
+        default {
+            lassign [dict get $geometry([lindex $item 1]) bbox] x1 y1 x2 y2
+            return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+        }
+    }
+}
+
+set row_count [llength $rows]
+for {set r 0} {$r < $row_count} {incr r} {
+    set items [lindex $rows $r]
+    set width 0
+    set height 2
+    foreach item $items {
+        lassign [item_size $item] w h
+        set width [expr {$width + $w + $item_gap}]
+        set height [expr {max($height, $h)}]
+    }
+    set width [expr {$width - $item_gap}]
+    set row_height($r) $height
+    set x [expr {-$width / 2}]
+    set placed {}
+    foreach item $items {
+        lassign [item_size $item] w h
+        lappend placed [list [expr {$x + $w / 2}] $w $item]
+        set x [expr {$x + $w + $item_gap}]
+    }
+    set row_items($r) $placed
+    set row_width($r) $width
+}
+
+# terminals relative to the row bottom: net x y direction layer
+proc item_terminals {r placed} {
+    global geometry row_height
+    lassign $placed x w item
+    set terminals {}
+    switch -- [lindex $item 0] {
+        tap {
+            lappend terminals [list [lindex $item 2] $x [expr {$row_height($r) - 0.25}] up m2]
+        }
+        mos {
+            lassign $item tag key left gate right
+            set g $geometry($key)
+            lassign [dict get $g bbox] bx1 by1 bx2 by2
+            set oy [expr {-$by1}]
+            set top [expr {$oy + [dict get $g top]}]
+            set xl [expr {$x + [dict get $g left]}]
+            set xr [expr {$x + [dict get $g right]}]
+            lappend terminals [list $left $xl [expr {$top - 0.13}] up m2]
+            # below l=0.25 two via pads side by side break the metal1 spacing, so the
+            # right one is raised above the diffusion on a metal1 extension
+            if {$xr - $xl < 0.5} {
+                lappend terminals [list $right $xr [expr {$top + 0.4}] up m2 raised]
+            } else {
+                lappend terminals [list $right $xr [expr {$top - 0.13}] up m2]
+            }
+            lappend terminals [list $gate [expr {$x + [dict get $g gate_x]}] \
+                [expr {$oy + [dict get $g gate_y]}] down m2]
+        }
+        diode {
+            lassign $item tag key anode cathode
+            lappend terminals [list $cathode $x 4.4 up m2]
+            lappend terminals [list $anode [expr {$x + 2.7}] 7.1 up m2]
+        }
+        cap {
+            lassign $item tag key top bottom
+            set g $geometry($key)
+            lassign [dict get $g bbox] bx1 by1 bx2 by2
+            set oy [expr {-$by1}]
+            lassign [dict get $g plate] px1 py1 px2 py2
+            lassign [dict get $g bottom] vx1 vy1 vx2 vy2
+            lappend terminals [list $top [expr {$x + ($px1 + $px2) / 2}] [expr {$oy + $py2 - 0.5}] up m4]
+            lappend terminals [list $bottom [expr {$x + ($vx1 + $vx2) / 2}] [expr {$oy + $vy2 - 0.5}] up m4]
+        }
+    }
+    return $terminals
+}
+
+# channel c lies above row c: its lower tracks take row c's drains and sources,
+# its upper tracks take row c+1's gates
+for {set r 0} {$r < $row_count} {incr r} {
+    set row_terminals($r) {}
+    foreach placed $row_items($r) {
+        foreach t [item_terminals $r $placed] {
+            lappend row_terminals($r) $t
+            set net [lindex $t 0]
+            if {[lindex $t 3] eq "up"} {set half "$r lo"} else {set half "[expr {$r - 1}] hi"}
+            dict lappend channel_nets $half $net
+        }
+    }
+}
+foreach half [dict keys $channel_nets] {
+    dict set channel_nets $half [lsort -unique [dict get $channel_nets $half]]
+    foreach net [dict get $channel_nets $half] {dict lappend net_halves $net $half}
+}
+
+# rows and channels stacked from the bottom
+set y 0
+for {set r 0} {$r < $row_count} {incr r} {
+    set row_y($r) $y
+    set base [expr {$y + $row_height($r) + $channel_margin}]
+    set index 0
+    foreach half [list "$r lo" "$r hi"] {
+        if {![dict exists $channel_nets $half]} continue
+        foreach net [dict get $channel_nets $half] {
+            dict set track_y "$half" $net [expr {$base + $index * $track_pitch}]
+            incr index
+        }
+    }
+    set y [expr {$base + ($index - 1) * $track_pitch + $channel_margin + 1.0}]
+}
+set top_y $y
+
+# nets on more than one channel half get a metal4 riser near the middle of their
+# terminals, stepped aside where it would meet another riser or a capacitor strap
+set left_edge 0
+set right_edge 0
+for {set r 0} {$r < $row_count} {incr r} {
+    set left_edge [expr {min($left_edge, -$row_width($r) / 2)}]
+    set right_edge [expr {max($right_edge, $row_width($r) / 2)}]
+    foreach t $row_terminals($r) {
+        lassign $t net x y dir layer
+        lappend net_x($net) $x
+        if {$layer eq "m4"} {
+            lappend occupied [list $x [expr {$row_y($r) + $y}] [dict get $track_y "$r lo" $net] 0]
+        }
+    }
+}
+
+# every femtofarad on a ramp adds to its timing capacitor, so the ramp risers keep clear
+set quiet_risers {ramp_a ramp_b}
+
+proc riser_free {x y1 y2 clearance} {
+    global occupied riser_pitch
+    foreach o $occupied {
+        lassign $o ox oy1 oy2 oclearance
+        if {$y1 > $oy2 + 1 || $y2 < $oy1 - 1} continue
+        if {abs($x - $ox) < $riser_pitch + max($clearance, $oclearance)} {return 0}
+    }
+    return 1
+}
+
+set risers [lsort [dict keys $net_halves]]
+set risers [concat $quiet_risers [lmap net $risers {expr {$net in $quiet_risers ? [continue] : $net}}]]
+foreach net $risers {
+    if {[llength [dict get $net_halves $net]] < 2} continue
+    set ys [lmap half [dict get $net_halves $net] {dict get $track_y $half $net}]
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    set xs [lsort -real $net_x($net)]
+    set middle [lindex $xs [expr {[llength $xs] / 2}]]
+    set clearance [expr {$net in $quiet_risers ? $quiet_clearance : 0}]
+    for {set step 0} {$step < 400} {incr step} {
+        set x [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $riser_pitch}]
+        if {[riser_free $x $y1 $y2 $clearance]} break
+    }
+    if {$step == 400} {error "no room for the riser of $net"}
+    set riser_x($net) $x
+    lappend occupied [list $x $y1 $y2 $clearance]
+    set left_edge [expr {min($left_edge, $x)}]
+    set right_edge [expr {max($right_edge, $x)}]
+}
+set ring_left [expr {$left_edge - 4}]
+set ring_right [expr {$right_edge + 4}]
+set ring_bottom -4
+set ring_top [expr {$top_y + 2}]
+
+# devices, with one n-well over each p-type group between gaps
+load hko_core_parts -silent
+for {set r 0} {$r < $row_count} {incr r} {
+    set y0 $row_y($r)
+    set h $row_height($r)
+    set group_x1 {}
+    set group_well 0
+    foreach placed [concat $row_items($r) [list [list 0 0 {gap 0}]]] {
+        lassign $placed x w item
+        set tag [lindex $item 0]
+        if {$tag eq "gap"} {
+            if {$group_well && $group_x1 ne ""} {
+                rect nwell [expr {$group_x1 - 0.2}] [expr {$y0 - 0.6}] [expr {$group_x2 + 0.2}] [expr {$y0 + $h + 0.3}]
+            }
+            set group_x1 {}
+            set group_well 0
+            continue
+        }
+        set x1 [expr {$x - $w / 2}]
+        set x2 [expr {$x + $w / 2}]
+        if {$group_x1 eq ""} {set group_x1 $x1}
+        set group_x2 $x2
+        switch -- $tag {
+            tap {
+                tap_paint [lindex $item 1] $x1 $y0 $x2 [expr {$y0 + $h}]
+                if {[lindex $item 1] eq "n"} {set group_well 1}
+            }
+            mos - cap {
+                set g $geometry([lindex $item 1])
+                set oy [expr {$y0 - [lindex [dict get $g bbox] 1]}]
+                bx $x $oy $x $oy
+                getcell [dict get $g cell] child 0 0
+                if {[string match *pfet* [lindex $item 1]]} {set group_well 1}
+            }
+            diode {
+                # isolated p-well: n-well ring with a hole, deep n-well, n-tap ring on the anode
+                set cy [expr {$y0 + 4.4}]
+                rect nwell [expr {$x - 4.4}] [expr {$cy - 4.4}] [expr {$x + 4.4}] [expr {$cy - 2.8}]
+                rect nwell [expr {$x - 4.4}] [expr {$cy + 2.8}] [expr {$x + 4.4}] [expr {$cy + 4.4}]
+                rect nwell [expr {$x - 4.4}] [expr {$cy - 2.8}] [expr {$x - 2.8}] [expr {$cy + 2.8}]
+                rect nwell [expr {$x + 2.8}] [expr {$cy - 2.8}] [expr {$x + 4.4}] [expr {$cy + 2.8}]
+                rect dnwell [expr {$x - 3.9}] [expr {$cy - 3.9}] [expr {$x + 3.9}] [expr {$cy + 3.9}]
+                bx $x $cy $x $cy
+                sky130::guard_ring 7.2 7.2 [dict merge $sky130::ruleset {plus_diff_type nsd plus_contact_type nsc sub_type nwell}]
+                set g $geometry([lindex $item 1])
+                bx $x $cy $x $cy
+                getcell [dict get $g cell] child 0 0
+                # both rings are local interconnect only, so metal1 joins them to the anode
+                foreach ring {3.6 1.925} {
+                    foreach side {-1 1} {
+                        set c [expr {$side * $ring}]
+                        bx [expr {$x + $c - 0.085}] [expr {$cy - $ring + 0.4}] [expr {$x + $c + 0.085}] [expr {$cy + $ring - 0.4}]
+                        sky130::mcon_draw vert
+                        bx [expr {$x - $ring + 0.4}] [expr {$cy + $c - 0.085}] [expr {$x + $ring - 0.4}] [expr {$cy + $c + 0.085}]
+                        sky130::mcon_draw horz
+                    }
+                }
+                rect m1 [expr {$x - 3.75}] [expr {$cy + 1.78}] [expr {$x + 3.75}] [expr {$cy + 3.75}]
+                rect m1 [expr {$x - 3.75}] [expr {$cy - 3.75}] [expr {$x + 3.75}] [expr {$cy - 1.78}]
+                rect m1 [expr {$x - 3.75}] [expr {$cy - 3.75}] [expr {$x - 1.78}] [expr {$cy + 3.75}]
+                rect m1 [expr {$x + 1.78}] [expr {$cy - 3.75}] [expr {$x + 3.75}] [expr {$cy + 3.75}]
+            }
+        }
+    }
+}
+
+# stubs from each terminal to its track
+for {set r 0} {$r < $row_count} {incr r} {
+    foreach t $row_terminals($r) {
+        lassign $t net x y dir layer mark
+        set y [expr {$row_y($r) + $y}]
+        if {$dir eq "up"} {set half "$r lo"} else {set half "[expr {$r - 1}] hi"}
+        set ty [dict get $track_y $half $net]
+        lappend trunk_x([list $half $net]) $x
+        if {$layer eq "m4"} {
+            rect m4 [expr {$x - 0.24}] $y [expr {$x + 0.24}] [expr {$ty + 0.2}]
+            via3 $x $ty
+            continue
+        }
+        if {$mark eq "raised"} {
+            rect m1 [expr {$x - 0.115}] [expr {$y - 0.6}] [expr {$x + 0.115}] [expr {$y + 0.1}]
+        }
+        via1 $x $y
+        rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $ty
+        via2 $x $ty
+    }
+}
+
+# metal3 tracks, metal4 risers
+foreach key [lsort [array names trunk_x]] {
+    lassign $key half net
+    set xs $trunk_x($key)
+    set ty [dict get $track_y $half $net]
+    if {[info exists riser_x($net)]} {
+        lappend xs $riser_x($net)
+        via3 $riser_x($net) $ty
+        lappend riser_y($net) $ty
+    }
+    # the substrate ring joins vss on its left side
+    if {$net eq "vss"} {
+        lappend xs [expr {$ring_left + 0.5}]
+        via2 [expr {$ring_left + 0.5}] $ty
+        via1 [expr {$ring_left + 0.5}] $ty
+    }
+    # at least 0.6 um long for the metal3 minimum area
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$ty - 0.2}] \
+        [expr {max([tcl::mathfunc::max {*}$xs], [tcl::mathfunc::min {*}$xs] + 0.6) + 0.3}] [expr {$ty + 0.2}]
+    set label_at($net) [list m3 [tcl::mathfunc::min {*}$xs] $ty]
+}
+foreach net [array names riser_y] {
+    set x $riser_x($net)
+    set y1 [tcl::mathfunc::min {*}$riser_y($net)]
+    set y2 [tcl::mathfunc::max {*}$riser_y($net)]
+    rect m4 [expr {$x - 0.3}] [expr {$y1 - 0.3}] [expr {$x + 0.3}] [expr {$y2 + 0.3}]
+    set label_at($net) [list m4 $x [expr {($y1 + $y2) / 2}]]
+}
+
+# substrate ties around the core
+tap_paint p $ring_left $ring_bottom [expr {$ring_left + 1}] $ring_top
+tap_paint p [expr {$ring_right - 1}] $ring_bottom $ring_right $ring_top
+tap_paint p $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 1}]
+tap_paint p $ring_left [expr {$ring_top - 1}] $ring_right $ring_top
+
+# port labels on metal in the top cell
+set ports {vdd vss core_en enb rtop rst_a rst_b set_a set_b vd vg vbp vbpm vcas ramp_a ramp_b}
+set port_index 0
+foreach net $ports {
+    lassign $label_at($net) layer x y
+    if {$layer eq "m4"} {
+        bx [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        label $net c metal4
+    } else {
+        bx $x [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}]
+        label $net c metal3
+    }
+    port make [incr port_index]
+}
+
+# flat copy for the checks
+flatten hko_core
+load hko_core
+gds write $out_dir/hko_core.gds
+save $out_dir/hko_core
+puts "hko_core: [format %.2f [expr {$ring_right - $ring_left}]] x [format %.2f [expr {$ring_top - $ring_bottom}]] um"
+quit -noprompt

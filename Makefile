@@ -5,7 +5,8 @@ VVP = build/rtl/hko_wake.vvp
 
 .PHONY: check sim lint test rtl npn trim-margin crossings margins layout-gds layout layout-check layout-png clean
 
-check: lint test rtl
+check: layout lint test rtl
+	signoff run signoff/hko_core.toml
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -15,7 +16,7 @@ sim:
 	grep -E '^(freq_mhz|duty_pct|idd_ua) =' build/signoff/hokwakeosc.sim.osc/spec/osc/tt/run.log
 
 lint:
-	$(PYTHON) -m hokwakeosc.lint cells/*.spice benches/*.spice
+	$(PYTHON) -m hokwakeosc.lint cells/*.spice benches/*.spice --extracted build/layout/hko_core.extracted.spice
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

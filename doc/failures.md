@@ -55,3 +55,27 @@ Osc at ff_hot lost every figure because the pair and tail margins were read wher
 ## Too few edges at ss_cold
 
 Osc at ss_cold counted exactly 10 rising edges in its 14 µs run at 0.779 MHz, the least that "started" accepts, so a slower mismatch sample would have read as not started. Fix: the run is 18 µs long.
+
+## Layout tracks joined only the last stub of each net
+
+The first build of layout/hko_core.tcl gave LVS 123 nets against the schematic's 46. The script gathered each net's stubs per channel with Tcl's `dict lappend`, which takes one key, so every track carried only the last stub it was given. Fix: an array keyed by channel and net.
+
+## GDS top cell named after its path
+
+Magic's `save` with a path renamed the cell to build/layout/hko_core, and the GDS written after it carried that name. Fix: the GDS is written before the .mag is saved.
+
+## Magic's rules in the first layout
+
+Magic's full rules reported capm.11 between neighbouring capacitor units, LU.3 where p-diffusion in the 50 µm rows lay more than 15 µm from an n-tap, and met3.6 (also in KLayout's deck) on single-stub tracks under the minimum area. Fix: a 1 µm gap between capacitor units, an n-tap after every fourth mirror unit, and tracks of at least 0.6 µm.
+
+## Wiring capacitance from risers at the edge of the core
+
+The first layout placed each net's vertical riser at the first free channel from the edge, so long parallel runs loaded the comparator's first node with 52 fF and its second with 60 fF, and coupled 26 fF between ramp_a and enb. The extracted oscillator ran at 0.897 MHz at tt. Fix: risers next to their terminals, with 3 µm clearance for the ramp risers, which halved the comparator nodes and gave 0.909 MHz.
+
+## Extracted core 9% slow from a doubled MIM field
+
+With every MIM unit extracted, the oscillator at tt and code 16 ran at 0.909 MHz against 1.007 MHz on the schematic (osc at tt, extracted core, first layout). Each 22.2 µm ramp unit carried 43.9 fF between its plates as wiring, of which 39.9 fF is Magic's metal4 over metal3 area term (84.03 aF/µm² on the 21.8 µm contact plate) and 4.0 fF its edge term. The kit's tech file orders the capm plane after metal5, so the capm plate, which lies between the two metals on the metal4 net, shields nothing in the extraction, while the device model's 2.0 fF/µm² already holds that field. Fix: scripts/extract_core.py takes the area term off the capacitor between the two plate nets of every MIM unit and fails when that capacitor is missing or smaller. The edge term stays, which errs slow. The rest of the shift is real wiring on the ramps and the comparator nodes, and R(16) is centred on the extracted core.
+
+## Layout fault broke its own build
+
+`make layout` runs `signoff extract`, which runs the match, so a layout that does not match stops the build and the fault would count as a crash rather than a catch. Fix: the layout fault builds with `make layout-gds`, which draws the GDS alone, and LVS then fails on it.

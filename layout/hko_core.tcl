@@ -8,7 +8,8 @@ file mkdir $out_dir
 # device sizes
 # mirror row (xp2, xp1, xsrc_a, xsrc_b and the end dummies)
 set size(mirror)      {w 50 l 2}
-set size(cascode)     {w 40 l 2}
+# ramp cascodes, drawn as half units of the schematic's w=40
+set size(cascode_half) {w 20 l 2}
 set size(header)      {w 10 l 0.5}
 set size(bias_header) {w 2 l 0.5}
 set size(replica)     {w 25 l 2}
@@ -57,6 +58,7 @@ set item_gap 0.8
 set track_pitch 1.0
 set riser_pitch 1.2
 set quiet_clearance 3
+set quiet_tracks 2
 set channel_margin 1.5
 
 # helpers
@@ -116,18 +118,23 @@ proc device_cell {type params} {
         set diff_contact [expr {[string match *pfet* $type] ? "pdiffc" : "ndiffc"}]
         lassign [layer_bbox $diff_contact] x1 y1 x2 y2
         lassign [layer_bbox polycont] gx1 gy1 gx2 gy2
+        set gate_dir [expr {$gy1 > $y2 ? "up" : "down"}]
+        set gate_y [expr {($gy1 + $gy2) / 2 + ($gate_dir eq "up" ? 0.05 : -0.05)}]
         set geometry($key) [dict create cell $name bbox $all \
-            left [expr {$x1 + 0.085}] right [expr {$x2 - 0.085}] top $y2 \
-            gate_x [expr {($gx1 + $gx2) / 2}] gate_y [expr {($gy1 + $gy2) / 2 - 0.05}]]
+            left [expr {$x1 + 0.085}] right [expr {$x2 - 0.085}] bottom $y1 top $y2 \
+            gate_x [expr {($gx1 + $gx2) / 2}] gate_y $gate_y gate_dir $gate_dir]
     }
     return $key
 }
 
 # row items
-proc mos {type size_name left gate right} {
+# down names the side (left, right or both) whose stub leaves below the row; the gate
+# contact of such a device moves to its top, out of the way
+proc mos {type size_name left gate right {down ""}} {
     global kind size
-    set params [dict merge $size($size_name) {nf 1 guard 0 topc 0 botc 1}]
-    return [list mos [device_cell $kind($type) $params] $left $gate $right]
+    set contacts [expr {$down eq "" ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    set params [dict merge $size($size_name) {nf 1 guard 0} $contacts]
+    return [list mos [device_cell $kind($type) $params] $left $gate $right $down]
 }
 proc tap {type net} {return [list tap $type $net]}
 proc gap {width} {return [list gap $width]}
@@ -138,6 +145,18 @@ proc diode {anode cathode} {
 proc cap {size_name top bottom} {
     global size
     return [list cap [device_cell sky130_fd_pr__cap_mim_m3_1 $size($size_name)] $top $bottom]
+}
+
+proc mirror {items} {
+    set result {}
+    foreach item [lreverse $items] {
+        if {[lindex $item 0] eq "mos"} {
+            lassign $item tag cell left gate right down
+            set item [list mos $cell $right $gate $left [string map {left right right left} $down]]
+        }
+        lappend result $item
+    }
+    return $result
 }
 
 # comparator rows, side a as written, side b mirrored about the vertical axis
@@ -161,17 +180,7 @@ proc comp_items {side items} {
             lappend result $item
         }
     }
-    if {$side eq "b"} {
-        set mirrored {}
-        foreach item [lreverse $result] {
-            if {[lindex $item 0] eq "mos"} {
-                lassign $item tag cell left gate right
-                set item [list mos $cell $right $gate $left]
-            }
-            lappend mirrored $item
-        }
-        set result $mirrored
-    }
+    if {$side eq "b"} {set result [mirror $result]}
     return $result
 }
 
@@ -233,16 +242,37 @@ foreach group {1 2 3 4 4 3 2 1 1 2 3 4 4 3 2 1} {
 }
 lappend mirror_items [mos pl mirror vdd vdd vdd] [tap n vdd]
 
-# rows from the bottom: capacitors, reference nmos, comparator nmos, comparator pmos, mirror
+# ramp reset switch and cascode, side a as written, side b mirrored; their ramp
+# drains leave below the row, next to the capacitors
+proc ramp_items {side} {
+    set items [list \
+        [gap 1] \
+        [tap p vss] \
+        [mos n reset ramp_$side rst_$side vss both] \
+        [gap 1] \
+        [mos pl cascode_half ramp_$side vcas cas_$side left] \
+        [mos pl cascode_half cas_$side vcas ramp_$side right]]
+    if {$side eq "b"} {set items [mirror $items]}
+    return $items
+}
+
+# rows from the bottom: capacitors, comparator pmos with the ramp switches,
+# comparator nmos, reference nmos, mirror
 set rows {}
-# caps a b b a share one centroid, the hold and kick caps sit at the end;
-# the gaps hold capm 1.34 um from the next bottom plate (capm.11)
+# caps a b b a share one centroid; the gaps hold capm 1.34 um from the next bottom
+# plate (capm.11)
 lappend rows [list \
     [cap cap_unit ramp_a vss] [gap 1] [cap cap_unit ramp_b vss] [gap 1] \
-    [cap cap_unit ramp_b vss] [gap 1] [cap cap_unit ramp_a vss] [gap 1] \
-    [cap cap_hold vd vss] [gap 1] [cap cap_kick core_en vd]]
+    [cap cap_unit ramp_b vss] [gap 1] [cap cap_unit ramp_a vss]]
 
-# the deep n-well of the diodes keeps 7.5 um from every other device
+lappend rows [concat \
+    [comp_items a $comp_pmos] [ramp_items a] [list [tap n vdd]] \
+    [ramp_items b] [comp_items b $comp_pmos]]
+lappend rows [concat [comp_items a $comp_nmos] [list [gap 4]] [comp_items b $comp_nmos]]
+
+# the m1:m2 row has a shorted dummy at each end and a tap in the middle, which keeps
+# every n-diffusion within 15 um of a p-tap (LU.2); the deep n-well of the diodes
+# keeps 7.5 um from every other device
 lappend rows [list \
     [tap p vss] \
     [mos n small_n enb core_en vss] \
@@ -254,27 +284,26 @@ lappend rows [list \
     [mos n bias_nmos vbn vbn vss] \
     [mos n bias_nmos vcas vbn vss] \
     [tap p vss] \
+    [mos nl pair_half vss vss vss] \
     [mos nl pair_half vbp vg rtop] \
     [mos nl pair_half rtop vg vbp] \
     [mos nl pair_half vbp vg rtop] \
     [mos nl pair_half vg vg vd] \
+    [tap p vss] \
     [mos nl pair_half vd vg vg] \
     [mos nl pair_half rtop vg vbp] \
     [mos nl pair_half vbp vg rtop] \
     [mos nl pair_half rtop vg vbp] \
-    [tap p vss] \
-    [mos n reset ramp_a rst_a vss] \
-    [mos n reset vss rst_b ramp_b] \
+    [mos nl pair_half vss vss vss] \
     [tap p vss] \
     [gap 8] \
     [diode vd vss] \
     [gap 8] \
-    [diode vd vss]]
+    [diode vd vss] \
+    [gap 8] \
+    [cap cap_hold vd vss] [gap 1] [cap cap_kick core_en vd]]
 
-lappend rows [concat [comp_items a $comp_nmos] [list [gap 4]] [comp_items b $comp_nmos]]
-lappend rows [concat [comp_items a $comp_pmos] [list [gap 3]] [comp_items b $comp_pmos]]
-
-# replica, headers and switches on the left of the mirror, cascodes on the right
+# replica, headers and switches on the left of the mirror
 lappend rows [concat [list \
     [tap n vdd] \
     [mos p clamp enb core_en vdd] \
@@ -290,8 +319,7 @@ lappend rows [concat [list \
     [mos p header s1 enb vdd] \
     [mos p header src_a enb vdd] \
     [mos p header src_b enb vdd]] \
-    $mirror_items \
-    [list [mos pl cascode ramp_a vcas cas_a] [mos pl cascode cas_b vcas ramp_b] [tap n vdd]]]
+    $mirror_items]
 
 # item sizes, then x positions with every row centred on the axis
 proc item_size {item} {
@@ -340,23 +368,30 @@ proc item_terminals {r placed} {
             lappend terminals [list [lindex $item 2] $x [expr {$row_height($r) - 0.25}] up m2]
         }
         mos {
-            lassign $item tag key left gate right
+            lassign $item tag key left gate right down
             set g $geometry($key)
             lassign [dict get $g bbox] bx1 by1 bx2 by2
             set oy [expr {-$by1}]
             set top [expr {$oy + [dict get $g top]}]
+            set bottom [expr {$oy + [dict get $g bottom] + 0.13}]
             set xl [expr {$x + [dict get $g left]}]
             set xr [expr {$x + [dict get $g right]}]
-            lappend terminals [list $left $xl [expr {$top - 0.13}] up m2]
+            if {$down in {left both}} {
+                lappend terminals [list $left $xl $bottom down m2]
+            } else {
+                lappend terminals [list $left $xl [expr {$top - 0.13}] up m2]
+            }
             # below l=0.25 two via pads side by side break the metal1 spacing, so the
             # right one is raised above the diffusion on a metal1 extension
-            if {$xr - $xl < 0.5} {
+            if {$down in {right both}} {
+                lappend terminals [list $right $xr $bottom down m2]
+            } elseif {$xr - $xl < 0.5} {
                 lappend terminals [list $right $xr [expr {$top + 0.4}] up m2 raised]
             } else {
                 lappend terminals [list $right $xr [expr {$top - 0.13}] up m2]
             }
             lappend terminals [list $gate [expr {$x + [dict get $g gate_x]}] \
-                [expr {$oy + [dict get $g gate_y]}] down m2]
+                [expr {$oy + [dict get $g gate_y]}] [dict get $g gate_dir] m2]
         }
         diode {
             lassign $item tag key anode cathode
@@ -370,7 +405,9 @@ proc item_terminals {r placed} {
             set oy [expr {-$by1}]
             lassign [dict get $g plate] px1 py1 px2 py2
             lassign [dict get $g bottom] vx1 vy1 vx2 vy2
-            lappend terminals [list $top [expr {$x + ($px1 + $px2) / 2}] [expr {$oy + $py2 - 0.5}] up m4]
+            # the plate is tapped on its edge nearer the axis to keep the ramp tracks short
+            set plate_x [expr {$x < 0 ? $x + $px2 - 0.5 : $x + $px1 + 0.5}]
+            lappend terminals [list $top $plate_x [expr {$oy + $py2 - 0.5}] up m4]
             lappend terminals [list $bottom [expr {$x + ($vx1 + $vx2) / 2}] [expr {$oy + $vy2 - 0.5}] up m4]
         }
     }
@@ -387,6 +424,7 @@ for {set r 0} {$r < $row_count} {incr r} {
             set net [lindex $t 0]
             if {[lindex $t 3] eq "up"} {set half "$r lo"} else {set half "[expr {$r - 1}] hi"}
             dict lappend channel_nets $half $net
+            dict incr stub_count "$half $net"
         }
     }
 }
@@ -395,18 +433,62 @@ foreach half [dict keys $channel_nets] {
     foreach net [dict get $channel_nets $half] {dict lappend net_halves $net $half}
 }
 
+# every femtofarad on a ramp adds to its timing capacitor, so the ramp tracks and
+# risers keep clear of other metal
+set quiet_nets {ramp_a ramp_b}
+# the comparators' threshold vd keeps its riser clear as well
+set quiet_risers [concat $quiet_nets vd]
+
 # rows and channels stacked from the bottom
 set y 0
 for {set r 0} {$r < $row_count} {incr r} {
     set row_y($r) $y
     set base [expr {$y + $row_height($r) + $channel_margin}]
-    set index 0
+    # a quiet net takes one track for both halves, spaced off and on the side of
+    # the channel that most of its stubs come from
+    set quiet {}
+    set order {}
+    set from_above 0
     foreach half [list "$r lo" "$r hi"] {
         if {![dict exists $channel_nets $half]} continue
         foreach net [dict get $channel_nets $half] {
-            dict set track_y "$half" $net [expr {$base + $index * $track_pitch}]
-            incr index
+            if {$net in $quiet_nets} {
+                dict lappend quiet $net $half
+                set count [dict get $stub_count "$half $net"]
+                incr from_above [expr {[string match *hi $half] ? $count : -$count}]
+            } else {
+                lappend order [list $net $half]
+            }
         }
+    }
+    if {$quiet ne {}} {
+        set block [lsort [dict keys $quiet]]
+        if {$from_above > 0} {lappend order {*}$block} else {set order [concat $block $order]}
+    }
+    set index 0
+    set after_quiet 0
+    foreach entry $order {
+        if {[llength $entry] == 1} {
+            incr index $quiet_tracks
+            foreach half [dict get $quiet $entry] {
+                dict set track_y $half $entry [expr {$base + $index * $track_pitch}]
+            }
+            incr index
+            set after_quiet 1
+            continue
+        }
+        if {$after_quiet} {
+            incr index $quiet_tracks
+            set after_quiet 0
+        }
+        # the two comparators' own nets keep to their own sides, so each pair shares a height
+        lassign $entry net half
+        if {[regexp {^b_(.*)} $net -> name] && [dict exists $track_y $half a_$name]} {
+            dict set track_y $half $net [dict get $track_y $half a_$name]
+            continue
+        }
+        dict set track_y $half $net [expr {$base + $index * $track_pitch}]
+        incr index
     }
     set y [expr {$base + ($index - 1) * $track_pitch + $channel_margin + 1.0}]
 }
@@ -425,11 +507,19 @@ for {set r 0} {$r < $row_count} {incr r} {
         if {$layer eq "m4"} {
             lappend occupied [list $x [expr {$row_y($r) + $y}] [dict get $track_y "$r lo" $net] 0]
         }
+        if {$net in $quiet_nets} {
+            if {$dir eq "up"} {set half "$r lo"} else {set half "[expr {$r - 1}] hi"}
+            lappend occupied [list $x [expr {$row_y($r) + $y}] [dict get $track_y $half $net] $quiet_clearance]
+        }
+    }
+    foreach placed $row_items($r) {
+        lassign $placed x w item
+        if {[lindex $item 0] eq "cap"} {
+            set clearance [expr {$w / 2 + ([lindex $item 2] in $quiet_nets ? $quiet_clearance : 0)}]
+            lappend occupied [list $x $row_y($r) [expr {$row_y($r) + $row_height($r)}] $clearance]
+        }
     }
 }
-
-# every femtofarad on a ramp adds to its timing capacitor, so the ramp risers keep clear
-set quiet_risers {ramp_a ramp_b}
 
 proc riser_free {x y1 y2 clearance} {
     global occupied riser_pitch
@@ -444,8 +534,8 @@ proc riser_free {x y1 y2 clearance} {
 set risers [lsort [dict keys $net_halves]]
 set risers [concat $quiet_risers [lmap net $risers {expr {$net in $quiet_risers ? [continue] : $net}}]]
 foreach net $risers {
-    if {[llength [dict get $net_halves $net]] < 2} continue
-    set ys [lmap half [dict get $net_halves $net] {dict get $track_y $half $net}]
+    set ys [lsort -unique -real [lmap half [dict get $net_halves $net] {dict get $track_y $half $net}]]
+    if {[llength $ys] < 2} continue
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [tcl::mathfunc::max {*}$ys]
     set xs [lsort -real $net_x($net)]
@@ -551,19 +641,40 @@ for {set r 0} {$r < $row_count} {incr r} {
         via1 $x $y
         rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $ty
         via2 $x $ty
+        lappend stubs [list $net $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]]
+    }
+}
+
+# quiet tracks break the order of the channel, so no two stubs may meet
+foreach first $stubs {
+    lassign $first net x y1 y2
+    foreach second $stubs {
+        lassign $second other ox oy1 oy2
+        if {$net ne $other && abs($x - $ox) < 0.42 && $y1 < $oy2 + 0.3 && $oy1 < $y2 + 0.3} {
+            error "stubs of $net and $other meet at x = $x"
+        }
     }
 }
 
 # metal3 tracks, metal4 risers
+# each ramp track also spans the mirror image of the other's, so that both ramps
+# carry the same wiring although their capacitors sit a b b a
+set mirrored_net(ramp_a) ramp_b
+set mirrored_net(ramp_b) ramp_a
 foreach key [lsort [array names trunk_x]] {
     lassign $key half net
     set xs $trunk_x($key)
     set ty [dict get $track_y $half $net]
+    if {[info exists mirrored_net($net)]} {
+        set other $mirrored_net($net)
+        foreach x $trunk_x([list $half $other]) {lappend xs [expr {-$x}]}
+    }
     if {[info exists riser_x($net)]} {
         lappend xs $riser_x($net)
         via3 $riser_x($net) $ty
         lappend riser_y($net) $ty
     }
+    set span($key) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     # the substrate ring joins vss on its left side
     if {$net eq "vss"} {
         lappend xs [expr {$ring_left + 0.5}]
@@ -574,6 +685,14 @@ foreach key [lsort [array names trunk_x]] {
     rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$ty - 0.2}] \
         [expr {max([tcl::mathfunc::max {*}$xs], [tcl::mathfunc::min {*}$xs] + 0.6) + 0.3}] [expr {$ty + 0.2}]
     set label_at($net) [list m3 [tcl::mathfunc::min {*}$xs] $ty]
+}
+# shared heights must not meet
+foreach key [array names span] {
+    lassign $key half net
+    if {![regexp {^a_(.*)} $net -> name] || ![info exists span([list $half b_$name])]} continue
+    if {[lindex $span($key) 1] + 1.5 > [lindex $span([list $half b_$name]) 0]} {
+        error "tracks of $net and b_$name overlap"
+    }
 }
 foreach net [array names riser_y] {
     set x $riser_x($net)

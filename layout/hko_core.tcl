@@ -8,6 +8,8 @@ file mkdir $out_dir
 # device sizes
 # mirror row (xp2, xp1, xsrc_a, xsrc_b and the end dummies)
 set size(mirror)      {w 50 l 2}
+# xp1, each w=100 l=4 drawn as two units of the row's width
+set size(mirror_long) {w 50 l 4}
 # ramp cascodes, drawn as half units of the schematic's w=40
 set size(cascode_half) {w 20 l 2}
 set size(header)      {w 10 l 0.5}
@@ -16,7 +18,7 @@ set size(replica)     {w 25 l 2}
 set size(replica_cas) {w 5 l 2}
 set size(bias_nmos)   {w 4 l 4}
 # m1:m2 pair, drawn as half units of the schematic's w=20
-set size(pair_half)   {w 10 l 2}
+set size(pair_half)   {w 10 l 4}
 set size(startup_p)   {w 0.42 l 8}
 set size(startup_n)   {w 2 l 0.5}
 set size(startup_k)   {w 1 l 1}
@@ -32,19 +34,17 @@ set size(cap_kick)    {w 8 l 8}
 set size(c_en_p)      {w 0.42 l 0.5}
 set size(c_en_n)      {w 0.42 l 0.5}
 set size(c_tail_sw)   {w 12.5 l 0.5}
-set size(c_tail)      {w 25 l 1}
-# input pair, each side drawn as two halves of the schematic's w=33
-set size(c_input)     {w 16.5 l 0.5}
+# tail units, the mirror input's own unit
+set size(c_tail)      {w 50 l 2}
+# input pair, each side drawn as two halves of the schematic's w=16.5
+set size(c_input)     {w 8.25 l 1}
 set size(c_fold)      {w 6 l 0.7}
 set size(c_foot)      {w 10 l 0.5}
 set size(c_mirror)    {w 4 l 0.5}
 set size(c_mirror_out) {w 4.8 l 0.5}
 set size(c_park)      {w 0.42 l 0.5}
 set size(c_clamp)     {w 0.42 l 0.15}
-set size(c_gain_sw)   {w 10 l 0.5}
-set size(c_gain_load) {w 25 l 1}
-set size(c_gain)      {w 2 l 0.5}
-set size(c_pullup)    {w 0.42 l 0.5}
+set size(c_gain)      {w 0.5 l 0.5}
 set size(c_out_p)     {w 1.5 l 0.25}
 set size(c_out_n)     {w 0.5 l 0.15}
 
@@ -184,18 +184,21 @@ proc comp_items {side items} {
     return $result
 }
 
+# xgain_load copies the fold_n diode beside it, and a shorted unit at the outer end of
+# the fold_p side keeps the two folds alike
 set comp_nmos [list \
     [tap p vss] \
     [mos n c_en_n en enb vss] \
     [mos n c_clamp first enb vss] \
     [mos n c_out_n out second vss] \
     [mos n c_foot foot en vss] \
-    [mos nl c_gain second first foot] \
+    [mos nl c_fold vss vss vss] \
     [mos nl c_fold first fold_p foot] \
     [mos nl c_fold fold_p fold_p vss] \
     [tap p vss] \
     [mos nl c_fold fold_n fold_n vss] \
     [mos nl c_fold mirror fold_n foot] \
+    [mos nl c_fold second fold_n foot] \
     [tap p vss]]
 
 # the pair sits in its own n-well on the common source, ABBA between dummies
@@ -205,10 +208,8 @@ set comp_pmos [list \
     [mos p c_park mirror en vdd] \
     [mos p c_mirror mirror mirror vdd] \
     [mos p c_mirror_out first mirror vdd] \
-    [mos p c_pullup second en vdd] \
+    [mos p c_gain second first vdd] \
     [mos p c_out_p out second vdd] \
-    [mos p c_gain_sw gain_supply enb vdd] \
-    [mos pl c_gain_load second vbp gain_supply] \
     [tap n vdd] \
     [mos p c_tail_sw tail_supply enb vdd] \
     [mos pl c_tail tail vbp tail_supply] \
@@ -233,12 +234,15 @@ set mirror_group(2) {vg vbpm s1}
 set mirror_group(3) {cas_a vbp src_a}
 set mirror_group(4) {cas_b vbp src_b}
 set mirror_items [list [tap n vdd] [mos pl mirror vdd vdd vdd]]
-# an n-tap after every fourth unit keeps each p-diffusion within 15 um of a tap (LU.3)
+# each xp1 is two l=4 units side by side, which keeps the 50 um width of xp2 and the
+# sources, the centroid of every group on the axis and each half of the row symmetric
+# an n-tap after every fifth unit keeps each p-diffusion within 15 um of a tap (LU.3)
 set unit 0
-foreach group {1 2 3 4 4 3 2 1 1 2 3 4 4 3 2 1} {
+foreach group {1 2 2 3 4 4 3 2 2 1 1 2 2 3 4 4 3 2 2 1} {
     lassign $mirror_group($group) drain gate source
-    lappend mirror_items [mos pl mirror $drain $gate $source]
-    if {[incr unit] % 4 == 0 && $unit < 16} {lappend mirror_items [tap n vdd]}
+    set unit_size [expr {$group == 2 ? "mirror_long" : "mirror"}]
+    lappend mirror_items [mos pl $unit_size $drain $gate $source]
+    if {[incr unit] % 5 == 0 && $unit < 20} {lappend mirror_items [tap n vdd]}
 }
 lappend mirror_items [mos pl mirror vdd vdd vdd] [tap n vdd]
 

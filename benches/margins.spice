@@ -20,7 +20,7 @@ ren en_drive core_en 1k
 .save @m.xosc.xcore.xref.xh1.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xref.xh2.msky130_fd_pr__pfet_01v8[id]
 .save @m.xosc.xcore.xref.xbh.msky130_fd_pr__pfet_01v8[id]
 .save @m.xosc.xcore.xramp.xhead_a.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xramp.xhead_b.msky130_fd_pr__pfet_01v8[id]
-.save @m.xosc.xcore.xcomp_a.xtail_switch.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xcomp_a.xgain_switch.msky130_fd_pr__pfet_01v8[id]
+.save @m.xosc.xcore.xcomp_a.xtail_switch.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xcomp_a.xgain.msky130_fd_pr__pfet_01v8[id]
 .save @m.xosc.xcore.xcomp_a.xmirror_diode.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xcomp_a.xmirror_out.msky130_fd_pr__pfet_01v8[id]
 .save @m.xosc.xcore.xcomp_a.xout_p.msky130_fd_pr__pfet_01v8[id]
 .tran 2n {t_stop}
@@ -64,7 +64,7 @@ print margin_src_mv margin_cas_mv margin_bias_mv margin_tail_mv margin_pair_mv m
 * branch currents through each cell's supply switches, averaged over the same cycles
 let ref_branches = @m.xosc.xcore.xref.xh1.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xref.xh2.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xref.xbh.msky130_fd_pr__pfet_01v8[id]
 let ramp_branches = @m.xosc.xcore.xramp.xhead_a.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xramp.xhead_b.msky130_fd_pr__pfet_01v8[id]
-let comp_branches = @m.xosc.xcore.xcomp_a.xtail_switch.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xgain_switch.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xmirror_diode.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xmirror_out.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xout_p.msky130_fd_pr__pfet_01v8[id]
+let comp_branches = @m.xosc.xcore.xcomp_a.xtail_switch.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xgain.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xmirror_diode.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xmirror_out.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xout_p.msky130_fd_pr__pfet_01v8[id]
 meas tran ref_mean avg ref_branches from=$&t_rise4 to=$&t_rise9
 meas tran ramp_mean avg ramp_branches from=$&t_rise4 to=$&t_rise9
 meas tran comp_mean avg comp_branches from=$&t_rise4 to=$&t_rise9

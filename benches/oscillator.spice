@@ -8,3 +8,8 @@ vt3 t3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vt4 t4 0 {vdd * floor(code / 16)}
 xosc vdd 0 core_en t0 t1 t2 t3 t4 clk_raw hokwakeosc
 cclk clk_raw 0 20f
+
+* vd starts at 0.12 V, where the diode carries picoamps and the core is still off
+* ngspice 45 steps the pw2nd sidewall charge at 0.1 V (it takes the bottom junction's F1 there),
+* and a run whose vd crosses that point can stall with "timestep too small".
+.ic v(xosc.vd)=0.12

@@ -1,19 +1,11 @@
 hokwakeosc trim range, all 32 codes
 
 .include ../cells/hokwakeosc.spice
-.param t_on=0.5u
+.include oscillator.spice
+.param t_on=0.5u code=0
 
-vsupply vdd 0 {vdd}
 ven en_drive 0 pwl(0 0 {t_on} 0 {t_on+2n} {vdd})
 ren en_drive core_en 1k
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-
-xosc vdd 0 core_en t0 t1 t2 t3 t4 clk_raw hokwakeosc
-cclk clk_raw 0 20f
 
 .save v(vdd) v(clk_raw)
 

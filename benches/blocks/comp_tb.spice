@@ -24,10 +24,10 @@ ren en_drive en 1k
 
 * bias reference
 xref_switch ref_supply enb bias_vdd bias_vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xref1 vbp vbp ref_supply bias_vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xref2 vbp vbp ref_supply bias_vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xref3 vbp vbp ref_supply bias_vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xref4 vbp vbp ref_supply bias_vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xref1 vbp vbp ref_supply bias_vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xref2 vbp vbp ref_supply bias_vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xref3 vbp vbp ref_supply bias_vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xref4 vbp vbp ref_supply bias_vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 iref vbp 0 pwl(0 0 {t_on} 0 {t_on+1n} 2.5u)
 * vbp sits at the supply in power-down, sleep current is the same with it at 0 V
 xref_park vbp en bias_vdd bias_vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

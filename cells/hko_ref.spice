@@ -46,13 +46,13 @@ xck core_en vd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.13 pF, a sixth of th
 
 * cascode bias for the charging sources
 * The replica stack runs at one eighth of the mirror input and ramp cascode currents, so vcas
-* holds the charging sources at a v_sd equal to the mirror input's v_sg at any supply.
+* holds the charging sources at a v_sd that tracks the mirror input's v_sg at any supply.
 xbh bias_supply enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few mV at the two branches' 0.6 uA, like xh2
 xbc vbn vbp bias_supply vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ one eighth of the mirror input, about 0.3 uA
-xbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ w/l 1 keeps xbs saturated with vcas near 0.16 V at ss cold
-xbs vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ w/l 4 lowers the v_dsat of xbs, which keeps 84 mV at ss cold and code 28
+xbs vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xbr replica replica bias_supply vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ mirror input density, so replica sits near vbp
-xbk vcas vcas replica vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one eighth of a ramp cascode
+xbk vcas vcas replica vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twice one eighth of a ramp cascode, so vcas sits higher for xbs and the sources still keep 87 mV at ff hot
 * vcas starts from vss, so the cascodes are on while the bias settles
 xbz vcas enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -15,8 +15,8 @@ set size(cascode_half) {w 20 l 2}
 set size(header)      {w 10 l 0.5}
 set size(bias_header) {w 2 l 0.5}
 set size(replica)     {w 25 l 2}
-set size(replica_cas) {w 5 l 2}
-set size(bias_nmos)   {w 4 l 4}
+set size(replica_cas) {w 10 l 2}
+set size(bias_nmos)   {w 16 l 4}
 # m1:m2 pair, drawn as half units of the schematic's w=20
 set size(pair_half)   {w 10 l 4}
 set size(startup_p)   {w 0.42 l 8}

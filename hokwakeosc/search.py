@@ -316,6 +316,12 @@ def run_code(session, folder, code, vdd, label):
 
 def search(session, bench, log):
     """Load the oscillator at the search point and return the code nearest 1.000 MHz."""
+    code, _ = search_measured(session, bench, log)
+    return code
+
+
+def search_measured(session, bench, log):
+    """As search, and return (code, frequencies) with every code that it measured."""
     header = prepare(bench)
     deck = bench.folder / "search.cir"
     deck.write_text(oscillator_deck(header, bench.netlist, SEARCH_VDD))
@@ -325,7 +331,7 @@ def search(session, bench, log):
     for each, freq in sorted(measured.items()):
         log.write(f"search code {each}: {freq / 1e6:.5f} MHz\n")
     log.write(f"chosen code {code}\n")
-    return code
+    return code, measured
 
 
 def report_failure(bench_name, error, folder=None):

@@ -9,6 +9,10 @@ from collections.abc import Mapping
 LOWEST = 0
 HIGHEST = 31
 
+# a sample is trimmable while its ideal code lies within half a code of the range
+REACH_LOW = LOWEST - 0.5
+REACH_HIGH = HIGHEST + 0.5
+
 
 def _positive(name, value):
     value = float(value)
@@ -93,3 +97,60 @@ def neighbour(code, freq, target=1e6):
     target = _positive("target", target)
     following = code + 1 if freq < target else code - 1
     return min(max(following, LOWEST), HIGHEST)
+
+
+def ideal_code(codes_and_freqs, target=1e6):
+    """Fractional code at which the frequency equals target.
+
+    log frequency is taken as linear in code between the two measured codes that
+    bracket target, or beyond them from the two measured codes nearest target when
+    none do, which extrapolates past 0 or 31. Raises ValueError for fewer than two
+    codes, a bad value, or a frequency that does not rise with code.
+    """
+    target = _positive("target", target)
+    pairs = list(codes_and_freqs.items() if isinstance(codes_and_freqs, Mapping) else codes_and_freqs)
+    seen = {}
+    for code, freq in pairs:
+        code, freq = checked_code(code), _positive("frequency", freq)
+        if code in seen and seen[code] != freq:
+            raise ValueError(f"code {code} measured twice with different frequencies")
+        seen[code] = freq
+    if len(seen) < 2:
+        raise ValueError(f"{len(seen)} measured codes, need at least 2")
+
+    codes = sorted(seen)
+    logs = [math.log(seen[code]) for code in codes]
+    if any(upper <= lower for lower, upper in zip(logs, logs[1:])):
+        raise ValueError("frequency does not rise with code: " + ", ".join(
+            f"{code}: {seen[code]:g}" for code in codes))
+
+    # bracketing pair, else the end pair on target's side
+    level = math.log(target)
+    index = sum(1 for value in logs if value <= level)
+    index = min(max(index, 1), len(codes) - 1)
+    lower, upper = index - 1, index
+    slope = (logs[upper] - logs[lower]) / (codes[upper] - codes[lower])
+    return codes[lower] + (level - logs[lower]) / slope
+
+
+def spare_codes(ideal):
+    """Distance of an ideal code to the nearer end of the trimmable range, negative outside it."""
+    ideal = float(ideal)
+    if not math.isfinite(ideal):
+        raise ValueError("ideal code is not finite")
+    return min(ideal - REACH_LOW, REACH_HIGH - ideal)
+
+
+def closest_to_end(spares, count=3):
+    """Keys of the count entries with the fewest spare codes, fewest first, ties by key."""
+    if count < 1:
+        raise ValueError("count must be at least 1")
+    items = []
+    for key, spare in (spares.items() if isinstance(spares, Mapping) else spares):
+        spare = float(spare)
+        if not math.isfinite(spare):
+            raise ValueError(f"spare codes of {key} are not finite")
+        items.append((spare, key))
+    if len(items) < count:
+        raise ValueError(f"{len(items)} entries, need at least {count}")
+    return [key for _, key in sorted(items)[:count]]

@@ -95,3 +95,81 @@ def test_neighbour():
 def test_neighbour_rejects_bad_input(code, freq):
     with pytest.raises(ValueError):
         trim.neighbour(code, freq, 1e6)
+
+
+# ideal code
+
+def geometric(codes, ideal, target=1e6):
+    """Frequencies of a resistor-only oscillator that meets target at the fractional code ideal."""
+    return {code: target * STEP ** (code - ideal) for code in codes}
+
+
+def test_ideal_code_between_measured_codes():
+    assert trim.ideal_code(geometric([16, 19, 20], 19.3)) == pytest.approx(19.3, abs=1e-9)
+    assert trim.ideal_code(geometric([5, 6], 5.75)) == pytest.approx(5.75, abs=1e-9)
+    measured = list(geometric([27, 28, 16], 27.6).items())
+    assert trim.ideal_code(measured) == pytest.approx(27.6, abs=1e-9)
+    assert trim.ideal_code(list(reversed(measured))) == pytest.approx(27.6, abs=1e-9)
+
+
+def test_ideal_code_with_delay_is_near_the_model():
+    # the comparator delay bends log frequency a little off a straight line in code
+    freq_at_16 = freq_at_16_for(19.4)
+    measured = {code: trim.predicted_frequency(code, freq_at_16) for code in (16, 19, 20)}
+    assert trim.ideal_code(measured) == pytest.approx(19.4, abs=0.01)
+
+
+def test_ideal_code_beyond_both_ends():
+    assert trim.ideal_code(geometric([0, 1, 16], -1.2)) == pytest.approx(-1.2, abs=1e-9)
+    assert trim.ideal_code(geometric([16, 30, 31], 32.4)) == pytest.approx(32.4, abs=1e-9)
+
+
+def test_ideal_code_follows_the_target():
+    measured = geometric([2, 3], 2.5)
+    assert trim.ideal_code(measured, 1e6 * STEP ** 0.25) == pytest.approx(2.75, abs=1e-9)
+    assert trim.ideal_code(measured, 1e6 / STEP ** 0.25) == pytest.approx(2.25, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "measured",
+    [
+        {},
+        {16: 1e6},
+        {16: 1e6, 17: 0.0},
+        {16: 1e6, 17: float("nan")},
+        {16: 1e6, 17: -1.02e6},
+        {16: 1.02e6, 17: 1e6},
+        {16: 1e6, 17: 1e6},
+        {16: 1e6, 32: 1.3e6},
+        [(16, 1e6), (17, 1.02e6), (17, 1.03e6)],
+        {16: "fast", 17: 1.02e6},
+    ],
+)
+def test_ideal_code_rejects_bad_input(measured):
+    with pytest.raises(ValueError):
+        trim.ideal_code(measured)
+
+
+def test_spare_codes_to_the_nearer_end():
+    assert trim.spare_codes(0.3) == pytest.approx(0.8)
+    assert trim.spare_codes(30.7) == pytest.approx(0.8)
+    assert trim.spare_codes(15.5) == pytest.approx(16.0)
+    assert trim.spare_codes(-1.2) == pytest.approx(-0.7)
+    assert trim.spare_codes(32.0) == pytest.approx(-0.5)
+    with pytest.raises(ValueError):
+        trim.spare_codes(float("nan"))
+
+
+def test_closest_to_end_in_either_order():
+    spares = [(4, 2.1), (9, 0.6), (12, 1.4), (20, 0.9), (27, 3.0)]
+    assert trim.closest_to_end(spares, 3) == [9, 20, 12]
+    assert trim.closest_to_end(list(reversed(spares)), 3) == [9, 20, 12]
+    assert trim.closest_to_end(dict(spares), 1) == [9]
+    assert trim.closest_to_end([(1, -0.4), (2, 0.2)], 1) == [1]
+    assert trim.closest_to_end([(2, 0.2), (1, -0.4)], 1) == [1]
+
+
+@pytest.mark.parametrize("spares, count", [([(1, 0.5), (2, 0.7)], 3), ([(1, float("nan"))], 1), ([(1, 0.5)], 0)])
+def test_closest_to_end_rejects_bad_input(spares, count):
+    with pytest.raises(ValueError):
+        trim.closest_to_end(spares, count)

@@ -11,7 +11,7 @@ check: layout lint test rtl
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) osc --corner tt --samples 0 > /dev/null
 	grep -E '^(freq_mhz|duty_pct|idd_ua) =' build/signoff/hokwakeosc.sim.osc/spec/osc/tt/run.log
 
@@ -35,7 +35,7 @@ rtl: $(VVP)
 npn:
 	$(PYTHON) scripts/npn_standin.py
 
-trim-margin:
+trim-margin: layout
 	$(PYTHON) scripts/trim_margin.py -j $(JOBS)
 
 crossings:

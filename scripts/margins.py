@@ -14,6 +14,8 @@ CORNERS = ["ss_cold", "ff_hot"]
 MARGINS = ["margin_src_mv", "margin_cas_mv", "margin_bias_mv", "margin_tail_mv", "margin_pair_mv",
            "margin_m1_mv", "margin_m2_mv", "margin_p1_mv"]
 CURRENTS = ["ref_ua", "ramp_ua", "comp_a_ua", "rest_ua", "supply_ua"]
+SLEEP = ["ref_na", "ramp_na", "comp_a_na", "rest_na", "idd_na"]
+SLEEP_CORNER = "ff_hot"
 
 # design targets of the plan, in mV
 TARGETS = {"ss_cold": {name: 80 for name in MARGINS}, "ff_hot": {"margin_pair_mv": 100}}
@@ -37,6 +39,14 @@ def margins_at(corner):
     return code, figures(run_folder(out, "margins"), MARGINS + CURRENTS)
 
 
+def sleep_cells():
+    out = FOLDER / f"sleep_cells_{SLEEP_CORNER}"
+    status, _ = signoff_sim(CONFIG, ["sleep_cells"], SLEEP_CORNER, out, 1, schematic=True)
+    if status != 0:
+        raise SimulationError(f"{SLEEP_CORNER}: sleep_cells bench failed, exit {status}")
+    return figures(run_folder(out, "sleep_cells"), SLEEP)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("-j", "--jobs", type=int, default=3)
@@ -44,13 +54,19 @@ def main():
     source = provenance()
 
     results, failures = {}, []
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(CORNERS)))) as pool:
+    sleep = None
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(CORNERS) + 1))) as pool:
         running = {corner: pool.submit(margins_at, corner) for corner in CORNERS}
+        sleeping = pool.submit(sleep_cells)
         for corner, future in running.items():
             try:
                 results[corner] = future.result()
             except SimulationError as error:
                 failures.append(str(error))
+        try:
+            sleep = sleeping.result()
+        except SimulationError as error:
+            failures.append(str(error))
 
     lines = [f"Saturation margins and branch currents at the trimmed code, schematic, {source}.", "",
              "| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
@@ -73,6 +89,10 @@ def main():
                 cells.append(f"{value:.1f} (target {target}, missed)")
                 missed.append(f"{corner} {name} {value:.1f} mV under {target} mV")
         lines.append(f"| {name} | " + " | ".join(cells) + " |")
+
+    lines += ["", f"Power-down current of each cell at {SLEEP_CORNER}, code 16, schematic (comp_a is one comparator).", "",
+              "| Figure | nA |", "|---|---|"]
+    lines += [f"| {name} | {sleep[name]:.3f} |" if sleep else f"| {name} | failed |" for name in SLEEP]
 
     text = "\n".join(lines) + "\n"
     FOLDER.mkdir(parents=True, exist_ok=True)

@@ -11,8 +11,8 @@ xp2a vbp vbp s2 vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd
 xp2b vbp vbp s2 vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xp2c vbp vbp s2 vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xp2d vbp vbp s2 vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* k = 3 units, tuned so that the ptat share of v_r nulls the resistor tempco and the
-* comparator's earlier trip when hot
+* k = 3 units, whose ptat share of v_r offsets the resistor tempco. K was set before the
+* comparator redesign, which leaves the frequency about 1% low at 105 C and 1% high at -40 C.
 * m1 and m2 at l=4, because the drain of m2 follows vdd through vbp and at l=2 its
 * drain-induced shift raised v_r by about 0.5% from 1.6 to 1.95 V
 xm2a vbp vg rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -26,7 +26,7 @@ In copies of the osc bench at tt and code 16 (reltol 1e-3), the frequency was 0.
 
 Fix: each charging source has a pfet_01v8_lvt cascode whose gate (vcas) comes from a replica stack in hko_ref at one eighth of the current, which holds the source at a V_SD equal to the mirror input's V_SG. The copy ratio is now 0.9996 to 1.0017. With the ratio right the hot end still rose 2.8%, and the pair ratio K was lowered from 5 to 3 to null it, since the comparator also fires earlier when hot. R(16) went from 308 kΩ to 256.9 kΩ. The same copies then give -1.37% and +0.91% at 1.6 and 1.95 V, and +0.32% and +0.88% at -40 and 105 °C, against 27 °C.
 
-The supply term still misses its budget at 1.6 V, and no row fails for it (the clock row's worst point is 3.67%, README). About -0.9% of it is the comparator, whose trip offset in a DC copy of hko_comp moves from -9.7 to -17.3 mV from 1.6 to 1.95 V through channel-length modulation in its mirror and fold outputs. Longer channels there cut the DC drift to 3.6 mV but slowed the comparator to 44 ns and made the transient drift worse, so the comparator is still to be redesigned. The reference adds about ±0.4%, because P1's V_SD is vdd minus vg.
+The supply term then still missed its budget at 1.6 V. The comparator's trip offset moved from -9.7 to -17.3 mV between 1.6 and 1.95 V, and longer channels in its mirror and folds cut the DC drift to 3.6 mV but slowed it to 44 ns. The next entry is the redesign that closed it.
 
 ## Cascode headroom in the replica bias
 
@@ -79,3 +79,19 @@ With every MIM unit extracted, the oscillator at tt and code 16 ran at 0.909 MHz
 ## Layout fault broke its own build
 
 `make layout` runs `signoff extract`, which runs the match, so a layout that does not match stops the build and the fault would count as a crash rather than a catch. Fix: the layout fault builds with `make layout-gds`, which draws the GDS alone, and LVS then fails on it.
+
+## Supply term of the comparator and reference
+
+From 1.6 to 1.95 V at code 16 the frequency rose 2.25 to 3.24% at tt, ss_cold and ff_hot over -40, 27 and 105 °C (osc with `--at vdd` and `--at temp`, schematic), against a design target of ±1.0%. The comparator's mirror output and fold_n output saw drain voltages that followed vdd while their diodes did not, so channel-length modulation moved the trip. A DC source in series with one drain at a time showed the reference's share: P1's V_SD moved V_R/V_D by +0.33% and M2's V_DS, whose drain is vbp, by about +0.5%.
+
+First attempt: the second stage became a pfet on first (xgain) with an nfet load copied from fold_n (xgain_load), so first trips one V_SG below vdd, level with the mirror node, and every mirror pair sees matched drains. xgain_switch and xsecond_pullup went, the pair went to w=16.5 l=1 at the same area, and M1 and M2 to l=4. The term fell to +0.79 to +1.14%, still over at ss_cold -40 °C (+1.14%) and ff_hot 105 °C (+1.00%). P1 was untouched, and the l=1 tail units gave 11% more current at 1.95 V, which made the comparator faster there.
+
+Second attempt, adopted: the first plus tail units of the mirror input's own size (w=50 l=2) and P1 at w=100 l=4. The term is +0.47 to +0.83% over the nine points, the pair keeps 146 mV at ff_hot and code 2, the delay from the ramp crossing to clk_raw is 12.3 ns at tt and 14.0 ns at ss_cold, and the supply current at tt fell from 23.6 to 21.0 µA (all schematic). A third attempt was not needed. The hko_comp block bench's bias stand-in was then resized to the new tail unit, since it had under-biased the tail and read 16.8 ns at tt.
+
+## Replica bias under its margin at ss_cold
+
+At ss_cold and code 28, the code that corner is trimmed to, the replica bias sink xbs kept 61 mV of saturation margin against a design target of 80 mV (margins bench, schematic). vcas sits about 0.16 V above vss there, and at W/L 1 the sink's V_DSAT took most of it. Widening xbs and xbn alone reached 68, 74 and 78 mV at W/L 2, 4 and 8, because the device was already near weak inversion. Fix: xbs and xbn at w=16 l=4, and the replica cascode xbk at w=10 instead of w=5, which lifts vcas by about 15 mV. xbs keeps 84 mV at ss_cold and the charging sources 87 mV at ff_hot and code 2 (make margins).
+
+## Runs stalled where vd crosses 0.1 V, again
+
+With the wire loads taken out of the core, the supply-ramp start of ref stalled at tt on the extracted core and at ss_cold on the schematic, and the wake bench stalled at ss_cold on the core_en edge, each with "timestep too small" as vd reached 0.100 V (the sidewall charge step of the earlier entry). Pass or fail followed the timestep, the ramp time and the tolerances with no pattern, and the kick capacitor did not help on a supply ramp, whose kick is as slow as the ramp. In ngspice 45's diode load the sidewall depletion charge above its corner point takes the bottom junction's F1, so the step is (F1 - php·fc)·cjsw, about 0.14 fC a unit, and no instance parameter of the kit's diode moves it. Fix: every transient bench starts vd at 0.12 V with `.ic` (benches/oscillator.spice and benches/ref.spice). The diode carries picoamps at 0.12 V, so the core is still off at the start, and the start-up fault still leaves the reference dead (7 µs in ref at tt). The sleep bench holds the core off and needs none.

@@ -34,8 +34,8 @@ set size(cap_kick)    {w 8 l 8}
 set size(c_en_p)      {w 0.42 l 0.5}
 set size(c_en_n)      {w 0.42 l 0.5}
 set size(c_tail_sw)   {w 12.5 l 0.5}
-# tail units, the mirror input's own unit
-set size(c_tail)      {w 50 l 2}
+# tail, the five w=50 units of the schematic drawn as twenty of a quarter width
+set size(c_tail)      {w 12.5 l 2}
 # input pair, each side drawn as two halves of the schematic's w=16.5
 set size(c_input)     {w 8.25 l 1}
 set size(c_fold)      {w 6 l 0.7}
@@ -129,12 +129,13 @@ proc device_cell {type params} {
 
 # row items
 # down names the side (left, right or both) whose stub leaves below the row; the gate
-# contact of such a device moves to its top, out of the way
-proc mos {type size_name left gate right {down ""}} {
+# contact of such a device moves to its top, out of the way, unless the options hold
+# low; top in the options aligns the device with the top of its row
+proc mos {type size_name left gate right {down ""} {options ""}} {
     global kind size
-    set contacts [expr {$down eq "" ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    set contacts [expr {$down eq "" || "low" in $options ? {topc 0 botc 1} : {topc 1 botc 0}}]
     set params [dict merge $size($size_name) {nf 1 guard 0} $contacts]
-    return [list mos [device_cell $kind($type) $params] $left $gate $right $down]
+    return [list mos [device_cell $kind($type) $params] $left $gate $right $down $options]
 }
 proc tap {type net} {return [list tap $type $net]}
 proc gap {width} {return [list gap $width]}
@@ -151,8 +152,8 @@ proc mirror {items} {
     set result {}
     foreach item [lreverse $items] {
         if {[lindex $item 0] eq "mos"} {
-            lassign $item tag cell left gate right down
-            set item [list mos $cell $right $gate $left [string map {left right right left} $down]]
+            lassign $item tag cell left gate right down options
+            set item [list mos $cell $right $gate $left [string map {left right right left} $down] $options]
         }
         lappend result $item
     }
@@ -172,8 +173,8 @@ proc comp_items {side items} {
     set result {}
     foreach item $items {
         if {[lindex $item 0] eq "mos"} {
-            lassign $item tag cell left gate right
-            lappend result [list mos $cell [comp_net $side $left] [comp_net $side $gate] [comp_net $side $right]]
+            lassign $item tag cell left gate right down options
+            lappend result [list mos $cell [comp_net $side $left] [comp_net $side $gate] [comp_net $side $right] $down $options]
         } elseif {[lindex $item 0] eq "tap"} {
             lappend result [list tap [lindex $item 1] [comp_net $side [lindex $item 2]]]
         } else {
@@ -186,37 +187,40 @@ proc comp_items {side items} {
 
 # xgain_load copies the fold_n diode beside it, and a shorted unit at the outer end of
 # the fold_p side keeps the two folds alike
+# first, second, mirror, en and the folds leave both comparator rows into the channel
+# between them, so these nets need no riser
 set comp_nmos [list \
     [tap p vss] \
-    [mos n c_en_n en enb vss] \
-    [mos n c_clamp first enb vss] \
+    [mos n c_en_n en enb vss left] \
+    [mos n c_clamp first enb vss both] \
     [mos n c_out_n out second vss] \
     [mos n c_foot foot en vss] \
     [mos nl c_fold vss vss vss] \
-    [mos nl c_fold first fold_p foot] \
-    [mos nl c_fold fold_p fold_p vss] \
+    [mos nl c_fold first fold_p foot left low] \
+    [mos nl c_fold fold_p fold_p vss left low] \
     [tap p vss] \
-    [mos nl c_fold fold_n fold_n vss] \
-    [mos nl c_fold mirror fold_n foot] \
-    [mos nl c_fold second fold_n foot] \
+    [mos nl c_fold fold_n fold_n vss left low] \
+    [mos nl c_fold mirror fold_n foot left low] \
+    [mos nl c_fold second fold_n foot left low] \
     [tap p vss]]
 
+# the tail units sit at the outer end and the small devices next to the pair, close to
+# the fold devices; the small devices keep to the top of the row, so their drains reach
+# the channel above on short stubs
 # the pair sits in its own n-well on the common source, ABBA between dummies
-set comp_pmos [list \
-    [tap n vdd] \
-    [mos p c_en_p en enb vdd] \
-    [mos p c_park mirror en vdd] \
-    [mos p c_mirror mirror mirror vdd] \
-    [mos p c_mirror_out first mirror vdd] \
-    [mos p c_gain second first vdd] \
-    [mos p c_out_p out second vdd] \
-    [tap n vdd] \
+set comp_pmos [list [tap n vdd]]
+for {set unit 1} {$unit <= 20} {incr unit} {
+    lappend comp_pmos [mos pl c_tail tail vbp tail_supply]
+    if {$unit % 5 == 0} {lappend comp_pmos [tap n vdd]}
+}
+lappend comp_pmos \
     [mos p c_tail_sw tail_supply enb vdd] \
-    [mos pl c_tail tail vbp tail_supply] \
-    [mos pl c_tail tail vbp tail_supply] \
-    [mos pl c_tail tail vbp tail_supply] \
-    [mos pl c_tail tail vbp tail_supply] \
-    [mos pl c_tail tail vbp tail_supply] \
+    [mos p c_en_p en enb vdd "" top] \
+    [mos p c_park mirror en vdd right top] \
+    [mos p c_mirror mirror mirror vdd right top] \
+    [mos p c_mirror_out first mirror vdd right top] \
+    [mos p c_gain second first vdd right top] \
+    [mos p c_out_p out second vdd right top] \
     [tap n vdd] \
     [gap 3] \
     [tap n tail] \
@@ -226,7 +230,7 @@ set comp_pmos [list \
     [mos pl c_input fold_n vd tail] \
     [mos pl c_input fold_p inp tail] \
     [mos pl c_input tail tail tail] \
-    [tap n tail]]
+    [tap n tail]
 
 # mirror row in common centroid, groups 1 to 4 = xp2, xp1, xsrc_a, xsrc_b
 set mirror_group(1) {vbp vbp s2}
@@ -272,7 +276,8 @@ lappend rows [list \
 lappend rows [concat \
     [comp_items a $comp_pmos] [ramp_items a] [list [tap n vdd]] \
     [ramp_items b] [comp_items b $comp_pmos]]
-lappend rows [concat [comp_items a $comp_nmos] [list [gap 4]] [comp_items b $comp_nmos]]
+# the gap sets each comparator's nmos under its own pair and small pmos devices
+lappend rows [concat [comp_items a $comp_nmos] [list [gap 36]] [comp_items b $comp_nmos]]
 
 # the m1:m2 row has a shorted dummy at each end and a tap in the middle, which keeps
 # every n-diffusion within 15 um of a p-tap (LU.2); the deep n-well of the diodes
@@ -372,10 +377,11 @@ proc item_terminals {r placed} {
             lappend terminals [list [lindex $item 2] $x [expr {$row_height($r) - 0.25}] up m2]
         }
         mos {
-            lassign $item tag key left gate right down
+            lassign $item tag key left gate right down options
             set g $geometry($key)
             lassign [dict get $g bbox] bx1 by1 bx2 by2
             set oy [expr {-$by1}]
+            if {"top" in $options} {set oy [expr {$row_height($r) - $by2}]}
             set top [expr {$oy + [dict get $g top]}]
             set bottom [expr {$oy + [dict get $g bottom] + 0.13}]
             set xl [expr {$x + [dict get $g left]}]
@@ -386,16 +392,27 @@ proc item_terminals {r placed} {
                 lappend terminals [list $left $xl [expr {$top - 0.13}] up m2]
             }
             # below l=0.25 two via pads side by side break the metal1 spacing, so the
-            # right one is raised above the diffusion on a metal1 extension
-            if {$down in {right both}} {
+            # right one is raised above the diffusion, or lowered below it, on a metal1
+            # extension
+            if {$down eq "both" && $xr - $xl < 0.5} {
+                lappend terminals [list $right $xr [expr {$bottom - 0.53}] down m2 lowered]
+            } elseif {$down in {right both}} {
                 lappend terminals [list $right $xr $bottom down m2]
             } elseif {$xr - $xl < 0.5} {
                 lappend terminals [list $right $xr [expr {$top + 0.4}] up m2 raised]
             } else {
                 lappend terminals [list $right $xr [expr {$top - 0.13}] up m2]
             }
-            lappend terminals [list $gate [expr {$x + [dict get $g gate_x]}] \
-                [expr {$oy + [dict get $g gate_y]}] [dict get $g gate_dir] m2]
+            # a short gate leaves its top contact above the diffusion stub that goes down,
+            # clear of the stub that goes up beside it
+            set gate_x [expr {$x + [dict get $g gate_x]}]
+            set gate_y [expr {$oy + [dict get $g gate_y]}]
+            if {$down in {left right} && "low" ni $options && $gate_x - $xl < 0.6} {
+                set via_x [expr {$down eq "left" ? $xl : $xr}]
+                lappend terminals [list $gate $via_x $gate_y up m2 [list jog $gate_x]]
+            } else {
+                lappend terminals [list $gate $gate_x $gate_y [dict get $g gate_dir] m2]
+            }
         }
         diode {
             lassign $item tag key anode cathode
@@ -429,6 +446,7 @@ for {set r 0} {$r < $row_count} {incr r} {
             if {[lindex $t 3] eq "up"} {set half "$r lo"} else {set half "[expr {$r - 1}] hi"}
             dict lappend channel_nets $half $net
             dict incr stub_count "$half $net"
+            dict lappend stub_x "$half $net" [lindex $t 1]
         }
     }
 }
@@ -443,8 +461,36 @@ set quiet_nets {ramp_a ramp_b}
 # the comparators' threshold vd keeps its riser clear as well
 set quiet_risers [concat $quiet_nets vd]
 
+# shared tracks ordered so that no stub rising to one meets a stub falling to one below it
+proc stubs_clash {xs others} {
+    foreach x $xs {
+        foreach other $others {
+            if {abs($x - $other) < 0.42} {return 1}
+        }
+    }
+    return 0
+}
+proc shared_order {r below rest} {
+    global stub_x
+    if {$rest eq {}} {return $below}
+    foreach net $rest {
+        set clear 1
+        foreach lower $below {
+            if {[stubs_clash [dict get $stub_x "$r lo $net"] [dict get $stub_x "$r hi $lower"]]} {
+                set clear 0
+                break
+            }
+        }
+        if {!$clear} continue
+        set result [shared_order $r [concat $below [list $net]] [lsearch -all -inline -not -exact $rest $net]]
+        if {$result ne {}} {return $result}
+    }
+    return {}
+}
+
 # rows and channels stacked from the bottom
 set y 0
+set trunk_half {}
 for {set r 0} {$r < $row_count} {incr r} {
     set row_y($r) $y
     set base [expr {$y + $row_height($r) + $channel_margin}]
@@ -465,6 +511,27 @@ for {set r 0} {$r < $row_count} {incr r} {
             }
         }
     }
+    # a comparator net on both halves takes one track between them, which keeps its
+    # stubs apart from those of every other net
+    set lower {}
+    set shared {}
+    set upper {}
+    foreach entry $order {
+        lassign $entry net half
+        if {[regexp {^[ab]_} $net] && [dict exists $stub_count "$r lo $net"] && [dict exists $stub_count "$r hi $net"]} {
+            if {[string match *lo $half]} {lappend shared [list $net both]}
+        } elseif {[string match *lo $half]} {
+            lappend lower $entry
+        } else {
+            lappend upper $entry
+        }
+    }
+    set side_a [lmap entry $shared {expr {[string match a_* [lindex $entry 0]] ? [lindex $entry 0] : [continue]}}]
+    set side_a [shared_order $r {} $side_a]
+    if {$side_a eq {} && $shared ne {}} {error "no order for the shared tracks of channel $r"}
+    set shared [concat [lmap net $side_a {list $net both}] \
+        [lmap entry $shared {expr {[string match a_* [lindex $entry 0]] ? [continue] : $entry}}]]
+    set order [concat $lower $shared $upper]
     if {$quiet ne {}} {
         set block [lsort [dict keys $quiet]]
         if {$from_above > 0} {lappend order {*}$block} else {set order [concat $block $order]}
@@ -487,11 +554,17 @@ for {set r 0} {$r < $row_count} {incr r} {
         }
         # the two comparators' own nets keep to their own sides, so each pair shares a height
         lassign $entry net half
-        if {[regexp {^b_(.*)} $net -> name] && [dict exists $track_y $half a_$name]} {
-            dict set track_y $half $net [dict get $track_y $half a_$name]
+        if {$half eq "both"} {
+            set halves [list "$r lo" "$r hi"]
+            foreach other $halves {dict set trunk_half "$other $net" "$r lo"}
+        } else {
+            set halves [list $half]
+        }
+        if {[regexp {^b_(.*)} $net -> name] && [dict exists $track_y [lindex $halves 0] a_$name]} {
+            foreach other $halves {dict set track_y $other $net [dict get $track_y [lindex $halves 0] a_$name]}
             continue
         }
-        dict set track_y $half $net [expr {$base + $index * $track_pitch}]
+        foreach other $halves {dict set track_y $other $net [expr {$base + $index * $track_pitch}]}
         incr index
     }
     set y [expr {$base + ($index - 1) * $track_pitch + $channel_margin + 1.0}]
@@ -589,7 +662,9 @@ for {set r 0} {$r < $row_count} {incr r} {
             }
             mos - cap {
                 set g $geometry([lindex $item 1])
-                set oy [expr {$y0 - [lindex [dict get $g bbox] 1]}]
+                lassign [dict get $g bbox] bx1 by1 bx2 by2
+                set oy [expr {$y0 - $by1}]
+                if {$tag eq "mos" && "top" in [lindex $item 6]} {set oy [expr {$y0 + $h - $by2}]}
                 bx $x $oy $x $oy
                 getcell [dict get $g cell] child 0 0
                 if {[string match *pfet* [lindex $item 1]]} {set group_well 1}
@@ -633,6 +708,7 @@ for {set r 0} {$r < $row_count} {incr r} {
         set y [expr {$row_y($r) + $y}]
         if {$dir eq "up"} {set half "$r lo"} else {set half "[expr {$r - 1}] hi"}
         set ty [dict get $track_y $half $net]
+        if {[dict exists $trunk_half "$half $net"]} {set half [dict get $trunk_half "$half $net"]}
         lappend trunk_x([list $half $net]) $x
         if {$layer eq "m4"} {
             rect m4 [expr {$x - 0.24}] $y [expr {$x + 0.24}] [expr {$ty + 0.2}]
@@ -641,6 +717,12 @@ for {set r 0} {$r < $row_count} {incr r} {
         }
         if {$mark eq "raised"} {
             rect m1 [expr {$x - 0.115}] [expr {$y - 0.6}] [expr {$x + 0.115}] [expr {$y + 0.1}]
+        }
+        if {$mark eq "lowered"} {
+            rect m1 [expr {$x - 0.115}] [expr {$y - 0.1}] [expr {$x + 0.115}] [expr {$y + 0.6}]
+        }
+        if {[lindex $mark 0] eq "jog"} {
+            rect m1 [lindex $mark 1] [expr {$y - 0.145}] $x [expr {$y + 0.145}]
         }
         via1 $x $y
         rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $ty

@@ -39,12 +39,16 @@ while code lt 32
   alter vt0 dc = $&level0
   destroy
 
-  * period from rising edges 3 to 7
-  tran 2n 13u
+  * period from rising edges 3 to 6
+  * Each run stops about two periods after the sixth edge expected at tt (code 16 near
+  * 1 MHz, 1.95% a step), which keeps the 32 runs inside CI's time. A code that runs
+  * much slower loses its edge and voids the run.
+  let stop = 0.5e-6 + 6 * 1.1e-6 * 1.0195 ^ (16 - code)
+  tran 2n $&stop
   let half = v(vdd)[0] / 2
   meas tran t_rise3 when v(clk_raw)=$&half rise=3
-  meas tran t_rise7 when v(clk_raw)=$&half rise=7
-  let freq_mhz[code] = 4e-6 / (t_rise7 - t_rise3)
+  meas tran t_rise6 when v(clk_raw)=$&half rise=6
+  let freq_mhz[code] = 3e-6 / (t_rise6 - t_rise3)
   destroy
   let code = code + 1
 end

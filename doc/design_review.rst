@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation from the kit's model files. Each fault below was shown with a failing case, and the plan carries its fix. A second reading of the plan and the specification added cases 10 to 12. No limit was eased for any of them.
+The plan was reviewed before design work by hand calculation from the kit's model files. Each fault below was shown with a failing case, and the plan carries its fix. A second reading of the plan and the specification added cases 10 to 12, and a reading after the first whole run added cases 13 to 17. No limit was eased for any of them.
 
-The last column names the test or run that covers the fault, or says that it is still to come. "The whole run" is ``signoff run signoff/hokwakeosc.toml`` as ``make check`` runs it on a clean clone, on the schematic with estimated wire loads. Parts still to come stand in signoff/pending.
+The last column names the test or run that covers the fault, or says that it is still to come. "The whole run" is ``signoff run signoff/hokwakeosc.toml`` as ``make check`` runs it on a clean clone, with the core extracted from its layout and hko_rtim and hko_latch as schematic. Parts still to come stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -18,27 +18,27 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - The diode in its isolated p-well is also a vertical NPN with the deep n-well as collector. With the deep n-well on vdd about 94 µA flows from vdd at tt, which breaks the current budget and moves V_D.
      - The deep n-well and its ring are tied to the anode (vd), so the collected current returns to the anode.
-     - ``make npn`` runs the ref bench with npn_05v5 devices standing in for the junction, outside CI. At tt the supply current is 22.7 µA with the diode, 24.7 µA with the collector on the anode and 144.7 µA with it on vdd, and at ss_cold 21.9, 24.0 and 105.1 µA (README). Still to come: the drawn core's LVS with the deep n-well on vd.
+     - ``make npn`` runs the ref bench with npn_05v5 devices standing in for the junction, outside CI (README). LVS cannot show the tie, because Magic extracts no device for the p-well to deep n-well junction, so ``make layout-check`` (the last step of ``make layout``) asks Magic for the node of the n-tap ring of every deep n-well in the drawn core and fails unless there are exactly two and each is on vd.
    * - 2
      - serious
      - At ss, 1.6 V, -40 °C the loop as first planned leaves M2 25 to 40 mV of V_DS, so V_R collapses and the frequency follows vdd. The comparator tail keeps about zero margin.
      - Loop diode connections swapped, mirror at W/L 100, diode as low-density units, comparator pair n-well on its common source, pair W/L 66. The charging sources were later cascoded from a replica bias to fix their supply dependence.
-     - The ref bench prints the margins of M1, M2 and the mirror input, and the osc bench those of the charging source, its cascode and bias, the comparator tail and pair and the loop. In the whole run the smallest at ss_cold is 90 mV, for the cascode bias xbs (README). The whole run meets clock and lowv_start.
+     - ``make margins`` runs the margins bench on the schematic at the code each extreme is trimmed to and prints the margins of the charging source, its cascode and bias, the comparator tail and pair, M1, M2 and P1. The smallest at ss_cold is 84 mV (xbs, code 28), and the pair keeps 147 mV at ff_hot (code 2) (README). The whole run meets clock and lowv_start.
    * - 3
      - serious
      - At ff, 1.95 V, 105 °C an lvt PMOS with its gate at vdd leaks about 1 nA per square, and the charging sources, tails and selector inverters exceed 100 nA.
      - Every branch with an lvt device has a standard-Vt switch that core_en turns off, selector devices at L ≥ 0.5 µm.
-     - The sleep bench at ff_hot prints each cell's current at codes 0, 16 and 31. The whole run gives 3.31 nA (row sleep).
+     - The sleep bench at ff_hot prints the current at codes 0, 16 and 31 on the extracted core (row sleep), and ``make margins`` prints each cell's share on the schematic.
    * - 4
      - serious
      - Magic's MIM generator clamps a side to 30 µm, so one 31 µm capacitor is drawn 6.3% small and the extracted frequency is over osc_typical.
      - Each 2 pF ramp is two 22.2 µm units, placed with the other ramp's units in common centroid.
-     - The schematic uses the 22.2 µm units. Still to come: the extracted capacitance within 1% of the schematic, and osc_typical and clock on the extracted core.
+     - The extraction holds the same four 22.2 µm units as the schematic, so the MIM device capacitance matches exactly. Each ramp also carries about 35 fF of wiring (1.8%), and Magic's metal4 over metal3 area term inside each unit (39.9 fF), a second count of the device's own field, is taken off by scripts/extract_core.py (README). R(16) is centred on the extracted core, and osc_typical and clock run on it in the whole run.
    * - 5
      - serious
      - The trim leaves 0.5 to 1.3 spare codes at ff_hot when t_d is 18 ns, so the clock row fails for a fast sample.
      - t_d ≤ 15 ns at tt and ≤ 25 ns at ss_cold, code-16 resistance centred for equal spare codes.
-     - Still to come: the trim search on 30 mismatch samples at ss_cold, ff_hot and the passive crossings, as a make target (trim_spare_codes in signoff/pending). In the whole run the nominal searches pick codes 16, 28 and 2 at tt, ss_cold and ff_hot.
+     - ``make trim-margin`` runs the trim search on 30 mismatch samples at ss_cold, ff_hot and the two passive crossings on the extracted core and records each sample's ideal code, its spare codes and the clock error of the three worst (README).
    * - 6
      - serious
      - A short en-low pulse while running releases the asynchronous reset out of step with clk_raw, so flops can go metastable and clock_ok can rise early.
@@ -72,5 +72,30 @@ The last column names the test or run that covers the fault, or says that it is 
    * - 12
      - serious
      - The analog core is never drawn as one cell, so its wiring is neither checked nor extracted, and one ramp cell used twice cannot match a layout that interleaves both ramps.
-     - Both ramps are in one schematic cell, hko_ramp. One drawn core cell of kind analog is to follow.
-     - Still to come: the drawn and extracted core, listed in signoff/pending as drawn_core.
+     - Both ramps are in one schematic cell, hko_ramp, and the reference, ramps and comparators in one drawn core cell, hko_core.
+     - ``signoff run signoff/hko_core.toml`` passes DRC (KLayout's deck and Magic's rules) and LVS on layout/hko_core.tcl, and its layout fault (a capacitor unit of ramp a wired to ramp b) is caught by LVS.
+   * - 13
+     - serious
+     - Magic writes each pw2nd diode with area and perimeter only, so the extracted diode takes the kit's 981 pΩ rs_int and its internal node, and every run from power-down fails on a singular matrix or falls back to a transient operating point.
+     - ``make layout`` writes the project's own extraction with rs_int=0 on every pw2nd line and checks their count against the two drawn units.
+     - tests/test_extract_core.py, and tests/test_lint.py with a pw2nd line in an extraction that lacks rs_int=0. ``make lint`` checks the built extraction. osc and ref at tt on the extracted core log no transient operating point.
+   * - 14
+     - serious
+     - The benches probed devices and built their own copies of the core, so on the extraction ten locked rows would be void or silently judged on the schematic.
+     - Every bench instantiates hokwakeosc or hko_core and probes only ports of hko_core. Device margins and cell currents moved to schematic-only benches run by ``make margins``.
+     - The whole run on the extracted core. ``make margins`` at ss_cold and ff_hot (README).
+   * - 15
+     - serious
+     - A start-up fault that patches only the schematic leaves the extraction unchanged, so it is no catch once the core is drawn.
+     - The start-up fault patches cells/hko_ref.spice and layout/hko_core.tcl together, with ``build = "make layout"``.
+     - The whole run catches it through ref_start.
+   * - 16
+     - serious
+     - Three spare codes at each extreme over 30 samples cannot be had within the 2% step limit, and no code 0 or 31 is stricter than the trim needs.
+     - A sample is trimmable while its ideal code lies within -0.5 to 31.5, with 0.5 code to spare at both extremes and both passive crossings, R(16) centred.
+     - ``make trim-margin`` (README).
+   * - 17
+     - serious
+     - Model parameters read from separate schematic blocks leave out the ramp's junction and wiring capacitance and the latch delay, so the model is fast at every corner.
+     - The model takes its parameters from the extracted core through its ports and from a run of hko_latch.
+     - Still to come with the model (model in signoff/pending).

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met in simulation, with its cause, the fix that went in and the run that showed it. Every figure is from the schematic with estimated wire loads. "osc at tt" means `signoff sim signoff/hokwakeosc.toml osc --corner tt --samples 0`, and so on for the other benches and corners. Runs marked as a copy used a bench netlist with the supply, temperature or code changed by hand in ngspice outside the repository, and those decks are not committed.
+Each entry is a failure met in simulation or in the layout, with its cause, the fix that went in and the run that showed it. Every figure is from the schematic with estimated wire loads unless the entry names the extracted core. "osc at tt" means `signoff sim signoff/hokwakeosc.toml osc --corner tt --samples 0`, and so on for the other benches and corners. Runs marked as a copy used a bench netlist with the supply, temperature or code changed by hand in ngspice outside the repository, and those decks are not committed.
 
 ## Every transient stalled in the reference
 
@@ -95,3 +95,19 @@ At ss_cold and code 28, the code that corner is trimmed to, the replica bias sin
 ## Runs stalled where vd crosses 0.1 V, again
 
 With the wire loads taken out of the core, the supply-ramp start of ref stalled at tt on the extracted core and at ss_cold on the schematic, and the wake bench stalled at ss_cold on the core_en edge, each with "timestep too small" as vd reached 0.100 V (the sidewall charge step of the earlier entry). Pass or fail followed the timestep, the ramp time and the tolerances with no pattern, and the kick capacitor did not help on a supply ramp, whose kick is as slow as the ramp. In ngspice 45's diode load the sidewall depletion charge above its corner point takes the bottom junction's F1, so the step is (F1 - php·fc)·cjsw, about 0.14 fC a unit, and no instance parameter of the kit's diode moves it. Fix: every transient bench starts vd at 0.12 V with `.ic` (benches/oscillator.spice and benches/ref.spice). The diode carries picoamps at 0.12 V, so the core is still off at the start, and the start-up fault still leaves the reference dead (7 µs in ref at tt). The sleep bench holds the core off and needs none.
+
+## Trim reach short of its spare codes
+
+On the extracted core with R(16) = 244.2 kΩ, the ideal codes of 30 mismatch samples span 26.28 to 30.30 at ss_cold, 0.91 to 5.02 at ff_hot, -0.03 to 4.05 at ss_passive_low and 27.26 to 31.33 at ff_passive_high (make trim-margin). Every sample can be trimmed, but ff_passive_high keeps 0.17 code and ss_passive_low 0.47 code to the end of the range, against a design target of 0.5. The samples span 31.36 codes, and the range gives 31 with half a code at each end, so centring R(16) alone leaves at best 0.32 code at both ends. The sigma of the ideal code is about 0.95 code (1.85% in frequency), the same seeds are the extremes at every corner, and the spread is the mismatch, not the corners. The means left are a smaller mismatch sigma (a larger mirror) and the centring, and neither was tried here.
+
+## Temperature term after the comparator redesign
+
+With the supply term closed, the clock row on the extracted core lies from -3.44% (ff_hot, 1.6 V, 105 °C) to +2.54% (ss_cold, 1.95 V, -40 °C). At every corner the frequency falls from -40 to 105 °C by 3.7 to 4.7% at 1.6 V, while it moves less than 0.5% over supply. K = 3 was chosen to null the temperature term with the old comparator, which fired earlier when hot, and the extracted comparator's delay, a larger share of the period than on the schematic, grows when hot. The clock row (5%) holds, and the stretch row (2%) is missed at 6 of 18 points. A larger K adds PTAT to V_R and is the fix to try next, together with re-centring R(16), since it moves V_R.
+
+## Extracted comparator slowed by its own wiring
+
+After the comparator redesign the extracted oscillator ran at 0.912 MHz at tt against 0.997 MHz on the schematic at the same resistor (osc at tt, extracted core). The second stage runs on the 1.5 µA copy of the fold current, and first, second and the mirror node each carried 31 to 40 fF of wiring, because the comparator rows were as long as five 50 µm tail units. Fix: each tail is drawn as twenty short units, and the small devices that share first, second and the mirror sit by the input pair with their drains in one channel. Those nets fell to 10 to 15 fF, and the extracted oscillator ran at 0.953 MHz before R(16) was centred on it.
+
+## Trim bench timed out on the extracted core
+
+Trim at tt on the extracted core had finished 26 of its 32 codes when signoff's 20 minute limit ended it, with other runs beside it on the machine. Every transient ran 13 µs, far past the edges it measures for the fast codes. Fix: each run stops about two periods after its sixth rising edge, predicted from the code, and the period is read from edges 3 to 6. Trim at tt then gave the same range and a largest step of 1.949%.

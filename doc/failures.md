@@ -110,4 +110,4 @@ After the comparator redesign the extracted oscillator ran at 0.912 MHz at tt ag
 
 ## Trim bench timed out on the extracted core
 
-Trim at tt on the extracted core had finished 26 of its 32 codes when signoff's 20 minute limit ended it, with other runs beside it on the machine. Every transient ran 13 µs, far past the edges it measures for the fast codes. Fix: each run stops about two periods after its sixth rising edge, predicted from the code, and the period is read from edges 3 to 6. Trim at tt then gave the same range and a largest step of 1.949%.
+Trim at tt on the extracted core had finished 26 of its 32 codes when signoff's 20 minute limit ended it, with other runs beside it on the machine. Every transient ran 13 µs, far past the edges it measures for the fast codes. Fix: each run stops about two periods after its sixth rising edge, predicted from the code, and the period is read from edges 3 to 6. Trim at tt then finished, with +33.5% and -26.5% of range and a largest step of 1.949%.

@@ -28,6 +28,18 @@ def checked_code(code):
     return int(code)
 
 
+def _measured(codes_and_freqs):
+    """Checked {code: frequency} from a mapping or (code, frequency) pairs."""
+    pairs = codes_and_freqs.items() if isinstance(codes_and_freqs, Mapping) else codes_and_freqs
+    seen = {}
+    for code, freq in pairs:
+        code, freq = checked_code(code), _positive("frequency", freq)
+        if code in seen and seen[code] != freq:
+            raise ValueError(f"code {code} measured twice with different frequencies")
+        seen[code] = freq
+    return seen
+
+
 def predicted_frequency(code, freq_at_16, step=1.0195, delay_share=0.03):
     """Frequency at code, from the frequency at code 16 and the delay's share of its period."""
     period_16 = 1 / _positive("freq_at_16", freq_at_16)
@@ -73,16 +85,9 @@ def nearest(codes_and_freqs, target=1e6):
     Takes a mapping of code to frequency or an iterable of (code, frequency) pairs.
     """
     target = _positive("target", target)
-    pairs = list(codes_and_freqs.items() if isinstance(codes_and_freqs, Mapping) else codes_and_freqs)
-    if not pairs:
+    seen = _measured(codes_and_freqs)
+    if not seen:
         raise ValueError("no measured codes")
-
-    seen = {}
-    for code, freq in pairs:
-        code, freq = checked_code(code), _positive("frequency", freq)
-        if code in seen and seen[code] != freq:
-            raise ValueError(f"code {code} measured twice with different frequencies")
-        seen[code] = freq
 
     # equal errors in exact arithmetic can differ in the last bit, so compare with a margin
     errors = {code: abs(freq / target - 1) for code, freq in seen.items()}
@@ -108,13 +113,7 @@ def ideal_code(codes_and_freqs, target=1e6):
     codes, a bad value, or a frequency that does not rise with code.
     """
     target = _positive("target", target)
-    pairs = list(codes_and_freqs.items() if isinstance(codes_and_freqs, Mapping) else codes_and_freqs)
-    seen = {}
-    for code, freq in pairs:
-        code, freq = checked_code(code), _positive("frequency", freq)
-        if code in seen and seen[code] != freq:
-            raise ValueError(f"code {code} measured twice with different frequencies")
-        seen[code] = freq
+    seen = _measured(codes_and_freqs)
     if len(seen) < 2:
         raise ValueError(f"{len(seen)} measured codes, need at least 2")
 

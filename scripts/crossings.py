@@ -1,9 +1,8 @@
-import argparse
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from sweep_tools import ROOT, SWEEPS, figures, provenance, row_status, run_folder, signoff_sim
+from sweep_tools import ROOT, SWEEPS, figures, jobs_argument, provenance, row_status, run_folder, signoff_sim
 
 from hokwakeosc.runner import SimulationError, run
 
@@ -144,9 +143,7 @@ def table(results):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("-j", "--jobs", type=int, default=3)
-    jobs = parser.parse_args().jobs
+    jobs = jobs_argument()
     source = provenance()
 
     # two benches a crossing, so crossings run side by side only past two cores

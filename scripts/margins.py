@@ -1,8 +1,7 @@
-import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from sweep_tools import ROOT, figures, provenance, run_folder, signoff_sim
+from sweep_tools import ROOT, figures, jobs_argument, provenance, run_folder, signoff_sim
 
 from hokwakeosc import trim
 from hokwakeosc.runner import SimulationError
@@ -48,9 +47,7 @@ def sleep_cells():
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("-j", "--jobs", type=int, default=3)
-    jobs = parser.parse_args().jobs
+    jobs = jobs_argument()
     source = provenance()
 
     results, failures = {}, []

@@ -1,3 +1,4 @@
+import argparse
 import re
 import subprocess
 import sys
@@ -80,3 +81,10 @@ def provenance():
     if changed:
         return f"commit {commit}, with changes in " + ", ".join(changed)
     return f"commit {commit}"
+
+
+def jobs_argument():
+    """The -j count of runs side by side, from the command line."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("-j", "--jobs", type=int, default=3)
+    return parser.parse_args().jobs

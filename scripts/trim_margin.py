@@ -1,9 +1,8 @@
-import argparse
 import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from sweep_tools import ROOT, SWEEPS, netlist_note, provenance, signoff_sim
+from sweep_tools import ROOT, SWEEPS, jobs_argument, netlist_note, provenance, signoff_sim
 
 from hokwakeosc import measure, search, trim
 from hokwakeosc.runner import SimulationError
@@ -126,9 +125,7 @@ def sample_table(samples):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("-j", "--jobs", type=int, default=3)
-    jobs = parser.parse_args().jobs
+    jobs = jobs_argument()
     source = provenance()
     failures = []
 

@@ -53,17 +53,17 @@ The last column names the test or run that covers the fault, or says that it is 
      - minor
      - The wake-up margin rests on the reference settling well inside its own row.
      - Design target of 1.5 µs settling at ss_cold, ramps released at en.
-     - The wake bench at every corner (row wake_time). The whole run gives 8.34 µs at ss_cold, inside the 11 µs design target, and the reference settles in 1.12 µs there (ref).
+     - The wake bench at every corner (row wake_time). The whole run gives 7.75 µs at ss_cold, inside the 11 µs design target, and the reference settles in 1.43 µs there (ref).
    * - 9
      - minor
      - A fresh ngspice for every search step repeats the library load and exceeds the CI time.
      - The clock and wake benches run their whole search in one ngspice session, a code-16 run, the predicted code and its neighbours.
-     - hokwakeosc/search.py with tests/test_search.py. A point costs two to four search transients and one at the row's point. The whole run took 11 minutes and 40 CPU-minutes.
+     - hokwakeosc/search.py with tests/test_search.py. A point costs two to four search transients and one at the row's point. On the extracted core the whole run took 36 minutes on 8 cores (README).
    * - 10
      - serious
      - The reference loop as first drawn had its diode connections the wrong way round, which gives a return ratio near 11 and a 40 mV margin at 1.6 V.
      - M1 is diode-connected over the diode and the PMOS mirror input over M2 and the resistor.
-     - The ref bench breaks the loop at the mirror gate. In the whole run the peak return ratio is -19.9, -22.5 and -16.5 dB at tt, ss_cold and ff_hot (row ref_loop).
+     - The ref bench breaks the loop at the mirror gate (vbpm, a port of hko_core). In the whole run the peak return ratio is -19.4, -22.1 and -16.0 dB at tt, ss_cold and ff_hot (row ref_loop).
    * - 11
      - serious
      - busy can hold off its own reset at power-on, so outputs start high while vdd ramps.

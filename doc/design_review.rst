@@ -43,7 +43,7 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - A short en-low pulse while running releases the asynchronous reset out of step with clk_raw, so flops can go metastable and clock_ok can rise early.
      - core_en = en OR busy, the reset is the inverse of core_en, en is synchronised on clk_raw.
-     - rtl/tb_hko_wake.sv sweeps en-low widths against clk_raw phases (``make rtl``, 22815 checks, no failure). The wake bench includes one 50 ns en-low pulse, and in the whole run clock_ok returns 10.6 to 11.0 µs after it at every corner. Still to come: the logic rows of signoff.
+     - rtl/tb_hko_wake.sv sweeps en-low widths against clk_raw phases (``make rtl``, 22815 checks, no failure). The wake bench includes one 50 ns en-low pulse, and in the whole run clock_ok returns 10.4 to 10.6 µs after it at every corner. Still to come: the logic rows of signoff.
    * - 7
      - serious
      - A failed operating point silently becomes a transient one, so a bench with en high from the start never shows the start-up.

@@ -84,7 +84,7 @@ layout/hko_core.tcl draws hko_core, 280.7 × 216.4 µm (60,848 µm²), from the 
 
 `make layout` extracts the core with `signoff extract` and writes the project's own netlist with two corrections, each checked. Every pw2nd line gets rs_int=0, since Magic writes only area and perimeter, and their count must be 2. The metal4 over metal3 area term that Magic adds inside each MIM unit (39.9 fF for a 22.2 µm unit) is taken off the capacitor between its plates. The kit's tech file orders the capm plane after metal5, so the capm plate, on the metal4 net between the two metals, shields nothing in the extraction, while the device model's 2.0 fF/µm² already holds that field. The extraction holds the same MIM devices as the schematic, so each ramp's device capacitance matches exactly, and the ramps carry 35.6 and 34.6 fF of wiring besides (1.8% of 2.0 pF), which R(16) = 244.2 kΩ is centred on. LVS cannot show where the deep n-well is tied, because Magic extracts no device for it, so `make layout-check` asks Magic for the node of each deep n-well's n-tap ring and fails unless there are exactly two and both are on vd.
 
-Before the core was drawn, its children lost their estimated wire loads, and the top kept loads only on the nets that leave the core. Each bench was run once at tt on the schematic then (signoff sim at commit b1c6ddd). The oscillator moved from 0.997 to 1.007 MHz at code 16, the reference settled in 1.09 µs instead of 1.11 µs with the same return ratio (-19.9 dB), clock_ok came at 7.92 µs instead of 7.98 µs, and the power-down current (3.31 nA) and the trim range and step (33.0%, 26.2%, 1.92%) did not move. The clock row's worst point at tt went from 1.84% to 2.78%, because the tt search still chose code 16, now 0.7% fast.
+Before the core was drawn, its children lost their estimated wire loads, and the top kept loads only on the nets that leave the core. Each bench was run once at tt on the schematic then (signoff sim, with the cells of commit ff54bb9). The oscillator moved from 0.997 to 1.007 MHz at code 16, the reference settled in 1.09 µs instead of 1.11 µs with the same return ratio (-19.9 dB), clock_ok came at 7.92 µs instead of 7.98 µs, and the power-down current (3.31 nA) and the trim range and step (33.0%, 26.2%, 1.92%) did not move. The clock row's worst point at tt went from 1.84% to 2.78%, because the tt search still chose code 16, now 0.7% fast.
 
 ## Trim reach, crossings and margins
 

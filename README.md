@@ -127,16 +127,16 @@ Every margin at ss_cold meets the design target of 80 mV, and the pair at ff_hot
 
 ## The deep n-well
 
-The diode's isolated p-well is also a vertical NPN, so its deep n-well is tied to the anode. `make npn` replaces each 9 µm² diode unit with nine 1 × 1 µm npn_05v5 devices in a copy of the project and runs the ref bench there under `signoff sim` (schematic). It ran on the reference as it stood before the redesign above (M1, M2 and P1 at L = 2 µm), and was not run again since. The supply current is that of the en-edge copy of the reference, averaged from 7 to 8 µs:
+The diode's isolated p-well is also a vertical NPN, so its deep n-well is tied to the anode. `make npn` replaces each 9 µm² diode unit with nine 1 × 1 µm npn_05v5 devices in a copy of the project and runs the ref bench there under `signoff sim` (schematic). It ran on the present cells (commit b1f16ac). The supply current is that of the en-edge copy of the reference, averaged from 7 to 8 µs:
 
 | Corner | Junction | Supply current (µA) | V_D (V) |
 |---|---|---|---|
-| tt | pw2nd diode | 22.67 | 0.5975 |
-| tt | npn, collector on the anode | 24.74 | 0.6675 |
-| tt | npn, collector on vdd | 144.70 | 0.7685 |
-| ss_cold | pw2nd diode | 21.86 | 0.7124 |
-| ss_cold | npn, collector on the anode | 23.99 | 0.7981 |
-| ss_cold | npn, collector on vdd | 105.11 | 0.8701 |
+| tt | pw2nd diode | 20.83 | 0.6029 |
+| tt | npn, collector on the anode | 22.80 | 0.6719 |
+| tt | npn, collector on vdd | 164.53 | 0.7732 |
+| ss_cold | pw2nd diode | 20.59 | 0.7200 |
+| ss_cold | npn, collector on the anode | 22.57 | 0.8041 |
+| ss_cold | npn, collector on vdd | 117.36 | 0.8736 |
 
 With the collector on vdd the current budget is broken several times over. On the anode the junction stays a two-terminal diode, and the V_D difference is that between the npn card's emitter and the pw2nd card, not a collector current.
 

@@ -52,7 +52,7 @@ Over 30 mismatch samples at ss_cold every sample starts, the duty cycle stays wi
 
 The clock row's 18 points lie from 0.12% to 3.44%, and the stretch limit of 2% is missed at 6 of them. The supply term is now under 0.5% at every corner and temperature. What is left is temperature: the frequency falls 3.7 to 4.7% from -40 to 105 °C at 1.6 V, because K = 3 was set for the comparator before its redesign (doc/failures.md).
 
-| Point | tt, code 16 | ss_cold, code 28 | ff_hot, code 2 |
+| Error after trim (%) | tt, code 16 | ss_cold, code 28 | ff_hot, code 2 |
 |---|---|---|---|
 | 1.6 V, -40 °C | +1.72 | +1.86 | +1.29 |
 | 1.95 V, -40 °C | +2.29 | +2.54 | +1.78 |

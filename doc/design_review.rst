@@ -58,7 +58,7 @@ The last column names the test or run that covers the fault, or says that it is 
      - minor
      - A fresh ngspice for every search step repeats the library load and exceeds the CI time.
      - The clock and wake benches run their whole search in one ngspice session, a code-16 run, the predicted code and its neighbours.
-     - hokwakeosc/search.py with tests/test_search.py. A point costs two to four search transients and one at the row's point. On the extracted core the whole run took 36 minutes on 8 cores (README).
+     - hokwakeosc/search.py with tests/test_search.py. A point costs two to four search transients and one at the row's point. On the extracted core the whole run took 20 minutes on 8 cores (README).
    * - 10
      - serious
      - The reference loop as first drawn had its diode connections the wrong way round, which gives a return ratio near 11 and a 40 mV margin at 1.6 V.

@@ -61,7 +61,7 @@ The clock row's 18 points lie from 0.12% to 3.44%, and the stretch limit of 2% i
 | 1.6 V, 105 °C | -2.61 | -1.87 | -3.44 |
 | 1.95 V, 105 °C | -2.48 | -1.73 | -3.01 |
 
-The whole run took 36 minutes on 8 cores against an aim of 30, with a trim-reach sweep running beside it on four cores. The spec check alone took 31 minutes, and the trim bench, 32 transients in series on the extracted core, started last and is the long pole.
+The whole run took 20 minutes on 8 cores with nothing else running (commit b1f16ac, the same figures), and 36 minutes with a trim-reach sweep beside it on four cores. Its spec check takes 17 of those 20 minutes, and the trim bench, 32 transients in series on the extracted core, is the long pole.
 
 ## Comparator and reference redesign
 

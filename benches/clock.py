@@ -3,17 +3,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hokwakeosc import measure, search
+from hokwakeosc import measure, runner, search, stimulus
 
 
 def main(bench):
     with open(bench.folder / "clock.txt", "w") as notes, \
-            search.Session(bench.folder, bench.folder / "clock.log") as session:
+            runner.Session(bench.folder, bench.folder / "clock.log") as session:
         code = search.search(session, bench, notes)
 
         # row's point
         deck = bench.folder / "clock.cir"
-        deck.write_text(search.oscillator_deck(bench.header, bench.netlist, bench.vdd))
+        deck.write_text(stimulus.oscillator_deck(bench.header, bench.netlist, bench.vdd))
         session.step(f"source {deck.name}")
         freq = search.run_code(session, bench.folder, code, bench.vdd, "clock")
         notes.write(f"code {code} at {bench.vdd:g} V and {bench.temp:g} C: {freq / 1e6:.5f} MHz\n")
@@ -24,4 +24,4 @@ def main(bench):
 
 
 if __name__ == "__main__":
-    search.run_command("clock", main)
+    runner.run_command("clock", main)

@@ -5,12 +5,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hokwakeosc import measure, search, trim
+from hokwakeosc import measure, runner, search, trim
 
 
 def main(bench):
     with open(bench.folder / "reach.txt", "w") as notes, \
-            search.Session(bench.folder, bench.folder / "reach.log") as session:
+            runner.Session(bench.folder, bench.folder / "reach.log") as session:
         code, measured = search.search_measured(session, bench, notes)
 
     ideal = trim.ideal_code(measured)
@@ -34,4 +34,4 @@ def main(bench):
 
 
 if __name__ == "__main__":
-    search.run_command("reach", main)
+    runner.run_command("reach", main)

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hokwakeosc import measure, search, trim
+from hokwakeosc import measure, runner, search, stimulus, trim
 from hokwakeosc.runner import SimulationError, read_wrdata
 
 RTL = ROOT / "rtl" / "hko_wake.sv"
@@ -39,10 +39,10 @@ def wake_deck(header, netlist, vdd, code):
     return f"""hokwakeosc wake-up with the logic in d_cosim
 .include {header}
 .include {netlist}
-.include {search.TOP}
+.include {stimulus.TOP}
 .include {WAKE_LOGIC}
 .param code={trim.checked_code(code)}
-.include {search.OSCILLATOR}
+.include {stimulus.OSCILLATOR}
 
 vrst rst_n 0 pwl(0 0 {T_RESET:g} 0 {T_RESET + 2e-9:g} {v})
 ven en 0 pwl(0 0 {T_ON:g} 0 {T_ON + 2e-9:g} {v} {T_PULSE:g} {v} {T_PULSE + 2e-9:g} 0
@@ -59,7 +59,7 @@ cout clk_out 0 20f
 def main(bench):
     build_logic(bench.folder)
     with open(bench.folder / "wake.txt", "w") as notes, \
-            search.Session(bench.folder, bench.folder / "wake.log") as session:
+            runner.Session(bench.folder, bench.folder / "wake.log") as session:
         code = search.search(session, bench, notes)
 
         # row's point
@@ -71,11 +71,11 @@ def main(bench):
 
         names = ["en", "clk_raw", "clk_out", "clock_ok"]
         t, columns = read_wrdata(data, names)
-        ready, rewake = search.wake_times(t, columns["en"], columns["clock_ok"], bench.vdd)
+        ready, rewake = measure.wake_times(t, columns["en"], columns["clock_ok"], bench.vdd)
 
         # clk_raw period from the running stretch before the pulse
         running = t < T_PULSE
-        freq = search.clock_frequency(t[running], columns["clk_raw"][running], bench.vdd)
+        freq = measure.clock_frequency(t[running], columns["clk_raw"][running], bench.vdd)
         try:
             ratio = measure.narrowest_pulse_ratio(t, columns["clk_out"], bench.vdd / 2, 1 / freq)
         except ValueError as error:
@@ -90,4 +90,4 @@ def main(bench):
 
 
 if __name__ == "__main__":
-    search.run_command("wake", main)
+    runner.run_command("wake", main)

@@ -2,6 +2,12 @@
 
 import numpy as np
 
+from hokwakeosc.runner import SimulationError
+
+# clk_raw edges
+SKIP = 3
+PERIODS = 4
+
 
 def _signal(t, v):
     t = np.asarray(t, dtype=float)
@@ -56,27 +62,6 @@ def rises_after_skip(t, v, level, skip, periods):
     return rises
 
 
-def frequency(t, v, level, skip=2, count=None):
-    """Mean frequency over count rising-edge periods (all if None) after skip rising edges."""
-    if count is not None and count < 2:
-        raise ValueError("count must be at least 2 periods")
-    rises = rises_after_skip(t, v, level, skip, count or 2)
-    if count is not None:
-        rises = rises[: count + 1]
-    return float((len(rises) - 1) / (rises[-1] - rises[0]))
-
-
-def duty(t, v, level, skip=2):
-    """High time over period in percent, averaged over whole cycles from rise to rise."""
-    rises = rises_after_skip(t, v, level, skip, 1)
-    falls = crossings(t, v, level, "fall")
-    ratios = []
-    for start, end in zip(rises[:-1], rises[1:]):
-        inside = falls[(falls > start) & (falls < end)]
-        if len(inside) != 1:
-            raise ValueError(f"cycle from {start:g} s has {len(inside)} falling edges")
-        ratios.append((inside[0] - start) / (end - start))
-    return 100.0 * float(np.mean(ratios))
 
 
 def pulse_widths(t, v, level):
@@ -104,34 +89,6 @@ def narrowest_pulse_ratio(t, v, level, period):
     return float(np.min(np.concatenate([high, low]))) / period
 
 
-def settling_time(t, v, t0, tolerance, final=None):
-    """Time after t0 at which v enters and then stays within final ± tolerance.
-
-    final defaults to the last sample, which makes the result only as good as the end
-    of the record, so give final when the signal may still be moving there.
-    """
-    t, v = _signal(t, v)
-    t0 = _finite("t0", t0)
-    tolerance = _finite("tolerance", tolerance)
-    if tolerance <= 0:
-        raise ValueError("tolerance must be positive")
-    final = v[-1] if final is None else _finite("final", final)
-
-    after = np.flatnonzero(t >= t0)
-    if len(after) == 0:
-        raise ValueError(f"no samples at or after t0 = {t0:g} s")
-    outside = np.abs(v[after] - final) > tolerance
-    if outside[-1]:
-        raise ValueError("signal never settles within tolerance")
-    if not outside.any():
-        return t0
-
-    # interpolate the entry into the band after the last sample outside it
-    last = after[np.flatnonzero(outside)[-1]]
-    edge = final + tolerance if v[last] > final else final - tolerance
-    fraction = (edge - v[last]) / (v[last + 1] - v[last])
-    return float(t[last] + fraction * (t[last + 1] - t[last]))
-
 
 def error_pct(freq_hz, target_hz=1e6):
     """Frequency error from target in percent, as a magnitude."""
@@ -152,11 +109,94 @@ def worst(values):
     return float(np.max(np.abs(values)))
 
 
-def first_rise_after(t, v, level, t0):
-    """Time of the first rising crossing of level after t0."""
-    t0 = _finite("t0", t0)
-    rises = crossings(t, v, level, "rise")
-    later = rises[rises > t0]
+def clock_frequency(t, v, vdd):
+    """Frequency of clk_raw from its rising edges after start-up.
+
+    Raises SimulationError when clk_raw does not swing rail to rail, has too few edges
+    or stops before the end of the record.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    try:
+        rises = rises_after_skip(t, v, vdd / 2, SKIP, PERIODS)
+    except ValueError as error:
+        raise SimulationError(f"clk_raw does not run: {error}") from None
+
+    running = v[t >= rises[0]]
+    if running.min() > 0.1 * vdd or running.max() < 0.9 * vdd:
+        raise SimulationError(
+            f"clk_raw swings from {running.min():.3f} V to {running.max():.3f} V, not rail to rail"
+        )
+    period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    if t[-1] - rises[-1] > 2 * period:
+        raise SimulationError(f"clk_raw stops after {rises[-1]:g} s")
+    return 1 / period
+
+
+def _crossings(t, v, level, edge, name):
+    try:
+        return crossings(t, v, level, edge)
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from None
+
+
+def wake_times(t, en, clock_ok, vdd):
+    """Return (ready, rewake) in seconds from a run with one en-low pulse after clock_ok.
+
+    ready is from the first en rise to the first clock_ok rise, and rewake from the en
+    rise that ends the pulse to the clock_ok rise that follows its fall.
+    """
+    level = vdd / 2
+    en_rises = _crossings(t, en, level, "rise", "en")
+    en_falls = _crossings(t, en, level, "fall", "en")
+    if len(en_rises) != 2 or len(en_falls) != 1 or not en_rises[0] < en_falls[0] < en_rises[1]:
+        raise SimulationError(
+            f"en has {len(en_rises)} rises and {len(en_falls)} falls, needs a rise, one low pulse and a rise"
+        )
+    on, pulse, back = en_rises[0], en_falls[0], en_rises[1]
+
+    ok_rises = _crossings(t, clock_ok, level, "rise", "clock_ok")
+    ok_falls = _crossings(t, clock_ok, level, "fall", "clock_ok")
+    if np.interp(on, t, clock_ok) >= level:
+        raise SimulationError("clock_ok is high when en rises")
+    ready = ok_rises[ok_rises > on]
+    if len(ready) == 0 or ready[0] > pulse:
+        raise SimulationError("clock_ok does not rise between the en rise and the en-low pulse")
+    dropped = ok_falls[ok_falls > pulse]
+    if len(dropped) == 0:
+        raise SimulationError("clock_ok does not fall after the en-low pulse")
+    again = ok_rises[ok_rises > max(dropped[0], back)]
+    if len(again) == 0:
+        raise SimulationError("clock_ok does not rise again after the en-low pulse")
+    return float(ready[0] - on), float(again[0] - back)
+
+
+def first_crossing(t, v, level, edge, after):
+    """Time of the first crossing of level on edge ("rise" or "fall") later than after."""
+    after = _finite("after", after)
+    times = crossings(t, v, level, edge)
+    later = times[times > after]
     if len(later) == 0:
-        raise ValueError(f"no rising edge after {t0:g} s")
+        raise ValueError(f"no {edge} through {level:g} after {after:g} s")
     return float(later[0])
+
+
+def ramp_line(t, v, after, low, high):
+    """Slope and intercept at t = 0 of a straight-line fit to a rising ramp.
+
+    The fit takes the samples from the ramp's first rise through low after the time after
+    to its first rise through high, so the start and the top of the ramp stay out of it.
+    """
+    t, v = _signal(t, v)
+    low, high = _finite("low", low), _finite("high", high)
+    if not low < high:
+        raise ValueError("low must be below high")
+    start = first_crossing(t, v, low, "rise", after)
+    end = first_crossing(t, v, high, "rise", start)
+    inside = (t >= start) & (t <= end)
+    if np.count_nonzero(inside) < 5:
+        raise ValueError(f"{np.count_nonzero(inside)} samples on the ramp, need 5")
+    slope, intercept = np.polyfit(t[inside], v[inside], 1)
+    if slope <= 0:
+        raise ValueError("ramp does not rise")
+    return float(slope), float(intercept)

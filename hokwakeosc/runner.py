@@ -1,9 +1,12 @@
-"""Batch ngspice runs and the reading of their logs."""
+"""ngspice runs, batch and in a session, the reading of their logs, and the command benches' environment."""
 
 import math
+import os
 import re
 import shutil
 import subprocess
+import sys
+import traceback
 from pathlib import Path
 from typing import NamedTuple
 
@@ -36,6 +39,10 @@ FAILURE_PHRASES = (
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.()\[\]#:-]*)\s*=\s*(\S+)")
 FAILED_MEASURE = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+)\s.*\bfailed!?\s*$", re.IGNORECASE)
 MEASURE_ERROR = re.compile(r"^\s*Error:\s*measure\s+(\S+)", re.IGNORECASE)
+TEMP_LINE = re.compile(r"^\.temp\s+(\S+)$", re.IGNORECASE)
+VDD_LINE = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)$", re.IGNORECASE)
+VDD_ANYWHERE = re.compile(r"^\.param\b.*\bvdd\s*=", re.IGNORECASE)
+TEMP_OPTION = re.compile(r"^\.options?\b.*\btemp\s*=", re.IGNORECASE)
 
 
 def check_log(text):
@@ -177,3 +184,164 @@ def read_wrdata(path, names):
         if not np.array_equal(table[:, 2 * index], t):
             raise SimulationError(f"{path}: scale column of {names[index]} differs from the first")
     return t, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+class Bench(NamedTuple):
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    temp: float
+
+
+def bench_from(environment):
+    """Run folder, header, netlist, supply and temperature of a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not environment.get(name)]
+    if missing:
+        raise SimulationError("not set: " + ", ".join(missing))
+
+    folder = Path(environment["SIGNOFF_DIR"])
+    if not folder.is_dir():
+        raise SimulationError(f"run folder not found: {folder}")
+    files = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = Path(environment[name])
+        if not path.is_file():
+            raise SimulationError(f"{name} file not found: {path}")
+        files.append(path.resolve())
+
+    values = []
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        try:
+            value = float(environment[name])
+        except ValueError:
+            raise SimulationError(f"{name} is not a number: {environment[name]!r}") from None
+        if not np.isfinite(value):
+            raise SimulationError(f"{name} is not finite")
+        values.append(value)
+    if values[0] <= 0:
+        raise SimulationError("SIGNOFF_VDD must be positive")
+    return Bench(folder.resolve(), *files, *values)
+
+
+def header_at(text, vdd, temp):
+    """Header text with its one supply and one temperature line set to vdd and temp."""
+    lines = text.splitlines()
+    found = {"temp": [], "vdd": []}
+    for index, line in enumerate(lines):
+        line = line.strip()
+        if TEMP_LINE.match(line):
+            found["temp"].append(index)
+        elif VDD_LINE.match(line):
+            found["vdd"].append(index)
+        elif VDD_ANYWHERE.match(line) or TEMP_OPTION.match(line):
+            raise SimulationError(f"header line {index + 1} sets vdd or temp in a form not handled: {line}")
+    for name, indices in found.items():
+        if len(indices) != 1:
+            raise SimulationError(f"header has {len(indices)} {name} lines, needs exactly 1")
+
+    lines[found["temp"][0]] = f".temp {temp:g}"
+    lines[found["vdd"][0]] = f".param vdd={vdd:g}"
+    return "\n".join(lines) + "\n"
+
+
+class Session:
+    """One ngspice process in pipe mode, fed a step of commands at a time."""
+
+    def __init__(self, folder, log_path, executable="ngspice"):
+        path = shutil.which(executable)
+        if path is None:
+            raise SimulationError(f"{executable} not found on PATH")
+        self.log = open(log_path, "w")
+        self.process = subprocess.Popen(
+            [path, "-p"],
+            cwd=folder,
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            errors="replace",
+            bufsize=1,
+        )
+        self.steps = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+
+    def step(self, *commands):
+        """Run commands and return the values they print.
+
+        Raises SimulationError when the output shows a failure or ngspice ends first.
+        """
+        self.steps += 1
+        marker = f"step {self.steps} done"
+        try:
+            for command in (*commands, f"echo {marker}"):
+                self.process.stdin.write(command + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice ended before step {self.steps}") from None
+
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            self.log.flush()
+            raise SimulationError(f"ngspice ended in step {self.steps}, see {self.log.name}")
+        self.log.flush()
+
+        text = "".join(lines)
+        try:
+            check_log(text)
+        except SimulationError as error:
+            raise SimulationError(f"step {self.steps}, see {self.log.name}:\n{error}") from None
+        return read_log(text)
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        rest = self.process.stdout.read()
+        self.log.write(rest)
+        self.log.close()
+        code = self.process.wait()
+        if code != 0:
+            raise SimulationError(f"ngspice exited with code {code}")
+        check_log(rest)
+
+
+def report_failure(bench_name, error, folder=None):
+    """Write error to the run folder and a short note to stderr, with no '=' in it.
+
+    The command's stderr is read for figures like its stdout, so any '=' becomes ':'.
+    """
+    text = f"{bench_name} failed: {error}"
+    if folder is not None:
+        with open(Path(folder) / f"{bench_name}_failure.txt", "w") as note:
+            note.write(text + "\n")
+    print(text.replace("=", ":"), file=sys.stderr)
+
+
+def run_command(bench_name, main):
+    """Run main on the command bench's environment, and exit non-zero on any failure."""
+    bench = None
+    try:
+        bench = bench_from(os.environ)
+        main(bench)
+    except Exception:
+        report_failure(bench_name, traceback.format_exc(), bench and bench.folder)
+        sys.exit(1)

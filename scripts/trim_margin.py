@@ -4,8 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 from sweep_tools import ROOT, SWEEPS, jobs_argument, netlist_note, provenance, signoff_sim
 
-from hokwakeosc import measure, search, trim
-from hokwakeosc.runner import SimulationError
+from hokwakeosc import measure, search, stimulus, trim
+from hokwakeosc.runner import Session, SimulationError, header_at
 
 FOLDER = ROOT / "build" / "sweeps" / "trim_margin"
 CORNERS = ["ss_cold", "ff_hot", "ss_passive_low", "ff_passive_high"]
@@ -56,14 +56,14 @@ def run_points(sample):
     code = sample["code"]
 
     frequencies = {}
-    with search.Session(folder, folder / "points.log") as session:
+    with Session(folder, folder / "points.log") as session:
         session.step("set numdgt=12")
         for vdd, temp in POINTS + [(search.SEARCH_VDD, search.SEARCH_TEMP)]:
             label = f"point_{vdd:g}_{temp:g}"
             header = folder / f"{label}_header.spice"
-            header.write_text(search.header_at(header_text, vdd, temp))
+            header.write_text(header_at(header_text, vdd, temp))
             deck = folder / f"{label}.cir"
-            deck.write_text(search.oscillator_deck(header, netlist, vdd))
+            deck.write_text(stimulus.oscillator_deck(header, netlist, vdd))
             session.step(f"source {deck.name}")
             frequencies[(vdd, temp)] = search.run_code(session, folder, code, vdd, label)
 

@@ -1,9 +1,8 @@
-import math
-
 import numpy as np
 import pytest
 
 from hokwakeosc import measure
+from hokwakeosc.runner import SimulationError
 
 HIGH = 1.8
 LEVEL = 0.9
@@ -68,65 +67,6 @@ def test_crossings_reject_unknown_edge():
         measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "up")
 
 
-def test_frequency_of_square_wave():
-    t, v = square(1e6, 30.0)
-    assert measure.frequency(t, v, LEVEL) == pytest.approx(1e6, rel=1e-6)
-    t, v = square(0.5e6, 30.0)
-    assert measure.frequency(t, v, LEVEL) == pytest.approx(0.5e6, rel=1e-6)
-
-
-def test_frequency_skips_startup_edges():
-    # two slow startup cycles at 0.5 MHz, then 1 MHz
-    edges = [0.1e-6, 1.1e-6, 2.1e-6, 3.1e-6]
-    edges += [4.1e-6 + index * 1e-6 + offset for index in range(6) for offset in (0.0, 0.5e-6)]
-    t, v = pulse_train(edges, 10.5e-6)
-    assert measure.frequency(t, v, LEVEL, skip=2) == pytest.approx(1e6, rel=1e-6)
-    assert measure.frequency(t, v, LEVEL, skip=0) < 0.9e6
-
-
-def test_frequency_count_limits_periods():
-    periods = [1.0e-6, 1.0e-6, 1.0e-6, 0.5e-6, 0.5e-6]
-    edges, time = [], 0.1e-6
-    for period in periods:
-        edges += [time, time + period / 2]
-        time += period
-    t, v = pulse_train(edges + [time], time + 0.1e-6)
-    assert measure.frequency(t, v, LEVEL, skip=0, count=3) == pytest.approx(1e6, rel=1e-6)
-    assert measure.frequency(t, v, LEVEL, skip=0) == pytest.approx(5 / 4e-6, rel=1e-6)
-
-
-def test_frequency_needs_two_periods_after_skip():
-    t, v = square(1e6, 50.0, periods=4)
-    with pytest.raises(ValueError):
-        measure.frequency(t, v, LEVEL, skip=2)
-    with pytest.raises(ValueError):
-        measure.frequency(t, v, LEVEL, skip=0, count=5)
-    with pytest.raises(ValueError):
-        measure.frequency(t, v, LEVEL, skip=0, count=1)
-    with pytest.raises(ValueError):
-        measure.frequency(t, np.zeros_like(t), LEVEL)
-
-
-def test_duty_of_square_wave():
-    t, v = square(1e6, 30.0)
-    assert measure.duty(t, v, LEVEL) == pytest.approx(30.0, abs=0.5)
-    assert measure.duty(t, HIGH - v, LEVEL) == pytest.approx(70.0, abs=0.5)
-
-
-def test_duty_averages_cycles():
-    edges = [0.1e-6, 0.3e-6, 1.1e-6, 1.5e-6, 2.1e-6, 2.3e-6, 3.1e-6, 3.5e-6, 4.1e-6]
-    t, v = pulse_train(edges, 4.5e-6)
-    assert measure.duty(t, v, LEVEL, skip=0) == pytest.approx(30.0, abs=1e-6)
-
-
-def test_duty_rejects_missing_cycles():
-    t, v = square(1e6, 30.0, periods=2)
-    with pytest.raises(ValueError):
-        measure.duty(t, v, LEVEL, skip=2)
-    with pytest.raises(ValueError):
-        measure.duty(t, np.full_like(t, HIGH), LEVEL)
-
-
 def test_pulse_widths_are_complete_pulses_only():
     t, v = pulse_train([1e-6, 1.45e-6, 2e-6, 2.3e-6, 3e-6], 3.5e-6)
     high, low = measure.pulse_widths(t, v, LEVEL)
@@ -164,44 +104,6 @@ def test_narrowest_pulse_ratio_rejects_bad_input():
         measure.narrowest_pulse_ratio(t, np.zeros_like(t), LEVEL, 1e-6)
 
 
-def test_settling_time_rising_and_falling():
-    tau, t0 = 1e-6, 2e-6
-    t = np.linspace(0, 20e-6, 20001)
-    elapsed = np.clip(t - t0, 0, None)
-    expected = t0 + tau * math.log(100)
-
-    rising = 1 - np.exp(-elapsed / tau)
-    assert measure.settling_time(t, rising, t0, 0.01, final=1.0) == pytest.approx(expected, rel=1e-3)
-
-    falling = 1 + np.exp(-elapsed / tau)
-    assert measure.settling_time(t, falling, t0, 0.01, final=1.0) == pytest.approx(expected, rel=1e-3)
-
-
-def test_settling_time_takes_the_last_entry():
-    t = np.arange(0, 10.0, 0.5)
-    v = np.zeros_like(t)
-    v[t < 2] = 1.0
-    v[t == 6] = 0.5
-    assert measure.settling_time(t, v, 0.0, 0.1) == pytest.approx(6.4)
-
-
-def test_settling_time_default_final_is_last_value():
-    t = np.linspace(0, 10, 1001)
-    v = 3 - 3 * np.exp(-t)
-    v[-1] = 3.0
-    assert measure.settling_time(t, v, 0.0, 0.03) == pytest.approx(math.log(100), rel=1e-3)
-
-
-def test_settling_time_raises_when_never_settled():
-    t = np.linspace(0, 1, 101)
-    with pytest.raises(ValueError):
-        measure.settling_time(t, t, 0.0, 0.01, final=2.0)
-    with pytest.raises(ValueError):
-        measure.settling_time(t, t, 2.0, 0.01)
-    with pytest.raises(ValueError):
-        measure.settling_time(t, t, 0.0, 0.0)
-
-
 def test_error_pct():
     assert measure.error_pct(1.01e6) == pytest.approx(1.0)
     assert measure.error_pct(0.99e6) == pytest.approx(1.0)
@@ -223,10 +125,127 @@ def test_worst_rejects_bad_input(values):
         measure.worst(values)
 
 
-def test_first_rise_after():
+def clock_square(freq, stop, duty=0.5, start=0.0, step=1e-9):
+    t = np.arange(0, stop, step)
+    phase = ((t - start) * freq) % 1
+    v = np.where((t >= start) & (phase < duty), HIGH, 0.0)
+    return t, v
+
+
+def levels(t, edges, first=0.0):
+    """Rail-to-rail signal that toggles at each edge time, starting at first."""
+    v = np.full(len(t), first)
+    for edge in edges:
+        v = np.where(t >= edge, HIGH - v, v)
+    return v
+
+
+# clock frequency
+
+def test_clock_frequency_of_known_square():
+    t, v = clock_square(1.25e6, 14e-6)
+    assert measure.clock_frequency(t, v, HIGH) == pytest.approx(1.25e6, rel=1e-3)
+    t, v = clock_square(0.625e6, 14e-6)
+    assert measure.clock_frequency(t, v, HIGH) == pytest.approx(0.625e6, rel=1e-3)
+
+
+def test_clock_frequency_ignores_start_up():
+    t, v = clock_square(1e6, 14e-6)
+    slow = t < 2.5e-6
+    v[slow] = np.where((t[slow] * 0.5e6) % 1 < 0.5, HIGH, 0.0)
+    assert measure.clock_frequency(t, v, HIGH) == pytest.approx(1e6, rel=2e-3)
+
+
+def test_clock_frequency_fails_when_not_running():
+    t = np.arange(0, 14e-6, 1e-9)
+    with pytest.raises(SimulationError, match="does not run"):
+        measure.clock_frequency(t, np.zeros_like(t), HIGH)
+    t, v = clock_square(1e6, 14e-6)
+    with pytest.raises(SimulationError, match="rail to rail"):
+        measure.clock_frequency(t, 0.3 * HIGH + 0.4 * v, HIGH)
+    v[t > 9e-6] = 0.0
+    with pytest.raises(SimulationError, match="stops"):
+        measure.clock_frequency(t, v, HIGH)
+
+
+def test_clock_frequency_rejects_garbled_input():
+    t, v = clock_square(1e6, 14e-6)
+    with pytest.raises(SimulationError, match="samples"):
+        measure.clock_frequency(t[:-1], v, HIGH)
+    v[100] = np.nan
+    with pytest.raises(SimulationError):
+        measure.clock_frequency(t, v, HIGH)
+
+
+# wake-up times
+
+def wake_record(ready_after, rewake_after, on=1e-6, pulse=16e-6, width=50e-9, drop=0.3e-6):
+    t = np.arange(0, 30e-6, 1e-9)
+    en = levels(t, [on, pulse, pulse + width])
+    clock_ok = levels(t, [on + ready_after, pulse + drop, pulse + width + rewake_after])
+    return t, en, clock_ok
+
+
+def test_wake_times_known_answer():
+    t, en, clock_ok = wake_record(9.4e-6, 8.7e-6)
+    ready, rewake = measure.wake_times(t, en, clock_ok, HIGH)
+    assert ready == pytest.approx(9.4e-6, abs=3e-9)
+    assert rewake == pytest.approx(8.7e-6, abs=3e-9)
+    t, en, clock_ok = wake_record(4.7e-6, 10.2e-6)
+    ready, rewake = measure.wake_times(t, en, clock_ok, HIGH)
+    assert ready == pytest.approx(4.7e-6, abs=3e-9)
+    assert rewake == pytest.approx(10.2e-6, abs=3e-9)
+
+
+def test_wake_times_fail_without_clock_ok():
+    t, en, clock_ok = wake_record(9.4e-6, 8.7e-6)
+    with pytest.raises(SimulationError, match="does not rise"):
+        measure.wake_times(t, en, np.zeros_like(t), HIGH)
+    clock_ok[t > 16.5e-6] = 0.0
+    with pytest.raises(SimulationError, match="again"):
+        measure.wake_times(t, en, clock_ok, HIGH)
+
+
+def test_wake_times_fail_when_clock_ok_is_high_early():
+    t, en, clock_ok = wake_record(9.4e-6, 8.7e-6)
+    with pytest.raises(SimulationError, match="high when en rises"):
+        measure.wake_times(t, en, HIGH - clock_ok, HIGH)
+
+
+def test_wake_times_fail_on_a_swapped_enable():
+    t, en, clock_ok = wake_record(9.4e-6, 8.7e-6)
+    with pytest.raises(SimulationError, match="en has"):
+        measure.wake_times(t, HIGH - en, clock_ok, HIGH)
+    with pytest.raises(SimulationError, match="en has"):
+        measure.wake_times(t, np.zeros_like(t), clock_ok, HIGH)
+
+
+# ramp readers
+
+def test_first_crossing_after_a_time():
     t, v = pulse_train([1e-6, 1.6e-6, 2e-6, 2.5e-6, 3e-6], 3.5e-6)
-    assert measure.first_rise_after(t, v, LEVEL, 1.5e-6) == pytest.approx(2e-6, abs=1e-12)
-    assert measure.first_rise_after(t, v, LEVEL, 0.0) == pytest.approx(1e-6, abs=1e-12)
-    assert measure.first_rise_after(t, v, LEVEL, 2.2e-6) == pytest.approx(3e-6, abs=1e-12)
+    assert measure.first_crossing(t, v, LEVEL, "rise", 1.5e-6) == pytest.approx(2e-6, abs=1e-12)
+    assert measure.first_crossing(t, v, LEVEL, "rise", 0.0) == pytest.approx(1e-6, abs=1e-12)
+    assert measure.first_crossing(t, v, LEVEL, "fall", 1.7e-6) == pytest.approx(2.5e-6, abs=1e-12)
     with pytest.raises(ValueError):
-        measure.first_rise_after(t, v, LEVEL, 3.1e-6)
+        measure.first_crossing(t, v, LEVEL, "rise", 3.1e-6)
+
+
+def test_ramp_line_of_known_slope():
+    t = np.arange(0, 2e-6, 1e-9)
+    released = 0.5e-6
+    v = np.where(t < released, 0.004, 0.004 + 1.25e6 * (t - released))
+    v = np.minimum(v, 1.8)
+    slope, intercept = measure.ramp_line(t, v, 0.0, 0.1, 0.6)
+    assert slope == pytest.approx(1.25e6, rel=1e-6)
+    assert slope * released + intercept == pytest.approx(0.004, abs=1e-6)
+
+    # a falling ramp, or one that stops short, is refused
+    with pytest.raises(ValueError):
+        measure.ramp_line(t, 1.8 - v, 0.0, 0.1, 0.6)
+    with pytest.raises(ValueError):
+        measure.ramp_line(t, np.minimum(v, 0.5), 0.0, 0.1, 0.6)
+    with pytest.raises(ValueError):
+        measure.ramp_line(t, v, 0.0, 0.6, 0.1)
+    with pytest.raises(ValueError):
+        measure.ramp_line(t[:-1], v, 0.0, 0.1, 0.6)

@@ -168,3 +168,66 @@ def test_read_wrdata_rejects_mismatched_scales(tmp_path):
     path.write_text(" 0.0 0.0 0.0 1.0\n 1.0 1.0 2.0 1.0\n")
     with pytest.raises(SimulationError, match="scale"):
         runner.read_wrdata(path, ["a", "b"])
+
+
+# header and environment
+
+HEADER = """* header
+.lib /kit/models.lib tt
+.option seed=1 method=gear
+.temp -40
+.param vdd=1.6
+"""
+
+
+def test_header_at_sets_supply_and_temperature():
+    text = runner.header_at(HEADER, 1.8, 27)
+    assert ".temp 27\n" in text and ".param vdd=1.8\n" in text
+    assert "-40" not in text and "1.6" not in text
+    assert ".lib /kit/models.lib tt" in text
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        HEADER.replace(".temp -40\n", ""),
+        HEADER + ".temp 27\n",
+        HEADER.replace(".param vdd=1.6", ".param vdd=1.6 vddio=3.3"),
+        HEADER + ".option temp=27\n",
+    ],
+)
+def test_header_at_rejects_other_forms(text):
+    with pytest.raises(SimulationError):
+        runner.header_at(text, 1.8, 27)
+
+
+def test_bench_from_environment(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(HEADER)
+    netlist.write_text("* cells\n")
+    environment = {
+        "SIGNOFF_DIR": str(tmp_path),
+        "SIGNOFF_HEADER": str(header),
+        "SIGNOFF_NETLIST": str(netlist),
+        "SIGNOFF_VDD": "1.95",
+        "SIGNOFF_TEMP": "-40",
+    }
+    bench = runner.bench_from(environment)
+    assert (bench.vdd, bench.temp) == (1.95, -40.0)
+
+    for name, value in [("SIGNOFF_VDD", ""), ("SIGNOFF_VDD", "high"), ("SIGNOFF_TEMP", "nan"),
+                        ("SIGNOFF_HEADER", str(tmp_path / "missing.spice")), ("SIGNOFF_VDD", "-1")]:
+        broken = dict(environment, **{name: value})
+        with pytest.raises(SimulationError):
+            runner.bench_from(broken)
+
+
+def test_run_command_exits_non_zero_on_failure(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    called = []
+    with pytest.raises(SystemExit) as stop:
+        runner.run_command("clock", called.append)
+    assert stop.value.code == 1 and called == []
+    error = capsys.readouterr().err
+    assert "clock failed" in error and "=" not in error

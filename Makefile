@@ -3,7 +3,7 @@ CONFIG = signoff/hokwakeosc.toml
 JOBS ?= 3
 VVP = build/rtl/hko_wake.vvp
 
-.PHONY: check sim lint test rtl npn trim-margin crossings margins layout-gds layout layout-check layout-png clean
+.PHONY: check sim lint test rtl npn trim-margin crossings margins layout-gds layout layout-check layout-png datasheet clean
 
 check: layout lint test rtl
 	signoff run signoff/hko_core.toml
@@ -66,6 +66,10 @@ layout-check:
 
 layout-png:
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/hko_core.gds doc/hko_core.png
+
+datasheet:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUN)
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ CONFIG = signoff/hokwakeosc.toml
 JOBS ?= 3
 VVP = build/rtl/hko_wake.vvp
 
-.PHONY: check sim lint test rtl npn trim-margin crossings margins layout-gds layout layout-check layout-png datasheet clean
+.PHONY: check sim lint test rtl flow npn trim-margin crossings margins layout-gds layout layout-check layout-png datasheet clean
 
 check: layout lint test rtl
 	signoff run signoff/hko_core.toml
@@ -31,6 +31,9 @@ rtl: $(VVP)
 	  tail -5 build/rtl/tb_hko_wake.log; test $$status -eq 0
 	grep -q '^failures = 0$$' build/rtl/tb_hko_wake.log
 	grep -q '^unknown = 0$$' build/rtl/tb_hko_wake.log
+
+flow:
+	$(PYTHON) benches/flow.py
 
 npn:
 	$(PYTHON) scripts/npn_standin.py

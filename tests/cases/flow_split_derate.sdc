@@ -1,0 +1,4 @@
+create_clock -name clk_raw -period 500.0000 [get_ports {clk_raw}]
+set_timing_derate -cell_delay -early 0.9500
+set_timing_derate -cell_delay -late 1.0500
+set_timing_derate -net_delay -late 1.0200

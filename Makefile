@@ -3,7 +3,7 @@ CONFIG = signoff/hokwakeosc.toml
 JOBS ?= 3
 VVP = build/rtl/hko_wake.vvp
 
-.PHONY: check sim lint test rtl flow npn trim-margin crossings margins layout-gds layout layout-check layout-png datasheet clean
+.PHONY: check sim lint test rtl flow npn trim-margin model-records crossings margins layout-gds layout layout-check layout-png datasheet clean
 
 check: layout lint test rtl
 	signoff run signoff/hko_core.toml
@@ -40,6 +40,9 @@ npn:
 
 trim-margin: layout
 	$(PYTHON) scripts/trim_margin.py -j $(JOBS)
+
+model-records: layout
+	$(PYTHON) scripts/model_records.py -j $(JOBS)
 
 crossings:
 	$(PYTHON) scripts/crossings.py -j $(JOBS)

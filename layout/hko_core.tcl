@@ -279,9 +279,9 @@ lappend rows [concat \
 # the gap sets each comparator's nmos under its own pair and small pmos devices
 lappend rows [concat [comp_items a $comp_nmos] [list [gap 36]] [comp_items b $comp_nmos]]
 
-# the m1:m2 row has a shorted dummy at each end and a tap in the middle, which keeps
-# every n-diffusion within 15 um of a p-tap (LU.2); the deep n-well of the diodes
-# keeps 7.5 um from every other device
+# the m1:m2 row, m2 x8 m1 x2 m2 x8 in half units, has a shorted dummy at each end and taps
+# among the units, which keeps every n-diffusion within 15 um of a p-tap (LU.2); the deep
+# n-well of the diodes keeps 7.5 um from every other device
 lappend rows [list \
     [tap p vss] \
     [mos n small_n enb core_en vss] \
@@ -297,12 +297,24 @@ lappend rows [list \
     [mos nl pair_half vbp vg rtop] \
     [mos nl pair_half rtop vg vbp] \
     [mos nl pair_half vbp vg rtop] \
+    [mos nl pair_half rtop vg vbp] \
+    [tap p vss] \
+    [mos nl pair_half vbp vg rtop] \
+    [mos nl pair_half rtop vg vbp] \
+    [mos nl pair_half vbp vg rtop] \
+    [mos nl pair_half rtop vg vbp] \
     [mos nl pair_half vg vg vd] \
     [tap p vss] \
     [mos nl pair_half vd vg vg] \
     [mos nl pair_half rtop vg vbp] \
     [mos nl pair_half vbp vg rtop] \
     [mos nl pair_half rtop vg vbp] \
+    [mos nl pair_half vbp vg rtop] \
+    [tap p vss] \
+    [mos nl pair_half rtop vg vbp] \
+    [mos nl pair_half vbp vg rtop] \
+    [mos nl pair_half rtop vg vbp] \
+    [mos nl pair_half vbp vg rtop] \
     [mos nl pair_half vss vss vss] \
     [tap p vss] \
     [gap 8] \

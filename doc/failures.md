@@ -102,7 +102,7 @@ On the extracted core with R(16) = 244.2 kΩ, the ideal codes of 30 mismatch sam
 
 ## Temperature term after the comparator redesign
 
-With the supply term closed, the clock row on the extracted core lies from -3.44% (ff_hot, 1.6 V, 105 °C) to +2.54% (ss_cold, 1.95 V, -40 °C). At every corner the frequency falls from -40 to 105 °C by 3.7 to 4.7% at 1.6 V, while it moves less than 0.5% over supply. K = 3 was chosen to null the temperature term with the old comparator, which fired earlier when hot, and the extracted comparator's delay, a larger share of the period than on the schematic, grows when hot. The clock row (5%) holds, and the stretch row (2%) is missed at 6 of 18 points. A larger K adds PTAT to V_R and is the fix to try next, together with re-centring R(16), since it moves V_R.
+With the supply term closed, the clock row on the extracted core lies from -3.44% (ff_hot, 1.6 V, 105 °C) to +2.54% (ss_cold, 1.95 V, -40 °C). At every corner the frequency falls from -40 to 105 °C by 3.7 to 4.7% at 1.6 V, while it moves less than 0.5% over supply. K = 3 was chosen to null the temperature term with the old comparator, which fired earlier when hot, and the extracted comparator's delay, a larger share of the period than on the schematic, grows when hot. The clock row (5%) holds, and the stretch row (2%) is missed at 6 of 18 points. Fix: K = 8, which adds PTAT to V_R through n·U_T·ln K. On the schematic at tt, K = 6 took the drift over -40 to 105 °C from -2.6% to zero, about 3.9% for each factor e of K, so the extracted drift of 3.7 to 4.7% asked for K near 9. M2 became eight units drawn as sixteen half units in the m1:m2 row, which kept the core at 280.7 x 216.4 µm, and R(16) went from 244.2 to 257.8 kΩ, since V_R rose and the code-16 frequency with it by 5.6%. The clock bench on the extracted core then gave 0.10 to 1.14% over the 18 points, with the code chosen at 1.8 V and 27 °C unchanged at each corner (16, 28 and 2), and the code-16 frequencies at the trim point moved by less than 0.3% at ss_cold and ff_hot.
 
 ## Extracted comparator slowed by its own wiring
 

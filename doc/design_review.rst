@@ -43,7 +43,7 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - A short en-low pulse while running releases the asynchronous reset out of step with clk_raw, so flops can go metastable and clock_ok can rise early.
      - core_en = en OR busy, the reset is the inverse of core_en, en is synchronised on clk_raw.
-     - rtl/tb_hko_wake.sv sweeps en-low widths against clk_raw phases (``make rtl``, 22815 checks, no failure). The wake bench includes one 50 ns en-low pulse, and in the whole run clock_ok returns 10.4 to 10.6 µs after it at every corner. Still to come: the logic rows of signoff.
+     - rtl/tb_hko_wake.sv sweeps en-low widths against clk_raw phases (``make rtl``, 22815 checks, no failure). The wake bench includes one 50 ns en-low pulse, and in the whole run clock_ok returns 10.4 to 10.6 µs after it at every corner. Under signoff the logic bench runs the same testbench (row logic_bench), and the planted fault that opens the gate latch in the high phase of clk_raw is caught there.
    * - 7
      - serious
      - A failed operating point silently becomes a transient one, so a bench with en high from the start never shows the start-up.
@@ -58,7 +58,7 @@ The last column names the test or run that covers the fault, or says that it is 
      - minor
      - A fresh ngspice for every search step repeats the library load and exceeds the CI time.
      - The clock and wake benches run their whole search in one ngspice session, a code-16 run, the predicted code and its neighbours.
-     - hokwakeosc/search.py with tests/test_search.py. A point costs two to four search transients and one at the row's point. On the extracted core the whole run took 20 minutes on 8 cores (README).
+     - hokwakeosc/runner.py (the session) and hokwakeosc/search.py (the search), with tests/test_runner.py and tests/test_search.py. A point costs two to four search transients and one at the row's point. On the extracted core the whole run took 20 minutes on 8 cores (README).
    * - 10
      - serious
      - The reference loop as first drawn had its diode connections the wrong way round, which gives a return ratio near 11 and a 40 mV margin at 1.6 V.
@@ -68,7 +68,7 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - busy can hold off its own reset at power-on, so outputs start high while vdd ramps.
      - An rst_n input, asserted by the system while vdd ramps, clears the logic and forces core_en low.
-     - rtl/tb_hko_wake.sv starts every flop and the gate latch at 1 without initial values in the RTL. The wake bench releases rst_n before en.
+     - rtl/tb_hko_wake.sv starts every flop and the gate latch at 1 without initial values in the RTL, and the logic bench runs it under signoff (row logic_reset, no unknown output). The wake bench releases rst_n before en.
    * - 12
      - serious
      - The analog core is never drawn as one cell, so its wiring is neither checked nor extracted, and one ramp cell used twice cannot match a layout that interleaves both ramps.

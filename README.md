@@ -151,10 +151,13 @@ With the collector on vdd the current budget is broken several times over. On th
 | `make crossings` | the ref, osc and comparator benches at the crossings of process, supply, temperature and passives, on the schematic |
 | `make trim-margin` | the trim search on 30 mismatch samples at ss_cold, ff_hot and the two passive crossings, on the extracted core |
 | `make npn` | the ref bench with npn_05v5 devices standing in for the diode junction, on the schematic |
+| `make model-records` | the model's frequency over temperature and supply at each corner after a trim chosen with the model, the share of each term, and its mismatch sigma beside the transistors', on the extracted core |
+| `make flow` | the stock OpenROAD flow on hko_wake for sky130hd, with its slack and routing figures |
+| `make datasheet` | installs matplotlib and draws the datasheet's plots from a whole run and the model records |
 
-`make lint`, `make test`, `make rtl`, `make layout-gds`, `make layout-check` and `make layout-png` run single steps. The last four sweeps run outside CI and write their tables under build/sweeps. CI runs `.ci/run`, which installs what it uses and calls `make check`.
+`make lint`, `make test`, `make rtl`, `make layout-gds`, `make layout-check` and `make layout-png` run single steps. The sweeps from `make margins` to `make model-records` run outside CI and write their tables under build/sweeps and build/records. CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
-The project needs `signoff`, the sign-off command of this design flow, on the PATH, with ngspice 45, Magic, Netgen, KLayout, Icarus Verilog and Python 3 with numpy, scipy and pytest, and the SKY130 PDK under $PDK_ROOT. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the sign-off command of this design flow, on the PATH, with ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and Python 3 with numpy, scipy and pytest, the SKY130 PDK under $PDK_ROOT and OpenROAD-flow-scripts under $FLOW_HOME. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Ports
 
@@ -174,10 +177,11 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
 | cells/ | one SPICE subcircuit a block: hko_ref, hko_ramp, hko_comp, the core hko_core that holds them, hko_rtim (typed out by scripts/gen_rtim.py), hko_latch, and the analog top hokwakeosc |
 | layout/ | hko_core.tcl, the Magic script that draws the core |
 | rtl/ | hko_wake.sv and its self-checking bench |
-| benches/ | ngspice decks (osc, ref, sleep, trim, and the schematic-only margins and sleep_cells), the shared oscillator stimulus, the command benches clock, wake and reach, and block benches |
-| hokwakeosc/ | ngspice runner and log reader, measurements, trim search and netlist lint |
-| scripts/ | the extraction writer, the deep n-well check, the layout picture, the sweeps and the npn stand-in |
+| flow/ | the stock flow's configuration for hko_wake, its SDC and hook scripts |
+| benches/ | ngspice decks (osc, ref, sleep, trim, and the schematic-only margins and sleep_cells), the shared oscillator stimulus, the command benches clock, wake, reach, model, noise, logic and flow, and block benches |
+| hokwakeosc/ | runner.py (ngspice in batch and in a session, log reading, the command benches' environment), measure.py (waveform readers), stimulus.py (trim sources and the oscillator deck), search.py (trim search), trim.py (code arithmetic), model.py (the period model), blocks.py (the model's block simulations), noise.py (the jitter estimate), logic_report.py (logic and flow report readers) and lint.py |
+| scripts/ | the extraction writer, the deep n-well check, the layout picture, the sweeps, the model records, the flow script, the datasheet plots and the npn stand-in |
 | sweeps/ | the configuration of the sweeps, with the passive crossings as corners |
 | tests/ | pytest cases, and in tests/cases the inputs that they and the planted faults use |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, the record of design failures and the layout picture |
+| doc/ | the datasheet and its plots, the design review table, the record of design failures and the layout picture |

@@ -111,3 +111,15 @@ After the comparator redesign the extracted oscillator ran at 0.912 MHz at tt ag
 ## Trim bench timed out on the extracted core
 
 Trim at tt on the extracted core had finished 26 of its 32 codes when signoff's 20 minute limit ended it, with other runs beside it on the machine. Every transient ran 13 µs, far past the edges it measures for the fast codes. Fix: each run stops about two periods after its sixth rising edge, predicted from the code, and the period is read from edges 3 to 6. Trim at tt then finished, with +33.5% and -26.5% of range and a largest step of 1.949%.
+
+## Hold check at the clock gate of the wake-up logic
+
+The first run of the stock flow reported a hold slack of -599.6 ns. The slang front end turns the gate latch's clear into logic on its enable, a NAND of clk_raw and core_en, and OpenSTA put a clock gating check there, which busy, through core_en, failed in its hold half against the falling edge of clk_raw. busy falls only at an edge where clock_ok, and with it the gate, is already low, so no clk_out pulse is cut. Fix: the SDC declares the hold half of that check false from busy, with the reason beside it.
+
+## Clock waveform lost after global route
+
+The stock flow writes its reference SDC again after global route and recreates clk_raw with the default 50% waveform, so every stage from there on timed a clock that the SDC had not asked for. Fix: a post-global-route hook reads the project's SDC again, and the flow bench fails unless the final SDC's clock line equals the synthesised one.
+
+## Jitter estimate over the stretch row at ff_hot
+
+The noise bench estimates 0.063% rms period jitter at ff_hot, against the stretch row of 0.05% (0.043% at tt and 0.032% at ss_cold, K = 3, extracted core). V_D falls to 0.43 V when hot, so the same threshold noise is a larger share of a smaller swing. On the schematic at tt the comparator's four lvt fold nfets carry 68% of its output noise power, its pfet mirror 16% and the input pair only 13%, and the charging current's noise comes mostly from the weak-inversion mirror (the mirror input 43% and the ramp sources 34% at 100 kHz), with the timing resistor a few percent. Lowering the fold devices' gm against the input pair's (longer devices or degeneration) and running the charging mirror at a lower gm/I are the means left. Both change the headroom at ss_cold and ff_hot that set today's sizes, and neither was tried.

@@ -160,3 +160,56 @@ def sigma_over_mean(frequencies):
     mean = sum(values) / len(values)
     variance = sum((value - mean) ** 2 for value in values) / (len(values) - 1)
     return math.sqrt(variance) / mean
+
+
+# units of the model bench's printout
+PRINTED = {
+    "v_d": ("v_d_v", 1.0), "v_r": ("v_r_v", 1.0), "r": ("r_kohm", 1e3),
+    "capacitance_per_gain": ("c_per_a_{side}_pf", 1e-12), "v_0": ("v_0_{side}_mv", 1e-3),
+    "v_os": ("v_os_{side}_mv", 1e-3), "t_comparator": ("t_comparator_{side}_ns", 1e-9),
+    "t_latch": ("t_latch_{side}_ns", 1e-9),
+}
+
+
+def printed_names():
+    """Names under which the model bench prints every parameter."""
+    names = []
+    for field, (name, _) in PRINTED.items():
+        names += [name.format(side=side) for side in ("a", "b")] if "{side}" in name else [name]
+    return names
+
+
+def from_printed(values):
+    """Parameters from the figures that the model bench prints, in its units."""
+    missing = [name for name in printed_names() if name not in values]
+    if missing:
+        raise ValueError("missing figures: " + ", ".join(missing))
+
+    def value(field, side=None):
+        name, scale = PRINTED[field]
+        return float(values[name.format(side=side)]) * scale
+
+    ramps = [Ramp(*(value(field, side) for field in Ramp._fields)) for side in ("a", "b")]
+    return _checked(Parameters(value("v_d"), value("v_r"), value("r"), *ramps))
+
+
+def term_sigmas(samples):
+    """Sigma over mean of the frequency, in percent, that each term alone gives over samples.
+
+    Each sample's term shares are taken against the mean of the samples' parameters, so a
+    term's sigma is the spread that its own parameters cause with every other one at the mean.
+    """
+    if len(samples) < 2:
+        raise ValueError("need at least two samples")
+    flats = [_flat(_checked(sample)) for sample in samples]
+    mean = {name: sum(flat[name] for flat in flats) / len(flats) for name in flats[0]}
+    reference = samples[0]
+    for name, value in mean.items():
+        reference = with_value(reference, name, value)
+    shares = [term_shares(reference, sample) for sample in samples]
+    result = {}
+    for term in shares[0]:
+        values = [share[term] for share in shares]
+        average = sum(values) / len(values)
+        result[term] = math.sqrt(sum((value - average) ** 2 for value in values) / (len(values) - 1))
+    return result

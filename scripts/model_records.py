@@ -1,8 +1,9 @@
+import argparse
 import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from sweep_tools import ROOT, figures, jobs_argument, netlist_note, provenance, signoff_sim
+from sweep_tools import ROOT, figures, netlist_note, provenance, signoff_sim
 
 from hokwakeosc import blocks, model, search
 from hokwakeosc.runner import Session, SimulationError, header_at
@@ -68,23 +69,37 @@ def corner_record(corner, header, netlist):
     }
 
 
-def sigma_record(jobs):
-    """Model and transistor frequency of 30 mismatch samples at the low-voltage corner."""
+def sigma_record(jobs, earlier_note=None):
+    """Model and transistor frequency of 30 mismatch samples at the low-voltage corner.
+
+    Each term's own sigma comes from the samples' printed parameters. Given earlier_note, the
+    samples of an earlier run, whose netlist that note names, are read again.
+    """
     out = FOLDER / "sigma"
-    code, lines = signoff_sim(CONFIG, ["model"], SIGMA_CORNER, out, jobs, samples=SAMPLES)
-    if code != 0:
-        raise SimulationError(f"signoff sim of {SAMPLES} samples exited with {code}")
+    if earlier_note is None:
+        code, lines = signoff_sim(CONFIG, ["model"], SIGMA_CORNER, out, jobs, samples=SAMPLES)
+        if code != 0:
+            raise SimulationError(f"signoff sim of {SAMPLES} samples exited with {code}")
+        note = netlist_note(lines)
+    else:
+        note = earlier_note
     folders = sorted(path for path in (out / "spec" / "model").glob("*") if path.is_dir())
     if len(folders) != SAMPLES:
         raise SimulationError(f"{len(folders)} sample folders under {out}, expected {SAMPLES}")
-    samples = [figures(folder, FIGURES, log="command.log") | {"run": folder.name} for folder in folders]
+    names = FIGURES + model.printed_names()
+    samples = [figures(folder, names, log="command.log") | {"run": folder.name} for folder in folders]
+    try:
+        terms = model.term_sigmas([model.from_printed(sample) for sample in samples])
+    except ValueError as error:
+        raise SimulationError(f"sample parameters: {error}") from None
     return {
         "corner": SIGMA_CORNER,
-        "netlist": netlist_note(lines),
+        "netlist": note,
         "samples": samples,
         "model_sigma_over_mean_pct": 100 * model.sigma_over_mean([s["freq_model_mhz"] for s in samples]),
         "transistor_sigma_over_mean_pct": 100 * model.sigma_over_mean([s["freq_transistors_mhz"] for s in samples]),
         "worst_error_pct": max(s["error_pct"] for s in samples),
+        "term_sigma_pct": terms,
     }
 
 
@@ -107,28 +122,40 @@ def print_tables(records):
     print(f"\nmismatch at {sigma['corner']}, {SAMPLES} samples, code 16 ({sigma['netlist']}): "
           f"model sigma/mean {sigma['model_sigma_over_mean_pct']:.3f}%, transistors "
           f"{sigma['transistor_sigma_over_mean_pct']:.3f}%, worst model error {sigma['worst_error_pct']:.3f}%")
+    print("\n| term | sigma over mean alone (%) |\n|---|---|")
+    for term, value in sigma["term_sigma_pct"].items():
+        print(f"| {term} | {value:.3f} |")
 
 
 def main():
-    jobs = jobs_argument()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("-j", "--jobs", type=int, default=3)
+    parser.add_argument("--sigma-again", action="store_true",
+                        help="read the mismatch samples of the last run again and rewrite its records")
+    arguments = parser.parse_args()
     FOLDER.mkdir(parents=True, exist_ok=True)
-    made_at = provenance()
+    path = FOLDER / "records.json"
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        files = list(pool.map(lambda corner: corner_files(corner, 1), CORNERS))
-        corners = list(pool.map(lambda item: corner_record(item[0], *item[1][:2]), zip(CORNERS, files)))
-    sigma = sigma_record(jobs)
-
-    records = {
-        "made_at": made_at,
-        "netlist": files[0][3],
-        "code_16": {corner: found for corner, (_, _, found, _) in zip(CORNERS, files)},
-        "corners": corners,
-        "sigma": sigma,
-    }
-    (FOLDER / "records.json").write_text(json.dumps(records, indent=1) + "\n")
+    if arguments.sigma_again:
+        if not path.is_file():
+            raise SimulationError(f"no {path} to complete")
+        records = json.loads(path.read_text())
+        records["sigma"] = sigma_record(arguments.jobs, earlier_note=records["sigma"]["netlist"])
+    else:
+        made_at = provenance()
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            files = list(pool.map(lambda corner: corner_files(corner, 1), CORNERS))
+            corners = list(pool.map(lambda item: corner_record(item[0], *item[1][:2]), zip(CORNERS, files)))
+        records = {
+            "made_at": made_at,
+            "netlist": files[0][3],
+            "code_16": {corner: found for corner, (_, _, found, _) in zip(CORNERS, files)},
+            "corners": corners,
+            "sigma": sigma_record(arguments.jobs),
+        }
+    path.write_text(json.dumps(records, indent=1) + "\n")
     print_tables(records)
-    print(f"\nwritten {FOLDER / 'records.json'} ({made_at})")
+    print(f"\nwritten {path} ({records['made_at']})")
 
 
 if __name__ == "__main__":

@@ -155,3 +155,54 @@ def test_hold_level():
     assert blocks.hold_level(t, v, 0.6e-6, 0.9e-6) == pytest.approx(0.6)
     with pytest.raises(SimulationError):
         blocks.hold_level(t, v, 2e-6, 3e-6)
+
+
+# printout and mismatch terms
+
+def printed(p):
+    values = {"v_d_v": p.v_d, "v_r_v": p.v_r, "r_kohm": p.r / 1e3}
+    for side in ("a", "b"):
+        ramp_values = getattr(p, f"ramp_{side}")
+        values.update({
+            f"c_per_a_{side}_pf": ramp_values.capacitance_per_gain * 1e12,
+            f"v_0_{side}_mv": ramp_values.v_0 * 1e3,
+            f"v_os_{side}_mv": ramp_values.v_os * 1e3,
+            f"t_comparator_{side}_ns": ramp_values.t_comparator * 1e9,
+            f"t_latch_{side}_ns": ramp_values.t_latch * 1e9,
+        })
+    return values
+
+
+def test_from_printed_round_trip():
+    p = parameters(ramp_b=ramp(c_per_a=2.1e-12, v_0=-0.003, v_os=0.0004, t_comparator=28e-9, t_latch=0.5e-9))
+    back = model.from_printed(printed(p))
+    assert model.period(back) == pytest.approx(model.period(p), rel=1e-12)
+    assert back.ramp_b.v_0 == pytest.approx(-0.003)
+    assert back.ramp_a.t_latch == pytest.approx(2e-9)
+
+
+def test_from_printed_fails_on_missing_or_garbled():
+    values = printed(parameters())
+    del values["t_latch_b_ns"]
+    with pytest.raises(ValueError, match="t_latch_b_ns"):
+        model.from_printed(values)
+    values = printed(parameters())
+    values["r_kohm"] = "high"
+    with pytest.raises(ValueError):
+        model.from_printed(values)
+
+
+def test_term_sigmas_name_the_spread_term():
+    # V_D of 0.594 and 0.606 V is a sigma of 1.41% of V_D, and the charging time is 97.6% of the period
+    samples = [parameters(v_d=0.594), parameters(v_d=0.606)]
+    sigmas = model.term_sigmas(samples)
+    shares = [model.term_shares(parameters(), sample)["threshold V_D"] for sample in samples]
+    expected = abs(shares[0] - shares[1]) / np.sqrt(2)
+    assert sigmas["threshold V_D"] == pytest.approx(expected, rel=1e-6)
+    assert 1.3 < sigmas["threshold V_D"] < 1.45
+    assert sigmas["current V_R / R"] == pytest.approx(0.0, abs=1e-9)
+
+    swapped = model.term_sigmas(samples[::-1])
+    assert swapped["threshold V_D"] == pytest.approx(sigmas["threshold V_D"], rel=1e-9)
+    with pytest.raises(ValueError):
+        model.term_sigmas(samples[:1])

@@ -26,6 +26,7 @@ TABLE_HEADER = re.compile(r"^Index\s+freq_mhz\s*$")
 TABLE_RULE = re.compile(r"^-+\s*$")
 TABLE_ROW = re.compile(r"^(\d+)\s+(\S+)\s*$")
 EXTRACTED_CORE = re.compile(r"^\* hko_core, extracted\b")
+DESIGN_PATHS = ("cells/", "layout/", "scripts/gen_rtim.py")
 
 
 class ClockPoint(NamedTuple):
@@ -255,6 +256,27 @@ def run_commit(run):
         if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
             changed.append(os.path.normpath(name))
     return commit, changed
+
+
+def records_commit(made_at):
+    """Commit of the model records, which must not have been made on uncommitted circuit files."""
+    match = re.match(r"^commit ([0-9a-f]{7,40})(?:, with changes in (.+))?$", str(made_at))
+    if not match:
+        raise SimulationError(f"model records: provenance not understood: {made_at!r}")
+    changed = [name.strip() for name in (match[2] or "").split(",") if name.strip()]
+    circuit = [name for name in changed if name.startswith(DESIGN_PATHS)]
+    if circuit:
+        raise SimulationError("model records were made with uncommitted changes in " + ", ".join(circuit))
+    return match[1]
+
+
+def same_design(first, second, root):
+    """Whether two commits hold the same circuit and layout files."""
+    result = subprocess.run(["git", "-C", str(root), "diff", "--quiet", first, second, "--", *DESIGN_PATHS],
+                            capture_output=True, text=True)
+    if result.returncode not in (0, 1):
+        raise SimulationError(f"git cannot compare {first} and {second}: {result.stderr.strip()}")
+    return result.returncode == 0
 
 
 def _number(where, record, name):

@@ -22,6 +22,7 @@ WIDTH = 7.2
 DPI = 110
 MAX_BYTES = 300_000
 COLOURS = ("C0", "C1", "C2")
+PLOTS = ("temperature", "supply", "trim", "wake")
 
 plt.rcParams.update({"font.size": 8, "axes.titlesize": 8, "legend.fontsize": 7, "lines.linewidth": 1.2})
 
@@ -166,32 +167,53 @@ def print_tables(points, freqs):
                                                           for value in values) + " |")
 
 
+def model_label(run, records):
+    """Label of the model records, which must be of the same circuit as the whole run."""
+    provenance, model, codes = datasheet.read_model_records(records)
+    commit = datasheet.records_commit(provenance["made_at"])
+    run_at, _ = datasheet.run_commit(run)
+    if not datasheet.same_design(run_at, commit, ROOT):
+        raise SimulationError(f"the model records ({commit}) and the whole run ({run_at}) are of different circuits")
+    label = (f"model: make model-records ({provenance['made_at']}), "
+             f"{datasheet.model_netlist_kind(provenance['netlist'])}")
+    return model, codes, label
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from a whole run and the model records.")
     parser.add_argument("run", nargs="?", default=RUN, help=f"the whole run's folder (default {RUN})")
     parser.add_argument("--records", default=RECORDS, help=f"model records (default {RECORDS})")
     parser.add_argument("--out", default=OUT, help=f"folder for the PNGs (default {OUT})")
+    parser.add_argument("--plots", default=",".join(PLOTS),
+                        help=f"comma-separated plots to draw, from {', '.join(PLOTS)} (default all)")
     arguments = parser.parse_args()
     run, out = Path(arguments.run), Path(arguments.out)
     spec = run / "spec"
+    chosen = [name.strip() for name in arguments.plots.split(",") if name.strip()]
+    unknown = sorted(set(chosen) - set(PLOTS))
+    if unknown or not chosen:
+        raise SimulationError(f"unknown plots {unknown}, choose from {', '.join(PLOTS)}")
 
-    # every source read before anything is drawn
+    # every source of the chosen plots read before anything is drawn
     points = datasheet.read_clock_points(run)
     freqs = datasheet.read_trim_log(spec / "trim" / "tt" / "run.log")
-    wake = datasheet.read_wake(spec / "wake" / "tt")
-    provenance, model, model_codes = datasheet.read_model_records(arguments.records)
-    clock_label = run_label(run, sorted(path for path in (spec / "clock").iterdir() if path.is_dir()))
-    trim_label = run_label(run, [spec / "trim" / "tt"])
-    wake_label = run_label(run, [spec / "wake" / "tt"])
-    model_label = (f"model: make model-records ({provenance['made_at']}), "
-                   f"{datasheet.model_netlist_kind(provenance['netlist'])}")
+    drawings = []
+    if "temperature" in chosen or "supply" in chosen:
+        model, codes, label = model_label(run, arguments.records)
+        clock_label = run_label(run, sorted(path for path in (spec / "clock").iterdir() if path.is_dir()))
+        footer = f"{label}\ntransistors: clock bench, {clock_label}"
+        for name, along in (("temperature", "temp"), ("supply", "vdd")):
+            if name in chosen:
+                drawings.append((sweep_figure, (points, model, codes, along), name, footer))
+    if "trim" in chosen:
+        drawings.append((trim_figure, (freqs,), "trim", f"trim bench at tt, {run_label(run, [spec / 'trim' / 'tt'])}"))
+    if "wake" in chosen:
+        wake = datasheet.read_wake(spec / "wake" / "tt")
+        drawings.append((wake_figure, (wake,), "wake", f"wake bench at tt, {run_label(run, [spec / 'wake' / 'tt'])}"))
 
     out.mkdir(parents=True, exist_ok=True)
-    sweep_footer = f"{model_label}\ntransistors: clock bench, {clock_label}"
-    sweep_figure(points, model, model_codes, "temp", out / "datasheet_temperature.png", sweep_footer)
-    sweep_figure(points, model, model_codes, "vdd", out / "datasheet_supply.png", sweep_footer)
-    trim_figure(freqs, out / "datasheet_trim.png", f"trim bench at tt, {trim_label}")
-    wake_figure(wake, out / "datasheet_wake.png", f"wake bench at tt, {wake_label}")
+    for draw, inputs, name, footer in drawings:
+        draw(*inputs, out / f"datasheet_{name}.png", footer)
     print_tables(points, freqs)
 
 

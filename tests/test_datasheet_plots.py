@@ -259,3 +259,12 @@ def test_model_records_cut_short_fail(tmp_path):
 def test_missing_model_records_fail(tmp_path):
     with pytest.raises(SimulationError, match="no "):
         datasheet.read_model_records(tmp_path / "records.json")
+
+
+def test_records_commit():
+    assert datasheet.records_commit("commit 4d597b5") == "4d597b5"
+    assert datasheet.records_commit("commit 4d597b5, with changes in signoff/hokwakeosc.toml") == "4d597b5"
+    with pytest.raises(SimulationError, match="uncommitted changes in cells/hko_ref.spice"):
+        datasheet.records_commit("commit 4d597b5, with changes in signoff/hokwakeosc.toml, cells/hko_ref.spice")
+    with pytest.raises(SimulationError, match="not understood"):
+        datasheet.records_commit("made today")

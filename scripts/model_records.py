@@ -69,21 +69,25 @@ def corner_record(corner, header, netlist):
     }
 
 
-def sigma_record(jobs, earlier_note=None):
+def sigma_record(jobs, rerun=True):
     """Model and transistor frequency of 30 mismatch samples at the low-voltage corner.
 
-    Each term's own sigma comes from the samples' printed parameters. Given earlier_note, the
-    samples of an earlier run, whose netlist that note names, are read again.
+    Each term's own sigma comes from the samples' printed parameters. With rerun false the
+    samples of the last run are read again.
     """
     out = FOLDER / "sigma"
-    if earlier_note is None:
+    output = out / "signoff_sim.log"
+    if rerun:
         code, lines = signoff_sim(CONFIG, ["model"], SIGMA_CORNER, out, jobs, samples=SAMPLES)
+        output.write_text("\n".join(lines) + "\n")
         if code != 0:
             raise SimulationError(f"signoff sim of {SAMPLES} samples exited with {code}")
-        note = netlist_note(lines)
-    else:
-        note = earlier_note
-    folders = sorted(path for path in (out / "spec" / "model").glob("*") if path.is_dir())
+    if not output.is_file():
+        raise SimulationError(f"no {output}, the samples were not run")
+    note = netlist_note(output.read_text().splitlines())
+
+    # signoff also leaves the nominal run of the corner beside its samples
+    folders = sorted(path for path in (out / "spec" / "model").glob(f"{SIGMA_CORNER}_sample_*") if path.is_dir())
     if len(folders) != SAMPLES:
         raise SimulationError(f"{len(folders)} sample folders under {out}, expected {SAMPLES}")
     names = FIGURES + model.printed_names()
@@ -130,32 +134,41 @@ def print_tables(records):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("-j", "--jobs", type=int, default=3)
+    parser.add_argument("--only", choices=["corners", "sigma"],
+                        help="run one stage and keep the other's last result")
     parser.add_argument("--sigma-again", action="store_true",
-                        help="read the mismatch samples of the last run again and rewrite its records")
+                        help="read the mismatch samples of the last run again instead of running them")
     arguments = parser.parse_args()
     FOLDER.mkdir(parents=True, exist_ok=True)
-    path = FOLDER / "records.json"
+    corners_path = FOLDER / "corners.json"
+    sigma_path = FOLDER / "sigma.json"
 
-    if arguments.sigma_again:
-        if not path.is_file():
-            raise SimulationError(f"no {path} to complete")
-        records = json.loads(path.read_text())
-        records["sigma"] = sigma_record(arguments.jobs, earlier_note=records["sigma"]["netlist"])
-    else:
+    # each stage keeps its own file, so a failure in one leaves the other's result
+    if arguments.only != "sigma":
         made_at = provenance()
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             files = list(pool.map(lambda corner: corner_files(corner, 1), CORNERS))
             corners = list(pool.map(lambda item: corner_record(item[0], *item[1][:2]), zip(CORNERS, files)))
-        records = {
+        corners_path.write_text(json.dumps({
             "made_at": made_at,
             "netlist": files[0][3],
             "code_16": {corner: found for corner, (_, _, found, _) in zip(CORNERS, files)},
             "corners": corners,
-            "sigma": sigma_record(arguments.jobs),
-        }
+        }, indent=1) + "\n")
+    if arguments.only != "corners":
+        sigma = sigma_record(arguments.jobs, rerun=not arguments.sigma_again)
+        sigma["made_at"] = provenance()
+        sigma_path.write_text(json.dumps(sigma, indent=1) + "\n")
+
+    for path in (corners_path, sigma_path):
+        if not path.is_file():
+            raise SimulationError(f"no {path}, run that stage first")
+    records = json.loads(corners_path.read_text())
+    records["sigma"] = json.loads(sigma_path.read_text())
+    path = FOLDER / "records.json"
     path.write_text(json.dumps(records, indent=1) + "\n")
     print_tables(records)
-    print(f"\nwritten {path} ({records['made_at']})")
+    print(f"\nwritten {path} (corners at {records['made_at']}, samples at {records['sigma']['made_at']})")
 
 
 if __name__ == "__main__":

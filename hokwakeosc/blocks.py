@@ -42,6 +42,15 @@ def _supply_and_trim(vdd, code):
     return "\n".join(lines)
 
 
+def _head(title, header, netlist, vdd, code):
+    """Title, models, cells, supply and trim sources of a block deck."""
+    return f"""{title}
+.include {header}
+.include {netlist}
+
+{_supply_and_trim(vdd, code)}"""
+
+
 def _pulse(name, vdd, fall, rise):
     """Source held at vdd that falls at fall and rises again at rise, with real edges."""
     v = f"{vdd:g}"
@@ -58,11 +67,7 @@ def ramp_deck(header, netlist, vdd, code):
     """Core with both ramps held in reset, then ramp a and ramp b released in turn."""
     release_a, release_b, stop = release_times(code)
     span = window(code)
-    return f"""hokwakeosc core with its ramps held and released in turn
-.include {header}
-.include {netlist}
-
-{_supply_and_trim(vdd, code)}
+    return f"""{_head("hokwakeosc core with its ramps held and released in turn", header, netlist, vdd, code)}
 xrtim vdd 0 rtop t0 t1 t2 t3 t4 hko_rtim
 vbranch rtop_core rtop 0
 xcore vdd 0 core_en enb rtop_core rst_a rst_b set_a set_b vd vg vbp vbp vcas ramp_a ramp_b hko_core
@@ -101,11 +106,7 @@ def _set_pulses(vdd, starts):
 
 def latch_deck(header, netlist, vdd, code):
     """Latch driving the core's reset switches, set from sources with real edges."""
-    return f"""hokwakeosc latch set to release
-.include {header}
-.include {netlist}
-
-{_supply_and_trim(vdd, code)}
+    return f"""{_head("hokwakeosc latch set to release", header, netlist, vdd, code)}
 xrtim vdd 0 rtop t0 t1 t2 t3 t4 hko_rtim
 xcore vdd 0 core_en enb rtop rst_a rst_b free_a free_b vd vg vbp vbp vcas ramp_a ramp_b hko_core
 xlatch vdd 0 core_en enb set_a set_b rst_a rst_b clk_raw hko_latch
@@ -129,11 +130,7 @@ cw_set_b set_b 0 5f
 
 def resistor_deck(header, netlist, vdd, code, v_r):
     """Trim resistor alone at the code, held at V_R."""
-    return f"""hokwakeosc trim resistor at its code
-.include {header}
-.include {netlist}
-
-{_supply_and_trim(vdd, code)}
+    return f"""{_head("hokwakeosc trim resistor at its code", header, netlist, vdd, code)}
 vr rtop 0 {v_r:.9g}
 xrtim vdd 0 rtop t0 t1 t2 t3 t4 hko_rtim
 .end

@@ -1,7 +1,9 @@
 """Block simulations of the core, the latch and the trim resistor, and their model parameters.
 
 Every deck reaches the core through its ports, so the same decks run the schematic and
-the extracted layout.
+the extracted layout. Every deck also instantiates the core, the resistor and the latch in
+the order of the top cell, because ngspice draws a mismatch sample anew for each circuit in
+instance order, and only then does each block see the draw of the whole oscillator.
 """
 
 import numpy as np
@@ -68,9 +70,9 @@ def ramp_deck(header, netlist, vdd, code):
     release_a, release_b, stop = release_times(code)
     span = window(code)
     return f"""{_head("hokwakeosc core with its ramps held and released in turn", header, netlist, vdd, code)}
+xcore vdd 0 core_en enb rtop_core rst_a rst_b set_a set_b vd vg vbp vbp vcas ramp_a ramp_b hko_core
 xrtim vdd 0 rtop t0 t1 t2 t3 t4 hko_rtim
 vbranch rtop_core rtop 0
-xcore vdd 0 core_en enb rtop_core rst_a rst_b set_a set_b vd vg vbp vbp vcas ramp_a ramp_b hko_core
 
 * the latch loads the comparators, its outputs drive nothing
 xlatch vdd 0 core_en enb set_a set_b free_a free_b free_clock hko_latch
@@ -107,8 +109,8 @@ def _set_pulses(vdd, starts):
 def latch_deck(header, netlist, vdd, code):
     """Latch driving the core's reset switches, set from sources with real edges."""
     return f"""{_head("hokwakeosc latch set to release", header, netlist, vdd, code)}
-xrtim vdd 0 rtop t0 t1 t2 t3 t4 hko_rtim
 xcore vdd 0 core_en enb rtop rst_a rst_b free_a free_b vd vg vbp vbp vcas ramp_a ramp_b hko_core
+xrtim vdd 0 rtop t0 t1 t2 t3 t4 hko_rtim
 xlatch vdd 0 core_en enb set_a set_b rst_a rst_b clk_raw hko_latch
 cclk clk_raw 0 20f
 cw_rst_a rst_a 0 10f
@@ -131,8 +133,11 @@ cw_set_b set_b 0 5f
 def resistor_deck(header, netlist, vdd, code, v_r):
     """Trim resistor alone at the code, held at V_R."""
     return f"""{_head("hokwakeosc trim resistor at its code", header, netlist, vdd, code)}
-vr rtop 0 {v_r:.9g}
+* the core and the latch stay in power-down and take their places in the draw
+xcore vdd 0 0 free_enb 0 vdd vdd free_a free_b free_vd free_vg free_vbp free_vbp free_vcas 0 0 hko_core
 xrtim vdd 0 rtop t0 t1 t2 t3 t4 hko_rtim
+xlatch vdd 0 0 free_enb free_a free_b free_rst_a free_rst_b free_clock hko_latch
+vr rtop 0 {v_r:.9g}
 .end
 """
 

@@ -103,9 +103,10 @@ def with_value(parameters, name, value):
 
 
 # terms of the period, each a group of flat parameters
+# V_D and V_R move together, so they form one term, the ratio V_R / V_D
 TERMS = {
-    "threshold V_D": ["v_d"],
-    "current V_R / R": ["v_r", "r"],
+    "reference V_D, V_R": ["v_d", "v_r"],
+    "resistor R": ["r"],
     "ramp C / a": ["capacitance_per_gain_a", "capacitance_per_gain_b"],
     "start V_0": ["v_0_a", "v_0_b"],
     "threshold shift V_os": ["v_os_a", "v_os_b"],

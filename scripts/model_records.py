@@ -49,7 +49,6 @@ def corner_record(corner, header, netlist):
         code, searched = search.find_code(lambda code: model.frequency(parameters_at(*TRIM_POINT, code)))
         points = {(vdd, temp): parameters_at(vdd, temp, code) for temp in TEMPS for vdd in SUPPLIES}
 
-    reference = points[TRIM_POINT]
     return {
         "corner": corner,
         "code": code,
@@ -60,7 +59,6 @@ def corner_record(corner, header, netlist):
                 "temp": temp,
                 "freq_mhz": model.frequency(parameters) / 1e6,
                 "error_pct": (model.frequency(parameters) / 1e6 - 1) * 100,
-                "shares_pct": model.term_shares(reference, parameters),
                 "parameters": parameters._asdict() | {
                     "ramp_a": parameters.ramp_a._asdict(), "ramp_b": parameters.ramp_b._asdict()},
             }
@@ -107,6 +105,12 @@ def sigma_record(jobs, rerun=True):
     }
 
 
+def stored_parameters(stored):
+    """Parameters from their form in the records."""
+    ramps = [model.Ramp(**stored[f"ramp_{side}"]) for side in ("a", "b")]
+    return model.Parameters(stored["v_d"], stored["v_r"], stored["r"], *ramps)
+
+
 def print_tables(records):
     for record in records["corners"]:
         print(f"\n{record['corner']}, code {record['code']} (model, {records['netlist']})\n")
@@ -119,8 +123,9 @@ def print_tables(records):
         terms = list(model.TERMS) + ["interaction"]
         print("| point | " + " | ".join(terms) + " |")
         print("|---" * (len(terms) + 1) + "|")
+        reference = stored_parameters(by_point[TRIM_POINT]["parameters"])
         for vdd, temp in [(1.6, -40), (1.95, -40), (1.6, 105), (1.95, 105)]:
-            shares = by_point[(vdd, temp)]["shares_pct"]
+            shares = model.term_shares(reference, stored_parameters(by_point[(vdd, temp)]["parameters"]))
             print(f"| {vdd:g} V {temp} C | " + " | ".join(f"{shares[term]:+.2f}" for term in terms) + " |")
     sigma = records["sigma"]
     print(f"\nmismatch at {sigma['corner']}, {SAMPLES} samples, code 16 ({sigma['netlist']}): "

@@ -65,10 +65,10 @@ def test_term_shares_name_the_moved_term():
     point = parameters(v_d=0.606)
     shares = model.term_shares(reference, point)
     expected = (model.frequency(point) / model.frequency(reference) - 1) * 100
-    assert shares["threshold V_D"] == pytest.approx(expected, rel=1e-9)
+    assert shares["reference V_D, V_R"] == pytest.approx(expected, rel=1e-9)
     assert expected < 0
     for term, share in shares.items():
-        if term != "threshold V_D":
+        if term != "reference V_D, V_R":
             assert share == pytest.approx(0.0, abs=1e-9)
 
 
@@ -78,7 +78,7 @@ def test_term_shares_add_up():
     shares = model.term_shares(reference, point)
     total = (model.frequency(point) / model.frequency(reference) - 1) * 100
     assert sum(shares.values()) == pytest.approx(total, rel=1e-9)
-    assert shares["current V_R / R"] > 0 and shares["comparator delay"] < 0
+    assert shares["resistor R"] > 0 and shares["comparator delay"] < 0
 
 
 def test_sensitivities_known_answer():
@@ -196,13 +196,13 @@ def test_term_sigmas_name_the_spread_term():
     # V_D of 0.594 and 0.606 V is a sigma of 1.41% of V_D, and the charging time is 97.6% of the period
     samples = [parameters(v_d=0.594), parameters(v_d=0.606)]
     sigmas = model.term_sigmas(samples)
-    shares = [model.term_shares(parameters(), sample)["threshold V_D"] for sample in samples]
+    shares = [model.term_shares(parameters(), sample)["reference V_D, V_R"] for sample in samples]
     expected = abs(shares[0] - shares[1]) / np.sqrt(2)
-    assert sigmas["threshold V_D"] == pytest.approx(expected, rel=1e-6)
-    assert 1.3 < sigmas["threshold V_D"] < 1.45
-    assert sigmas["current V_R / R"] == pytest.approx(0.0, abs=1e-9)
+    assert sigmas["reference V_D, V_R"] == pytest.approx(expected, rel=1e-6)
+    assert 1.3 < sigmas["reference V_D, V_R"] < 1.45
+    assert sigmas["resistor R"] == pytest.approx(0.0, abs=1e-9)
 
     swapped = model.term_sigmas(samples[::-1])
-    assert swapped["threshold V_D"] == pytest.approx(sigmas["threshold V_D"], rel=1e-9)
+    assert swapped["reference V_D, V_R"] == pytest.approx(sigmas["reference V_D, V_R"], rel=1e-9)
     with pytest.raises(ValueError):
         model.term_sigmas(samples[:1])

@@ -123,3 +123,7 @@ The stock flow writes its reference SDC again after global route and recreates c
 ## Jitter estimate over the stretch row at ff_hot
 
 The noise bench estimates 0.063% rms period jitter at ff_hot, against the stretch row of 0.05% (0.043% at tt and 0.032% at ss_cold, K = 3, extracted core). V_D falls to 0.43 V when hot, so the same threshold noise is a larger share of a smaller swing. On the schematic at tt the comparator's four lvt fold nfets carry 68% of its output noise power, its pfet mirror 16% and the input pair only 13%, and the charging current's noise comes mostly from the weak-inversion mirror (the mirror input 43% and the ramp sources 34% at 100 kHz), with the timing resistor a few percent. Lowering the fold devices' gm against the input pair's (longer devices or degeneration) and running the charging mirror at a lower gm/I are the means left. Both change the headroom at ss_cold and ff_hot that set today's sizes, and neither was tried.
+
+## Model against mismatch samples
+
+Run on 30 mismatch samples at ss_cold, the model bench put the model's frequency up to 7.2% away from the whole transient's, while the nominal corners agreed within 0.44%. ngspice draws a mismatch sample anew for every circuit that a session loads, in the order of its instances, and the block decks placed the trim resistor ahead of the core, so each block saw other draws than the oscillator. Fix: every block deck instantiates the core, the resistor and the latch in the top cell's order (the resistor deck keeps the core and the latch in power-down for that). Samples 1 and 22, the worst two, then agreed within 0.44%.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by hand calculation from the kit's model files. Each fault below was shown with a failing case, and the plan carries its fix. A second reading of the plan and the specification added cases 10 to 12, and a reading after the first whole run added cases 13 to 17. No limit was eased for any of them.
 
-The last column names the test or run that covers the fault, or says that it is still to come. "The whole run" is ``signoff run signoff/hokwakeosc.toml`` as ``make check`` runs it on a clean clone, with the core extracted from its layout and hko_rtim and hko_latch as schematic. Parts still to come stand in signoff/pending.
+The last column names the test or run that covers the fault, or says that it is still to come. "The whole run" is ``signoff run signoff/hokwakeosc.toml`` as ``make check`` runs it on a clean clone (last at commit fa07655), with the core extracted from its layout and hko_rtim and hko_latch as schematic. Parts still to come stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,7 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - A short en-low pulse while running releases the asynchronous reset out of step with clk_raw, so flops can go metastable and clock_ok can rise early.
      - core_en = en OR busy, the reset is the inverse of core_en, en is synchronised on clk_raw.
-     - rtl/tb_hko_wake.sv sweeps en-low widths against clk_raw phases (``make rtl``, 22815 checks, no failure). The wake bench includes one 50 ns en-low pulse, and in the whole run clock_ok returns 10.4 to 10.6 µs after it at every corner. Under signoff the logic bench runs the same testbench (row logic_bench), and the planted fault that opens the gate latch in the high phase of clk_raw is caught there.
+     - rtl/tb_hko_wake.sv sweeps en-low widths against clk_raw phases (``make rtl``, 22815 checks, no failure). The wake bench includes one 50 ns en-low pulse, and in the whole run clock_ok returns 10.05 to 10.67 µs after it at every corner. Under signoff the logic bench runs the same testbench (row logic_bench), and the planted fault that opens the gate latch in the high phase of clk_raw is caught there.
    * - 7
      - serious
      - A failed operating point silently becomes a transient one, so a bench with en high from the start never shows the start-up.
@@ -53,17 +53,17 @@ The last column names the test or run that covers the fault, or says that it is 
      - minor
      - The wake-up margin rests on the reference settling well inside its own row.
      - Design target of 1.5 µs settling at ss_cold, ramps released at en.
-     - The wake bench at every corner (row wake_time). The whole run gives 7.75 µs at ss_cold, inside the 11 µs design target, and the reference settles in 1.43 µs there (ref).
+     - The wake bench at every corner (row wake_time). The whole run gives 7.53 µs at ss_cold, inside the 11 µs design target, and the reference settles in 1.53 µs there (ref).
    * - 9
      - minor
      - A fresh ngspice for every search step repeats the library load and exceeds the CI time.
      - The clock and wake benches run their whole search in one ngspice session, a code-16 run, the predicted code and its neighbours.
-     - hokwakeosc/runner.py (the session) and hokwakeosc/search.py (the search), with tests/test_runner.py and tests/test_search.py. A point costs two to four search transients and one at the row's point. On the extracted core the whole run took 20 minutes on 8 cores (README).
+     - hokwakeosc/runner.py (the session) and hokwakeosc/search.py (the search), with tests/test_runner.py and tests/test_search.py. A point costs two to four search transients and one at the row's point. On the extracted core the whole run took 21 minutes on 8 cores with the model, noise, logic and flow benches (README).
    * - 10
      - serious
      - The reference loop as first drawn had its diode connections the wrong way round, which gives a return ratio near 11 and a 40 mV margin at 1.6 V.
      - M1 is diode-connected over the diode and the PMOS mirror input over M2 and the resistor.
-     - The ref bench breaks the loop at the mirror gate (vbpm, a port of hko_core). In the whole run the peak return ratio is -19.4, -22.1 and -16.0 dB at tt, ss_cold and ff_hot (row ref_loop).
+     - The ref bench breaks the loop at the mirror gate (vbpm, a port of hko_core). In the whole run the peak return ratio is -19.8, -22.4 and -16.6 dB at tt, ss_cold and ff_hot (row ref_loop).
    * - 11
      - serious
      - busy can hold off its own reset at power-on, so outputs start high while vdd ramps.
@@ -98,4 +98,4 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - Model parameters read from separate schematic blocks leave out the ramp's junction and wiring capacitance and the latch delay, so the model is fast at every corner.
      - The model takes its parameters from the extracted core through its ports and from a run of hko_latch.
-     - Still to come with the model (model in signoff/pending).
+     - Row model at every corner on the extracted core: 0.25, 0.43 and 0.09% at tt, ss_cold and ff_hot in the whole run at commit fa07655. The planted fault reset_switch_long, whose effect the held blocks and the loop see differently, is caught there at 60.8 to 81.9%.

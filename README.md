@@ -30,38 +30,89 @@ core_en -->| hko_ref   |------------>| hko_ramp  |----------------->| hko_comp  
 
 ## Results
 
-Every figure in this table is from the whole run of `make check` on a clean clone (`.ci/run`, commit 11ffb3f), with the core extracted from its layout (build/layout/hko_core.extracted.spice), hko_rtim and hko_latch as schematic with estimated wire loads, at reltol 1e-4. signoff labels these rows "met on the schematic" because two of the three blocks have no layout. The model is not built yet. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, res and cap high) and ff_hot (ff, 1.95 V, 105 °C, res and cap low).
+Every figure in this section is from the whole run of `.ci/run` on a clean clone at commit fa07655 (`make check`, 21 minutes on 8 cores), with the core extracted from its layout (build/layout/hko_core.extracted.spice), hko_rtim and hko_latch as schematic with estimated wire loads, at reltol 1e-4. signoff labels the analog rows "met on the schematic" because two of the three blocks have no layout. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, res and cap high) and ff_hot (ff, 1.95 V, 105 °C, res and cap low). signoff/hokwakeosc.toml ends SIGNOFF PASS, with all three planted faults caught. signoff/hko_core.toml ends SIGNOFF OPEN with DRC, LVS and its layout fault passing and its osc_typical row open (see below).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| frequency at code 16 (MHz) | 0.95 to 1.05 at tt, 0.5 to 2.0 everywhere | 1.003 | 0.807 | 1.263 | osc |
-| duty cycle at code 16 (%) | 40 to 60 | 49.94 | 49.93 | 49.66 | osc |
-| active supply current (µA) | 40 at tt | 22.1 | 21.1 | 21.8 | osc |
-| trim code chosen at 1.8 V, 27 °C | | 16 | 28 | 2 | clock |
-| worst error after trim over 1.6 to 1.95 V, -40 to 105 °C (%) | 5 (stretch 2) | 2.61 | 2.54 | 3.44 | clock |
-| reference settling from en or a supply ramp (µs) | 3 | 1.49 | 1.43 | 2.14 | ref |
-| reference return ratio (dB) | -6 | -19.4 | -22.1 | -16.0 | ref |
-| clock_ok after en (µs) | 12 | 7.48 | 7.75 | 7.12 | wake |
-| clock_ok after an en-low pulse while running (µs) | | 10.38 | 10.37 | 10.64 | wake |
+| frequency at code 16 (MHz) | 0.95 to 1.05 at tt, 0.5 to 2.0 everywhere | 0.986 | 0.784 | 1.276 | osc |
+| duty cycle at code 16 (%) | 40 to 60 | 49.94 | 49.94 | 49.36 | osc |
+| active supply current (µA) | 40 at tt | 21.8 | 20.5 | 22.0 | osc |
+| trim code chosen at 1.8 V, 27 °C | | 17 | 28 | 3 | clock |
+| worst error after trim over 1.6 to 1.95 V, -40 to 105 °C (%) | 5 (stretch 2) | 1.37 | 1.13 | 0.84 | clock |
+| reference settling from en or a supply ramp (µs) | 3 | 1.53 | 1.53 | 1.79 | ref |
+| reference return ratio (dB) | -6 | -19.8 | -22.4 | -16.6 | ref |
+| clock_ok after en (µs) | 12 | 7.20 | 7.53 | 6.66 | wake |
+| clock_ok after an en-low pulse while running (µs) | | 10.05 | 10.66 | 10.67 | wake |
 | narrowest clk_out pulse over period | 0.4 | 0.499 | 0.499 | 0.500 | wake |
-| power-down supply current (nA) | 100 at ff_hot | | | 3.05 | sleep |
-| trim range above and below code 16 (%) | 20 each at tt | 33.5, 26.5 | | | trim |
-| largest step between codes (%) | 2 at tt | 1.95 | | | trim |
+| power-down supply current (nA) | 100 at ff_hot | | | 4.86 | sleep |
+| trim range above and below code 16 (%) | 20 each at tt | 33.6, 26.5 | | | trim |
+| largest step between codes (%) | 2 at tt | 1.952 | | | trim |
+| model against transistors at code 16 (%) | 2 | 0.25 | 0.43 | 0.09 | model |
+| rms period jitter, an estimate from .noise (%) | 0.05, stretch | 0.043 | 0.032 | 0.063 | noise |
 
-Over 30 mismatch samples at ss_cold every sample starts, the duty cycle stays within 48.9 to 51.3%, and the untrimmed frequency has a sigma over mean of 1.60% (limit 4%, design target 1.2%). The 27 °C code at code 16 (osc_typical) also passes in the core's own configuration, signoff/hko_core.toml, at 1.0029 MHz, together with DRC and LVS. That row stays open there (signoff/pending), because signoff holds it while hko_rtim and hko_latch have no layout.
+Over 30 mismatch samples at ss_cold every sample starts, the duty cycle stays within 48.96 to 51.22%, and the untrimmed frequency has a sigma over mean of 1.66% (limit 4%). The wake-up logic's bench ran 22815 checks with no failure and no unknown output after the reset test. The stock OpenROAD flow placed and routed hko_wake in 79 standard cells on a 60 × 60 µm die with no routing violation, and its worst slacks over the slow and fast corners, with a 5% derate, are 16.49 ns for setup and 0.078 ns for hold.
 
-The clock row's 18 points lie from 0.12% to 3.44%, and the stretch limit of 2% is missed at 6 of them. The supply term is now under 0.5% at every corner and temperature. What is left is temperature: the frequency falls 3.7 to 4.7% from -40 to 105 °C at 1.6 V, because K = 3 was set for the comparator before its redesign (doc/failures.md).
+The core's own configuration holds its osc_typical row open, because signoff holds a row while a block of its bench (hko_rtim and hko_latch) has no layout. Its osc_typical/schematic item, which runs the extracted core with those two as schematic, passes at 0.986 MHz. The jitter estimate misses its stretch limit at ff_hot, and the trim's spare-code target is missed at the passive crossings (signoff/pending, doc/failures.md).
 
-| Error after trim (%) | tt, code 16 | ss_cold, code 28 | ff_hot, code 2 |
+Every one of the clock row's 18 points after trim lies within 1.37%, so the stretch limit of 2% now holds everywhere. The frequency error after trim, in percent:
+
+| Point | tt, code 17 | ss_cold, code 28 | ff_hot, code 3 |
 |---|---|---|---|
-| 1.6 V, -40 °C | +1.72 | +1.86 | +1.29 |
-| 1.95 V, -40 °C | +2.29 | +2.54 | +1.78 |
-| 1.6 V, 27 °C | +0.12 | +0.52 | -0.65 |
-| 1.95 V, 27 °C | +0.41 | +0.88 | -0.43 |
-| 1.6 V, 105 °C | -2.61 | -1.87 | -3.44 |
-| 1.95 V, 105 °C | -2.48 | -1.73 | -3.01 |
+| 1.6 V, -40 °C | +0.81 | -0.98 | +0.37 |
+| 1.95 V, -40 °C | +1.37 | -0.32 | +0.84 |
+| 1.6 V, 27 °C | +0.38 | -1.13 | -0.41 |
+| 1.95 V, 27 °C | +0.65 | -0.79 | -0.21 |
+| 1.6 V, 105 °C | +0.25 | -0.92 | -0.61 |
+| 1.95 V, 105 °C | +0.33 | -0.83 | -0.23 |
 
-The whole run took 20 minutes on 8 cores with nothing else running (commit b1f16ac, the same figures), and 36 minutes with a trim-reach sweep beside it on four cores. Its spec check takes 17 of those 20 minutes, and the trim bench, 32 transients in series on the extracted core, is the long pole.
+Most of each column is the half step that the trim leaves at 27 °C. The drift from -40 to 105 °C is at most 1.04% at any corner since the pair ratio K went from 3 to 8, which adds PTAT to V_R against the resistor's tempco and the rise of the extracted comparator's delay when hot. R(16) is 261.4 kΩ, centred on the trim spread of 30 mismatch samples at the passive crossings rather than on tt, so tt runs at 0.986 MHz at code 16 and trims to code 17.
+
+## Model
+
+hokwakeosc/model.py gives each half period as C (V_D + V_os - V_0) / (a I) + t_d with I = V_R / R, and the period as the sum of the two halves. Its parameters come from block simulations of the netlist that the corner simulates, the extracted core, through the core's ports (hokwakeosc/blocks.py). With both ramps held in reset by sources, the run reads V_D, V_R and the branch current. Ramp a and then ramp b is released through a source with a 1 ns edge, and a straight-line fit from 25 to 90% of the swing gives the slope a·I/C and V_0, the line's value at the release. V_os is vd at the ramp's crossing of vd less V_D, and the comparator delay runs from that crossing to set at mid-rail, so the comparator's input offset is inside it at the ramp's own slope. A run of hko_latch driving the core's reset switches gives the set-to-release delay, and hko_rtim alone at V_R and the corner's code gives R. The model bench (benches/model.py) then runs the whole oscillator at the same corner and code in the same ngspice session and prints model.error_pct.
+
+| Parameter | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| V_D | 0.6022 | 0.7193 | 0.4291 | V |
+| V_R | 0.6865 | 0.7907 | 0.5271 | V |
+| R at code 16 | 261.96 | 286.64 | 236.39 | kΩ |
+| I | 2.621 | 2.758 | 2.230 | µA |
+| C/a, ramp a and b | 2.076, 2.073 | 2.338, 2.336 | 1.839, 1.836 | pF |
+| V_0, ramp a and b | -3.4, -3.2 | -0.9, -0.8 | -8.0, -7.9 | mV |
+| V_os, ramp a and b | +0.06, +0.10 | -0.02, -0.00 | +0.35, +0.42 | mV |
+| comparator delay, ramp a and b | 28.7, 28.1 | 29.4, 28.8 | 32.5, 31.7 | ns |
+| latch delay, ramp a and b | 0.51, 0.52 | 0.80, 0.72 | 0.39, 0.43 | ns |
+| model frequency | 0.9837 | 0.7813 | 1.2726 | MHz |
+| transistor frequency | 0.9862 | 0.7847 | 1.2737 | MHz |
+| difference | 0.25 | 0.43 | 0.09 | % |
+
+The model is slow by 0.1 to 0.4% at every corner, and the cause of that small offset was not isolated. Every block deck instantiates the core, the resistor and the latch in the top cell's order, because ngspice draws a mismatch sample anew for each circuit in instance order (doc/failures.md). `make model-records` uses the same block runs for the records too long for CI, listed under Records below. The planted fault reset_switch_long, which draws both ramp reset switches at w=0.42 l=8, is caught by this row: the blocks, with each ramp held in reset for microseconds, see it start about 0.23 V up, while in the loop each ramp is only partly reset within the other's half period, and in the whole run the model misses the transistors by 60.8 to 81.9% over the three corners. The start-up fault (startup_open) is caught by ref_start at 7 µs.
+
+## Noise estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter (noise.jitter_pct) is an estimate from .noise at fixed operating points, on the corner's netlist. The noise bench (benches/noise.py, hokwakeosc/noise.py) first releases ramp a in a short transient for the slope, the half period and the comparator delay. It then holds ramp a at the level that puts set_a at mid-rail, found by bisection, and takes the comparator's input-referred density (vd included), the densities of vd and rtop, and those of the current into ramp a and of the difference of the two ramps' currents. The threshold noise is averaged over the comparator delay, with the density above the comparator's -3 dB bandwidth held at its value there, and divided by the slope, which is the model's dT/dV_D. The current noise is averaged over a half period, and the reset switch's kT/C is added. The parts are independent, except that vd and the shared part of the current are correlated between the two halves of a period.
+
+| Part (rms, code 16) | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| comparator threshold, vd included | 336 | 304 | 399 | ps |
+| of which vd | 45 | 37 | 60 | ps |
+| charging current | 278 | 273 | 284 | ps |
+| of which V_R | 40 | 29 | 59 | ps |
+| reset kT/C | 50 | 45 | 62 | ps |
+| period jitter, estimate | 0.043 | 0.032 | 0.063 | % |
+
+Before its spectra the bench runs one res_high_po unit in .noise at the corner and fails unless its density is within 2% of √(4kTR). It read a ratio of 1.0000 at every corner, so the kit's model of the timing resistor does make noise in this analysis, and every deck runs without KLU, which breaks .noise. The estimate leaves out the comparator as a time-varying circuit, the latch's own noise, supply noise and mismatch, and it is made at code 16 only.
+
+## Wake-up logic
+
+benches/logic.py builds rtl/ from source with Icarus and runs rtl/tb_hko_wake.sv under signoff, printing logic.failures and logic.unknown. The testbench forces every flop and the gate latch to 1 with no initial values in the RTL before the reset test, and sweeps en-low pulses of 10 ns to 3 µs over 64 phases of clk_raw. The planted fault gate_latch_high_phase makes the clock gate transparent while clk_raw is high and gives 2315 failures.
+
+scripts/flow.sh runs the stock OpenROAD flow of $FLOW_HOME on hko_wake for sky130hd with flow/config.mk, at the slow corner ss_n40C_1v60 and the fast corner ff_n40C_1v95 (CORNERS = slow fast). flow/hko_wake.sdc sets clk_raw at 1000 ns with a 600 ns high phase, a 5% derate on cells and nets, and a 20 ns bound on the asynchronous inputs rst_n and en and on core_en. It disables busy's reset-to-output arc and declares the hold half of the clock gating check false from busy, each with its reason. benches/flow.py reads setup and hold slack at each corner, the routing violations and the cell count from the flow's own reports, and fails on a missing report or a line it cannot read. `make flow` runs it alone, in about 1.5 minutes on one thread.
+
+| Figure | Slow corner | Fast corner |
+|---|---|---|
+| setup slack (ns) | 16.49 | 17.24 |
+| hold slack (ns) | 0.249 | 0.078 |
 
 ## Comparator and reference redesign
 
@@ -74,7 +125,7 @@ The comparator's second stage is now a pfet on its first node with an nfet load 
 | comparator and latch delay, ramp crossing to clk_raw, tt and ss_cold | 4.9 and 15.4 ns | 12.3 and 14.0 ns |
 | active supply current at tt | 23.6 µA | 21.0 µA |
 
-On the extracted core the supply term is under 0.5% at every corner (clock table above). The delay target of 15 ns at tt holds on the schematic only. The extracted comparator's nodes carry 10 to 15 fF of wiring each, and the extracted oscillator runs about 4.5% slower than the schematic at the same resistor, of which 1.8% is the ramps' own wiring. The attempts are in doc/failures.md.
+On the extracted core the supply term is at most 0.67% at any corner and temperature (clock table above). The delay target of 15 ns at tt holds on the schematic only. The extracted comparator's nodes carry 10 to 15 fF of wiring each, and the extracted oscillator runs about 4.5% slower than the schematic at the same resistor, of which 1.8% is the ramps' own wiring. The attempts are in doc/failures.md.
 
 ## Layout
 
@@ -82,7 +133,7 @@ On the extracted core the supply term is under 0.5% at every corner (clock table
 
 layout/hko_core.tcl draws hko_core, 280.7 × 216.4 µm (60,848 µm²), from the kit's device generators with straight metal. From the top: the lvt PMOS row of the mirror input, the diode-branch mirror (each w = 100 unit as two 50 µm halves) and both charging sources in common centroid with a dummy at each end; the M1:M2 row as half units, eight of M2, the two of M1 and eight of M2 with p-taps among them and a dummy at each end, with the two pw2nd units in their deep n-well rings and the hold and kick capacitors beside it; the two comparators mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them; and the four timing capacitor units in a b b a. A p-tap ring on vss surrounds the core, and every port is labelled on metal in the top cell. In the whole run it passes Magic's full rules and KLayout's deck with no error, and LVS matches.
 
-`make layout` extracts the core with `signoff extract` and writes the project's own netlist with two corrections, each checked. Every pw2nd line gets rs_int=0, since Magic writes only area and perimeter, and their count must be 2. The metal4 over metal3 area term that Magic adds inside each MIM unit (39.9 fF for a 22.2 µm unit) is taken off the capacitor between its plates. The kit's tech file orders the capm plane after metal5, so the capm plate, on the metal4 net between the two metals, shields nothing in the extraction, while the device model's 2.0 fF/µm² already holds that field. The extraction holds the same MIM devices as the schematic, so each ramp's device capacitance matches exactly, and the ramps carry 35.6 and 34.6 fF of wiring besides (1.8% of 2.0 pF), which R(16) is centred on (257.8 kΩ since K = 8). LVS cannot show where the deep n-well is tied, because Magic extracts no device for it, so `make layout-check` asks Magic for the node of each deep n-well's n-tap ring and fails unless there are exactly two and both are on vd.
+`make layout` extracts the core with `signoff extract` and writes the project's own netlist with two corrections, each checked. Every pw2nd line gets rs_int=0, since Magic writes only area and perimeter, and their count must be 2. The metal4 over metal3 area term that Magic adds inside each MIM unit (39.9 fF for a 22.2 µm unit) is taken off the capacitor between its plates. The kit's tech file orders the capm plane after metal5, so the capm plate, on the metal4 net between the two metals, shields nothing in the extraction, while the device model's 2.0 fF/µm² already holds that field. The extraction holds the same MIM devices as the schematic, so each ramp's device capacitance matches exactly, and the ramps carry 35.6 and 34.6 fF of wiring besides (1.8% of 2.0 pF), which every extracted frequency, and so the centring of R(16), includes. LVS cannot show where the deep n-well is tied, because Magic extracts no device for it, so `make layout-check` asks Magic for the node of each deep n-well's n-tap ring and fails unless there are exactly two and both are on vd.
 
 Before the core was drawn, its children lost their estimated wire loads, and the top kept loads only on the nets that leave the core. Each bench was run once at tt on the schematic then (signoff sim, with the cells of commit ff54bb9). The oscillator moved from 0.997 to 1.007 MHz at code 16, the reference settled in 1.09 µs instead of 1.11 µs with the same return ratio (-19.9 dB), clock_ok came at 7.92 µs instead of 7.98 µs, and the power-down current (3.31 nA) and the trim range and step (33.0%, 26.2%, 1.92%) did not move. The clock row's worst point at tt went from 1.84% to 2.78%, because the tt search still chose code 16, now 0.7% fast.
 
@@ -166,7 +217,7 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
 | vdd, vss | supply | 1.6 to 1.95 V |
 | rst_n | input | low clears the wake-up logic and holds the core off; asserted by the system while vdd ramps |
 | en | input | high runs the oscillator, low is power-down |
-| t[4:0] | input | trim code, 16 at reset; each step raises the frequency by about 1.85%; static while en is high |
+| t[4:0] | input | trim code, 16 at reset; each step raises the frequency by about 1.95%; static while en is high |
 | clk_out | output | 1 MHz clock, low until clock_ok, never a pulse under 40% of the period |
 | clock_ok | output | high from the ninth rising edge of clk_raw after en |
 

@@ -88,17 +88,12 @@ Every figure below is given at three corners, the specification's own (signoff/h
 
 Each figure in this datasheet names one of these runs. In every run but P the core is the extraction of its layout (build/layout/hko_core.extracted.spice), and hko_rtim and hko_latch are simulated from their schematics with estimated wire loads, at reltol 1e-4 with ngspice 45.
 
-Runs W, M, N, P and T were made before the pair ratio K went from 3 to 8 and R(16) from 244.2 to 257.8 kΩ (commit ec86a9e). Their figures are those of the K = 3 design and will be replaced from the next whole run. The size of the core did not change.
-
 | Run | What was run | Data |
 |---|---|---|
-| W | whole run of `make check` at commit b1f16ac (both signoff configurations, the Python tests and `make rtl`) | extracted core |
-| M | `signoff sim` of the model bench at each corner, the bench of commit 4ac40e5 on the cells of b1f16ac | model and extracted core |
-| N | `signoff sim` of the noise bench at each corner, the bench of commit 125c952 on the cells of b1f16ac | estimate from .noise, extracted core |
-| R | `make model-records` (scripts/model_records.py), not yet completed | model, parameters from the extracted core |
-| T | `make trim-margin` at commit 6e98c63, 30 mismatch samples at each of four crossings | extracted core |
-| P | `make npn` at commit b1f16ac | schematic |
-| L | logic bench and OpenROAD flow of hko_wake in the next whole run | pending |
+| W | whole run of `.ci/run` on a clean clone at commit fa07655: both signoff configurations, with the model, noise, logic and flow benches, the Python tests and `make rtl` | extracted core, model, estimate from .noise, RTL and routed logic |
+| R | `make model-records` (scripts/model_records.py) on the circuit of commit fa07655 | model, parameters from the extracted core |
+| T | `make trim-margin` on the circuit of commit fa07655, 30 mismatch samples at each of four crossings | extracted core |
+| P | `make npn` at commit b1f16ac, before K went from 3 to 8 | schematic |
 
 ## Electrical characteristics
 
@@ -106,119 +101,119 @@ Typ is the tt corner, and Min and Max are the least and greatest over the three 
 
 | Parameter | Condition | Min | Typ | Max | Unit | Specification's limit | Run |
 |---|---|---|---|---|---|---|---|
-| frequency, untrimmed | code 16 | 0.807 | 1.003 | 1.263 | MHz | 0.95 to 1.05 at tt, 0.5 to 2.0 at every corner | W, osc |
-| duty cycle | code 16 | 49.66 | 49.94 | 49.94 | % | 40 to 60 | W, osc |
-| active supply current | code 16 | 21.1 | 22.1 | 22.1 | µA | 40 at tt | W, osc |
-| frequency error after trim | worst of 1.6 and 1.95 V at -40, 27 and 105 °C, for each corner | 2.54 | 2.61 | 3.44 | % | 5, stretch 2 | W, clock |
+| frequency, untrimmed | code 16 | 0.784 | 0.986 | 1.276 | MHz | 0.95 to 1.05 at tt, 0.5 to 2.0 at every corner | W, osc |
+| duty cycle | code 16 | 49.36 | 49.94 | 49.94 | % | 40 to 60 | W, osc |
+| active supply current | code 16 | 20.5 | 21.8 | 22.0 | µA | 40 at tt | W, osc |
+| frequency error after trim | worst of 1.6 and 1.95 V at -40, 27 and 105 °C, for each corner | 0.84 | 1.37 | 1.37 | % | 5, stretch 2 | W, clock |
 | start-up of 30 mismatch samples | ss_cold, code 16 | 30 of 30 | | | | every sample | W, osc |
-| duty cycle of 30 mismatch samples | ss_cold, code 16 | 48.9 | | 51.3 | % | 40 to 60 | W, osc |
-| frequency sigma over mean, untrimmed | ss_cold, 30 samples | | | 1.60 | % | 4 | W, osc |
-| reference settling | after en and after a supply ramp | 1.43 | 1.49 | 2.14 | µs | 3 | W, ref |
-| peak return ratio of the reference loop | | -22.1 | -19.4 | -16.0 | dB | -6 | W, ref |
-| clock_ok after en | trimmed code | 7.12 | 7.48 | 7.75 | µs | 12 | W, wake |
-| clock_ok after an en-low pulse of 50 ns | trimmed code, from the end of the pulse | 10.37 | 10.38 | 10.64 | µs | | W, wake |
+| duty cycle of 30 mismatch samples | ss_cold, code 16 | 48.96 | | 51.22 | % | 40 to 60 | W, osc |
+| frequency sigma over mean, untrimmed | ss_cold, 30 samples | | | 1.66 | % | 4 | W, osc |
+| reference settling | after en and after a supply ramp | 1.53 | 1.53 | 1.79 | µs | 3 | W, ref |
+| peak return ratio of the reference loop | | -22.4 | -19.8 | -16.6 | dB | -6 | W, ref |
+| clock_ok after en | trimmed code | 6.66 | 7.20 | 7.53 | µs | 12 | W, wake |
+| clock_ok after an en-low pulse of 50 ns | trimmed code, from the end of the pulse | 10.05 | 10.05 | 10.67 | µs | | W, wake |
 | narrowest clk_out pulse over the period | trimmed code | 0.499 | 0.499 | 0.500 | | 0.4 | W, wake |
-| power-down supply current | ff_hot, worst of codes 0, 16 and 31 | | | 3.05 | nA | 100 | W, sleep |
-| trim range above code 16 | tt | | 33.5 | | % | 20 | W, trim |
+| power-down supply current | ff_hot, worst of codes 0, 16 and 31 | | | 4.86 | nA | 100 | W, sleep |
+| trim range above code 16 | tt | | 33.6 | | % | 20 | W, trim |
 | trim range below code 16 | tt | | 26.5 | | % | 20 | W, trim |
-| largest step between adjacent codes | tt | | 1.949 | | % | 2 | W, trim |
-| model against transistors | code 16 | 0.04 | 0.25 | 0.44 | % | 2 | M |
-| rms period jitter, estimate from .noise | code 16 | 0.0322 | 0.0432 | 0.0632 | % | 0.05, stretch | N |
+| largest step between adjacent codes | tt | | 1.952 | | % | 2 | W, trim |
+| model against transistors | code 16 | 0.09 | 0.25 | 0.43 | % | 2 | W, model |
+| rms period jitter, estimate from .noise | code 16 | 0.0321 | 0.0432 | 0.0630 | % | 0.05, stretch | W, noise |
 
-The logic rows are held to limits of their own, and their figures come from the next whole run (run L):
+The wake-up logic is held to limits of its own (run W):
 
-| Logic figure (run L, pending) | Value | Specification's limit |
+| Logic figure | Value | Specification's limit |
 |---|---|---|
-| self-checking bench failures | pending, run L | 0 |
-| outputs unknown after reset, in Icarus | pending, run L | 0 |
-| worst setup slack, slow and fast corners, 5 % derate | pending, run L | 0 ns or more |
-| worst hold slack, slow and fast corners, 5 % derate | pending, run L | 0 ns or more |
-| routing violations after detailed route | pending, run L | 0 |
-| standard cells | pending, run L | |
-| area | pending, run L | |
+| self-checking bench failures, of 22815 checks | 0 | 0 |
+| outputs unknown after reset, in Icarus | 0 | 0 |
+| worst setup slack, slow and fast corners, 5 % derate | 16.49 ns (17.24 ns at the fast corner) | 0 ns or more |
+| worst hold slack, slow and fast corners, 5 % derate | 0.078 ns at the fast corner (0.249 ns at the slow) | 0 ns or more |
+| routing violations after detailed route | 0 | 0 |
+| standard cells after the flow | 79, with fill besides | |
+| die | 60 × 60 µm (3600 µm²) | |
 
-In run W `make rtl` ran the self-checking bench rtl/tb_hko_wake.sv in Icarus outside signoff, with 22815 checks passed, 0 failures and 0 unknown outputs.
+The flow is the stock OpenROAD flow of OpenROAD-flow-scripts for sky130hd, with ss_n40C_1v60 as the slow and ff_n40C_1v95 as the fast corner.
 
 ### Frequency after trim
 
 Each corner is trimmed at 1.8 V and 27 °C and then run at every supply and temperature point of the clock row (run W, clock bench, extracted core). Frequencies are in MHz with their error from 1.000 MHz.
 
-| Point | tt, code 16 | ss_cold, code 28 | ff_hot, code 2 |
+| Point | tt, code 17 | ss_cold, code 28 | ff_hot, code 3 |
 |---|---|---|---|
-| 1.6 V, -40 °C | 1.0172 (+1.72 %) | 1.0186 (+1.86 %) | 1.0129 (+1.29 %) |
-| 1.95 V, -40 °C | 1.0229 (+2.29 %) | 1.0254 (+2.54 %) | 1.0178 (+1.78 %) |
-| 1.6 V, 27 °C | 1.0012 (+0.12 %) | 1.0052 (+0.52 %) | 0.9935 (-0.65 %) |
-| 1.95 V, 27 °C | 1.0041 (+0.41 %) | 1.0088 (+0.88 %) | 0.9957 (-0.43 %) |
-| 1.6 V, 105 °C | 0.9739 (-2.61 %) | 0.9813 (-1.87 %) | 0.9656 (-3.44 %) |
-| 1.95 V, 105 °C | 0.9752 (-2.48 %) | 0.9827 (-1.73 %) | 0.9699 (-3.01 %) |
+| 1.6 V, -40 °C | 1.0081 (+0.81 %) | 0.9902 (-0.98 %) | 1.0037 (+0.37 %) |
+| 1.95 V, -40 °C | 1.0137 (+1.37 %) | 0.9968 (-0.32 %) | 1.0084 (+0.84 %) |
+| 1.6 V, 27 °C | 1.0038 (+0.38 %) | 0.9887 (-1.13 %) | 0.9959 (-0.41 %) |
+| 1.95 V, 27 °C | 1.0065 (+0.65 %) | 0.9921 (-0.79 %) | 0.9979 (-0.21 %) |
+| 1.6 V, 105 °C | 1.0025 (+0.25 %) | 0.9908 (-0.92 %) | 0.9939 (-0.61 %) |
+| 1.95 V, 105 °C | 1.0033 (+0.33 %) | 0.9917 (-0.83 %) | 0.9977 (-0.23 %) |
 
-The supply term is under 0.5 % at every corner and temperature. What remains in run W is temperature, a fall of 3.7 to 4.7 % from -40 to 105 °C at 1.6 V, which K = 8 was chosen to null. With K = 8 the clock bench on the extracted core gave errors of 0.10 to 1.14 % over the same 18 points with the same codes (commit ec86a9e, recorded in doc/failures.md).
+Most of each column is the half step that the trim leaves at 27 °C. The frequency moves by at most 1.04 % over temperature and 0.67 % over supply at any corner, so the stretch limit of ±2 % holds at all 18 points. With K = 3, before the comparator's extracted delay was accounted for, the frequency fell 3.7 to 4.7 % from -40 to 105 °C and the stretch limit was missed at 6 points (doc/failures.md).
 
 Figures 1 and 2 set the model (run R) beside the clock bench of a whole run. Figure 1 is the frequency after trim over temperature, with model lines at 1.6, 1.8 and 1.95 V and the clock bench's points at 1.6 and 1.95 V, a panel for each corner. Figure 2 is the same over supply at -40, 27 and 105 °C. The grey band is the specification's ±5 % and the dotted lines the ±2 % stretch limit, and a panel's title gives the model's code where it differs from the transistors' code. scripts/datasheet_plots.py draws them only from model records and a whole run of the same circuit files. No model records of run W's circuit (K = 3) were completed, so Figures 1 and 2 are not drawn yet. They come with the next whole run and model records of the same circuit, as datasheet_temperature.png and datasheet_supply.png.
 
 ### Model
 
-hokwakeosc/model.py evaluates the half-period equation for each ramp. Its parameters come from block simulations of the netlist that the corner simulates, through the core's ports: V_D, V_R and the branch current with both ramps in reset, the slope a·I/C from one released ramp with every junction and wire on it, V_os and the comparator delay from set_a in the same run, and the latch delay from a run of hko_latch. The model bench then compares the model's frequency with the whole transient at code 16 (run M).
+hokwakeosc/model.py evaluates the half-period equation for each ramp. Its parameters come from block simulations of the netlist that the corner simulates, through the core's ports: V_D, V_R and the branch current with both ramps in reset, the slope a·I/C from one released ramp with every junction and wire on it, V_os and the comparator delay from set_a in the same run, and the latch delay from a run of hko_latch. The model bench then compares the model's frequency with the whole transient at code 16 (run W).
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| V_D | 0.6028 | 0.7200 | 0.4287 | V |
-| V_R | 0.6530 | 0.7611 | 0.4878 | V |
-| R, code 16 | 244.79 | 267.85 | 220.89 | kΩ |
-| I | 2.6675 | 2.8417 | 2.2081 | µA |
-| C/a, ramp a and b | 2.076, 2.073 | 2.339, 2.336 | 1.839, 1.836 | pF |
-| slope a·I/C, ramp a | 1.285 | 1.215 | 1.201 | V/µs |
-| V_0, ramp a and b | -3.3, -3.2 | -0.9, -0.7 | -8.0, -7.9 | mV |
-| V_os, ramp a and b | +0.05, +0.08 | -0.03, -0.01 | +0.34, +0.39 | mV |
-| comparator delay, ramp a and b | 28.3, 27.5 | 28.5, 27.9 | 32.8, 31.8 | ns |
-| latch delay, ramp a and b | 0.51, 0.52 | 0.80, 0.71 | 0.39, 0.43 | ns |
-| model frequency | 1.0004 | 0.8040 | 1.2615 | MHz |
-| transistor frequency | 1.0029 | 0.8076 | 1.2621 | MHz |
-| difference | 0.25 | 0.44 | 0.04 | % |
+| V_D | 0.6022 | 0.7193 | 0.4291 | V |
+| V_R | 0.6865 | 0.7907 | 0.5271 | V |
+| R, code 16 | 261.96 | 286.64 | 236.39 | kΩ |
+| I | 2.621 | 2.758 | 2.230 | µA |
+| C/a, ramp a and b | 2.076, 2.073 | 2.338, 2.336 | 1.839, 1.836 | pF |
+| slope a·I/C, ramp a | 1.262 | 1.180 | 1.213 | V/µs |
+| V_0, ramp a and b | -3.4, -3.2 | -0.9, -0.8 | -8.0, -7.9 | mV |
+| V_os, ramp a and b | +0.06, +0.10 | -0.02, -0.00 | +0.35, +0.42 | mV |
+| comparator delay, ramp a and b | 28.7, 28.1 | 29.4, 28.8 | 32.5, 31.7 | ns |
+| latch delay, ramp a and b | 0.51, 0.52 | 0.80, 0.72 | 0.39, 0.43 | ns |
+| model frequency | 0.9837 | 0.7813 | 1.2726 | MHz |
+| transistor frequency | 0.9862 | 0.7847 | 1.2737 | MHz |
+| difference | 0.25 | 0.43 | 0.09 | % |
 
-The comparator and latch delays take about 6 % of the period at tt.
+The comparator and latch delays take about 6 % of the period at tt. Every block deck instantiates the core, the resistor and the latch in the top cell's order, so that under mismatch each block sees the same draw as the whole oscillator.
 
 ### Jitter
 
-The period jitter is an estimate from .noise, not a measurement (run N). The noise bench takes .noise spectra of the comparator at its trip point, of vd and rtop, and of the ramp currents at fixed operating points, and integrates each through the ramp's slope into a period jitter. The three parts are independent and add in power.
+The period jitter is an estimate from .noise, not a measurement (run W, noise bench). The noise bench takes .noise spectra of the comparator at its trip point, of vd and rtop, and of the ramp currents at fixed operating points, and integrates each through the ramp's slope into a period jitter. The three parts add in power.
 
 | Part (rms, at code 16) | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| comparator threshold | 331 | 295 | 403 | ps |
-| charging current | 274 | 266 | 290 | ps |
-| reset kT/C on the ramp capacitor | 49 | 43 | 63 | ps |
-| period jitter, estimate | 0.0432 | 0.0322 | 0.0632 | % |
+| comparator threshold | 336 | 304 | 399 | ps |
+| charging current | 278 | 273 | 284 | ps |
+| reset kT/C on the ramp capacitor | 50 | 45 | 62 | ps |
+| period jitter, estimate | 0.0432 | 0.0321 | 0.0630 | % |
 
 At every corner the timing resistor's noise in .noise matched 4kTR (ratio 1.0000), so the kit's res_high_po model is not silent in this analysis.
 
 ## Trim
 
-The trim code selects one of 32 taps of the timing resistor, R(k) = R(16) · 1.0195^(16 - k), so a higher code runs faster. R(16) is 257.8 kΩ of res_high_po at typical, centred on the extracted core with K = 8. Runs W, M and T used 244.2 kΩ with K = 3. The code on t[4:0] is binary, code = 16·t4 + 8·t3 + 4·t2 + 2·t1 + t0, and must not change while core_en is high. A change while running is not guaranteed.
+The trim code selects one of 32 taps of the timing resistor, R(k) = R(16) · 1.0195^(16 - k), so a higher code runs faster. R(16) is 261.4 kΩ of res_high_po at typical, centred on the trim spread of 30 mismatch samples at the passive crossings on the extracted core, so tt runs at 0.986 MHz at code 16 and trims to code 17. The code on t[4:0] is binary, code = 16·t4 + 8·t3 + 4·t2 + 2·t1 + t0, and must not change while core_en is high. A change while running is not guaranteed.
 
-The code is chosen once for each part, at 1.8 V and 27 °C, as the code whose clock frequency is nearest 1.000 MHz. The benches measure code 16, predict the code from the 1.95 % step with 3 % of the period taken as fixed delay, measure that code, and then step to its neighbours towards 1.000 MHz for as long as the frequency stays on the same side, at most four steps. The nearest measured code is kept, which leaves at most half a step (about 1 %) of error at 27 °C. The codes chosen in run W are 16 at tt, 28 at ss_cold and 2 at ff_hot.
+The code is chosen once for each part, at 1.8 V and 27 °C, as the code whose clock frequency is nearest 1.000 MHz. The benches measure code 16, predict the code from the 1.95 % step with 3 % of the period taken as fixed delay, measure that code, and then step to its neighbours towards 1.000 MHz for as long as the frequency stays on the same side, at most four steps. The nearest measured code is kept, which leaves at most half a step (about 1 %) of error at 27 °C. The codes chosen in run W are 17 at tt, 28 at ss_cold and 3 at ff_hot.
 
 Frequency of every code at tt, 1.8 V and 27 °C (run W, trim bench, extracted core):
 
 | Code | t[4:0] | MHz | Code | t[4:0] | MHz |
 |---|---|---|---|---|---|
-| 0 | 00000 | 0.7373 | 16 | 10000 | 1.0031 |
-| 1 | 00001 | 0.7516 | 17 | 10001 | 1.0226 |
-| 2 | 00010 | 0.7662 | 18 | 10010 | 1.0424 |
-| 3 | 00011 | 0.7811 | 19 | 10011 | 1.0627 |
-| 4 | 00100 | 0.7962 | 20 | 10100 | 1.0834 |
-| 5 | 00101 | 0.8117 | 21 | 10101 | 1.1044 |
-| 6 | 00110 | 0.8275 | 22 | 10110 | 1.1259 |
-| 7 | 00111 | 0.8435 | 23 | 10111 | 1.1478 |
-| 8 | 01000 | 0.8599 | 24 | 11000 | 1.1702 |
-| 9 | 01001 | 0.8766 | 25 | 11001 | 1.1929 |
-| 10 | 01010 | 0.8937 | 26 | 11010 | 1.2161 |
-| 11 | 01011 | 0.9110 | 27 | 11011 | 1.2398 |
-| 12 | 01100 | 0.9287 | 28 | 11100 | 1.2639 |
-| 13 | 01101 | 0.9468 | 29 | 11101 | 1.2885 |
-| 14 | 01110 | 0.9652 | 30 | 11110 | 1.3136 |
-| 15 | 01111 | 0.9839 | 31 | 11111 | 1.3392 |
+| 0 | 00000 | 0.7249 | 16 | 10000 | 0.9868 |
+| 1 | 00001 | 0.7390 | 17 | 10001 | 1.0060 |
+| 2 | 00010 | 0.7534 | 18 | 10010 | 1.0256 |
+| 3 | 00011 | 0.7680 | 19 | 10011 | 1.0456 |
+| 4 | 00100 | 0.7830 | 20 | 10100 | 1.0660 |
+| 5 | 00101 | 0.7982 | 21 | 10101 | 1.0868 |
+| 6 | 00110 | 0.8137 | 22 | 10110 | 1.1080 |
+| 7 | 00111 | 0.8296 | 23 | 10111 | 1.1296 |
+| 8 | 01000 | 0.8457 | 24 | 11000 | 1.1516 |
+| 9 | 01001 | 0.8622 | 25 | 11001 | 1.1741 |
+| 10 | 01010 | 0.8790 | 26 | 11010 | 1.1970 |
+| 11 | 01011 | 0.8961 | 27 | 11011 | 1.2203 |
+| 12 | 01100 | 0.9135 | 28 | 11100 | 1.2441 |
+| 13 | 01101 | 0.9313 | 29 | 11101 | 1.2684 |
+| 14 | 01110 | 0.9495 | 30 | 11110 | 1.2932 |
+| 15 | 01111 | 0.9679 | 31 | 11111 | 1.3184 |
 
-The trim bench times rising edges 3 to 6 of a run cut short for each code and reads 1.0031 MHz at code 16, where the osc bench, timing edges 4 to 9, reads 1.0029 MHz.
+The trim bench times rising edges 3 to 6 of a run cut short for each code and reads 0.9868 MHz at code 16, where the osc bench, timing edges 4 to 9, reads 0.9862 MHz.
 
 ![Frequency against trim code](datasheet_trim.png)
 
@@ -235,11 +230,11 @@ A part is trimmable while its ideal code, the fractional code that gives 1.000 M
 
 ## Power-down and wake-up
 
-While en is low the core is off. core_en is low, every branch of the core is switched off by a standard-Vt header or footer, both ramps are held in reset and the latch is forced, so clk_raw is low. The macro then draws 3.05 nA at ff_hot (run W, sleep bench).
+While en is low the core is off. core_en is low, every branch of the core is switched off by a standard-Vt header or footer, both ramps are held in reset and the latch is forced, so clk_raw is low. The macro then draws 4.86 nA at ff_hot (run W, sleep bench).
 
-When en rises, core_en rises with it, the kick capacitor and the start-up branch start the reference, and the ramps leave reset at once, so the first half period overlaps the reference's settling. hko_wake counts rising edges of clk_raw and raises clock_ok at the ninth rising edge after core_en rose. The clock gate is a latch that is transparent only while clk_raw is low, so clk_out starts with the next whole high phase of clk_raw. clock_ok came 7.48 µs after en at tt and 7.75 µs at ss_cold (run W), against the specification's 12 µs and a design target of 11 µs.
+When en rises, core_en rises with it, the kick capacitor and the start-up branch start the reference, and the ramps leave reset at once, so the first half period overlaps the reference's settling. hko_wake counts rising edges of clk_raw and raises clock_ok at the ninth rising edge after core_en rose. The clock gate is a latch that is transparent only while clk_raw is low, so clk_out starts with the next whole high phase of clk_raw. clock_ok came 7.20 µs after en at tt and 7.53 µs at ss_cold (run W), against the specification's 12 µs and a design target of 11 µs.
 
-When en falls while the clock runs, clock_ok falls at the next rising edge of clk_raw, the gate closes in the low phase that follows, and the last clk_out pulse is whole. At the second rising edge after the fall busy clears, and core_en then follows en. If en is still low the core powers down. If en has returned, core_en stays high, the core keeps running and the count of eight starts again, so clock_ok returns after eight full cycles (10.38 µs after a 50 ns en-low pulse at tt in run W). en is synchronised on clk_raw by two flops, and the logic's asynchronous reset acts only while core_en is low, so an en pulse cannot glitch core_en or release the logic out of step with clk_raw. The RTL bench checks this with en-low pulses of 10 ns to 3 µs at 64 phases of clk_raw, both while running and while counting.
+When en falls while the clock runs, clock_ok falls at the next rising edge of clk_raw, the gate closes in the low phase that follows, and the last clk_out pulse is whole. At the second rising edge after the fall busy clears, and core_en then follows en. If en is still low the core powers down. If en has returned, core_en stays high, the core keeps running and the count of eight starts again, so clock_ok returns after eight full cycles (10.05 µs after a 50 ns en-low pulse at tt in run W). en is synchronised on clk_raw by two flops, and the logic's asynchronous reset acts only while core_en is low, so an en pulse cannot glitch core_en or release the logic out of step with clk_raw. The RTL bench checks this with en-low pulses of 10 ns to 3 µs at 64 phases of clk_raw, both while running and while counting.
 
 rst_n low clears every flop and the gate latch and holds core_en low whatever en is. The system must hold rst_n low while vdd ramps.
 
@@ -253,7 +248,7 @@ Figure 4. Wake-up at tt with a 50 ns en-low pulse at 16 µs (run W, wake bench w
 
 hko_core is 280.7 × 216.4 µm (60,848 µm²), drawn by layout/hko_core.tcl from the kit's device generators with straight metal. The top band is a common-centroid row of lvt PMOS units: the mirror input, the diode-branch mirror and both charging sources, with a dummy at each end. Below it the M1:M2 pair is placed in half units, eight of M2, the two of M1 and eight of M2, with p-taps among them and a dummy at each end, beside the two pw2nd diodes in their deep n-well rings and the hold and kick capacitors. The two comparators are mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them. The four timing capacitor units are placed a b b a along the bottom. A p-tap ring on vss surrounds the core, and every port is labelled on metal in the top cell.
 
-In run W (K = 3) the core passed Magic's full rules and KLayout's DRC deck with no violation, and LVS matched 97 devices and 16 ports. The picture above was drawn from that layout, before the M1:M2 row grew to K = 8. `make layout` writes the extraction that every bench simulates, with rs_int=0 on each pw2nd diode and the metal4 over metal3 area term of each MIM unit taken off, since the device model already holds that field. The picture is made by `make layout-png`.
+In run W the core passed Magic's full rules and KLayout's DRC deck with no violation, and LVS matched 102 devices and 16 ports. `make layout` writes the extraction that every bench simulates, with rs_int=0 on each pw2nd diode and the metal4 over metal3 area term of each MIM unit taken off, since the device model already holds that field. The picture is made by `make layout-png`.
 
 ## Design notes
 
@@ -265,16 +260,14 @@ In run W (K = 3) the core passed Magic's full rules and KLayout's DRC deck with 
 
 **Jitter as an estimate.** ngspice has no periodic noise analysis and its devices are silent in transient, so no transient run can show jitter. The jitter figures are estimates from .noise at fixed operating points and are labelled as such wherever they appear.
 
-**hko_rtim and hko_latch stay schematic.** Only the analog core is drawn. The timing resistor and the latch are simulated from their schematics with estimated wire loads on the nets that leave the core (20 fF on rtop, 10 fF on rst_a, rst_b and core_en, 5 fF on set_a and set_b, 30 fF on enb). signoff therefore labels every row of the macro "met on the schematic", and the core's own osc_typical row (1.0029 MHz at tt on the extracted core) stays open while those two cells have no layout.
+**hko_rtim and hko_latch stay schematic.** Only the analog core is drawn. The timing resistor and the latch are simulated from their schematics with estimated wire loads on the nets that leave the core (20 fF on rtop, 10 fF on rst_a, rst_b and core_en, 5 fF on set_a and set_b, 30 fF on enb). signoff therefore labels every row of the macro "met on the schematic", and the core's own osc_typical row (0.986 MHz at tt on the extracted core in run W) stays open while those two cells have no layout.
 
 ## Unmet and open
 
-- The stretch row of ±2 % after trim is missed in run W at 6 of 18 points, worst -3.44 % at ff_hot, 1.6 V and 105 °C. The cause is the temperature term, because K = 3 was chosen before the comparator redesign and the extracted comparator's delay grows when hot. K = 8 with R(16) centred again gave 0.10 to 1.14 % at every point in the clock bench (commit ec86a9e), and a whole run on K = 8 has not been made yet.
-- The stretch jitter estimate of 0.05 % rms is missed at ff_hot with 0.0632 %, and met at tt (0.0432 %) and ss_cold (0.0322 %) (run N, K = 3). V_D falls to 0.43 V when hot, so the same threshold noise is a larger share of a smaller swing. The estimate was made at code 16 only, where ff_hot runs at 1.26 MHz, and not at the trimmed code.
-- The design target of 0.5 spare code at each end of the trim range is missed at the passive crossings, 0.17 code with ff and res and cap high and 0.47 code with ss and res and cap low (run T). Every sample is trimmable. The samples span 31.36 codes, so centring R(16) alone leaves at best 0.32 code at each end, and a smaller mismatch sigma is the remaining means.
-- The logic bench, the reset test and the OpenROAD flow of hko_wake have signoff benches now, and their figures (run L) come with the next whole run.
+- The stretch jitter estimate of 0.05 % rms is missed at ff_hot with 0.0630 %, and met at tt (0.0432 %) and ss_cold (0.0321 %) (run W). V_D falls to 0.43 V when hot, so the same threshold noise is a larger share of a smaller swing. The comparator's fold devices carry most of its noise, and no change to them has been tried. The estimate is made at code 16 only, where ff_hot runs at 1.27 MHz, and not at the trimmed code.
+- The design target of 0.5 spare code at each end of the trim range is missed at the passive crossings (run T). The samples span about 31.3 codes, so centring R(16) alone leaves at best about 0.34 code at each end, and a smaller mismatch sigma in the charging mirror and the comparator is the remaining means.
 - hko_core's osc_typical row stays open while hko_rtim and hko_latch have no layout.
 
 ## Plots
 
-The figures are generated by scripts/datasheet_plots.py, which `make datasheet` runs, and they are committed with it. The script reads the whole run of `make check` in build/signoff/hokwakeosc (or the folder given in DATASHEET_RUN) and the model records in build/records/model/records.json. It fails rather than draw from a missing file, a missing point, a line it cannot read, or model records of other circuit files than the whole run's, and it prints the trim table and the frequency table of this datasheet from the same run. Each picture names its runs in its bottom line. Figures 3 and 4 were drawn from run W (`scripts/datasheet_plots.py RUN --plots trim,wake`, with RUN the folder of run W).
+The figures are generated by scripts/datasheet_plots.py, which `make datasheet` runs, and they are committed with it. The script reads the whole run of `make check` in build/signoff/hokwakeosc (or the folder given in DATASHEET_RUN) and the model records in build/records/model/records.json. It fails rather than draw from a missing file, a missing point, a line it cannot read, or model records of other circuit files than the whole run's, and it prints the trim table and the frequency table of this datasheet from the same run. Each picture names its runs in its bottom line. Every figure was drawn from run W, and Figures 1 and 2 also from run R.

@@ -163,18 +163,18 @@ Every sample can be trimmed and meets the clock row, but the design target of 0.
 | ff with res and cap high, 1.6 V, -40 °C | 0.787, 49.99, 20.4 | 1.33, -22.2 | 13.2 |
 | ff with res and cap high, 1.95 V, 105 °C | 0.779, 49.96, 15.7 | 1.88, -16.1 | 10.6 |
 
-`make margins` ran on the schematic at commit a44185d (R(16) at 256.9 kΩ) at the code each extreme is trimmed to. Saturation margins (V_DS − V_DSAT) are the smallest over the running cycles, the comparator's with the ramp at 95% of vd:
+`make margins` ran on the schematic at commit fa07655 at the code each extreme is trimmed to on the schematic, which runs about 4.5% faster than the extraction. Saturation margins (V_DS − V_DSAT) are the smallest over the running cycles, the comparator's with the ramp at 95% of vd:
 
-| Device | ss_cold, code 28 (mV) | ff_hot, code 2 (mV) |
+| Device | ss_cold, code 26 (mV) | ff_hot, code 0 (mV) |
 |---|---|---|
-| charging source | 564 | 87 |
-| its cascode | 171 | 1274 |
-| cascode bias (xbs) | 84 | 1463 |
-| comparator tail | 164 | 1255 |
-| comparator input pair | 760 | 147 |
-| M1, M2, P1 | 598, 138, 158 | 377, 1269, 1012 |
+| charging source | 563 | 88 |
+| its cascode | 172 | 1267 |
+| cascode bias (xbs) | 86 | 1456 |
+| comparator tail | 165 | 1252 |
+| comparator input pair | 759 | 147 |
+| M1, M2, P1 | 598, 117, 159 | 378, 1232, 1007 |
 
-Every margin at ss_cold meets the design target of 80 mV, and the pair at ff_hot meets 100 mV. In power-down at ff_hot, code 16, the reference draws 1.13 nA, the ramps nothing measurable, each comparator 0.35 nA and the rest (latch, tap tree and wells) 1.19 nA, 3.03 nA in all.
+Every margin at ss_cold meets the design target of 80 mV, and the pair at ff_hot meets 100 mV. M2 had 138 mV in the run before K went from 3 to 8 (commit a44185d). In power-down at ff_hot, code 16, the reference draws 2.95 nA (1.13 nA with K = 3, since M2 is now eight units), the ramps nothing measurable, each comparator 0.35 nA and the rest (latch, tap tree and wells) 1.19 nA, 4.85 nA in all.
 
 ## The deep n-well
 

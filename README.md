@@ -150,18 +150,20 @@ These sweeps run outside CI. `make trim-margin` ran on the extracted core at com
 
 Every sample can be trimmed and meets the clock row, but the design target of 0.5 spare code is missed at both passive crossings. The sigma of the ideal code is 0.95 code at every corner, and the samples span 31.36 codes in all, so centring alone leaves at best 0.32 code at each end (signoff/pending, doc/failures.md).
 
-`make crossings` ran each block's shortest bench on the schematic at commit a037be2 (the present cells, with R(16) at its earlier 256.9 kΩ, about 5% slower). The reference starts and loops within its rows, the oscillator starts with a duty cycle of 49.7 to 50.0% and within 0.5 to 2.0 MHz, and the comparator bench's delay stays under 15 ns at every crossing:
+`make crossings` ran each block's shortest bench on the schematic at commit 7d75ee8 (the circuit of fa07655). The reference starts and loops within its rows, the oscillator starts with a duty cycle of 49.3 to 50.0% and within 0.5 to 2.0 MHz, and the comparator bench's delay stays under 15 ns at every crossing:
 
 | Crossing | osc (MHz, duty %, µA) | ref (start µs, return ratio dB) | comparator delay (ns) |
 |---|---|---|---|
-| ss, 1.6 V, -40 °C | 0.800, 49.98, 20.1 | 1.36, -22.1 | 14.9 |
-| ff, 1.6 V, 105 °C | 1.280, 49.80, 18.3 | 1.70, -15.9 | 10.5 |
-| ss, 1.6 V, 105 °C | 0.786, 49.97, 13.1 | 2.12, -15.7 | 12.4 |
-| ff, 1.95 V, -40 °C | 1.332, 49.99, 29.8 | 1.11, -22.0 | 12.5 |
-| ss with res and cap low, 1.6 V, -40 °C | 1.345, 49.97, 26.9 | 1.27, -22.0 | 14.9 |
-| ss with res and cap low, 1.95 V, 105 °C | 1.316, 49.70, 19.3 | 1.70, -15.8 | 12.6 |
-| ff with res and cap high, 1.6 V, -40 °C | 0.787, 49.99, 20.4 | 1.33, -22.2 | 13.2 |
-| ff with res and cap high, 1.95 V, 105 °C | 0.779, 49.96, 15.7 | 1.88, -16.1 | 10.6 |
+| ss, 1.6 V, -40 °C | 0.817, 49.98, 20.6 | 1.41, -22.4 | 14.9 |
+| ff, 1.6 V, 105 °C | 1.359, 49.63, 19.4 | 1.75, -16.5 | 10.5 |
+| ss, 1.6 V, 105 °C | 0.835, 49.94, 13.9 | 2.11, -16.3 | 12.4 |
+| ff, 1.95 V, -40 °C | 1.362, 49.99, 30.4 | 1.13, -22.3 | 12.5 |
+| ss with res and cap low, 1.6 V, -40 °C | 1.375, 49.96, 27.5 | 1.32, -22.3 | 14.9 |
+| ss with res and cap low, 1.95 V, 105 °C | 1.399, 49.32, 20.5 | 1.70, -16.3 | 12.6 |
+| ff with res and cap high, 1.6 V, -40 °C | 0.804, 49.99, 20.8 | 1.35, -22.4 | 13.2 |
+| ff with res and cap high, 1.95 V, 105 °C | 0.826, 49.91, 16.6 | 1.91, -16.7 | 10.6 |
+
+With K = 8 the frequency at each crossing's own temperature now sits near that of its trim point, where with K = 3 the hot crossings ran about 2% slower than the cold ones.
 
 `make margins` ran on the schematic at commit fa07655 at the code each extreme is trimmed to on the schematic, which runs about 4.5% faster than the extraction. Saturation margins (V_DS − V_DSAT) are the smallest over the running cycles, the comparator's with the ramp at 95% of vd:
 

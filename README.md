@@ -163,7 +163,7 @@ Every sample can be trimmed and meets the clock row, but the design target of 0.
 | ff with res and cap high, 1.6 V, -40 °C | 0.804, 49.99, 20.8 | 1.35, -22.4 | 13.2 |
 | ff with res and cap high, 1.95 V, 105 °C | 0.826, 49.91, 16.6 | 1.91, -16.7 | 10.6 |
 
-With K = 8 the frequency at each crossing's own temperature now sits near that of its trim point, where with K = 3 the hot crossings ran about 2% slower than the cold ones.
+These are schematic runs at code 16. The schematic's comparator is faster than the extracted one and its delay rises less when hot, so K = 8, chosen on the extraction, overcompensates here: at ss and 1.6 V the frequency at 105 °C is 2.2% above that at -40 °C, where with K = 3 it was 1.8% below.
 
 `make margins` ran on the schematic at commit fa07655 at the code each extreme is trimmed to on the schematic, which runs about 4.5% faster than the extraction. Saturation margins (V_DS − V_DSAT) are the smallest over the running cycles, the comparator's with the ramp at 95% of vd:
 

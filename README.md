@@ -88,6 +88,21 @@ hokwakeosc/model.py gives each half period as C (V_D + V_os - V_0) / (a I) + t_d
 
 The model is slow by 0.1 to 0.4% at every corner, and the cause of that small offset was not isolated. Every block deck instantiates the core, the resistor and the latch in the top cell's order, because ngspice draws a mismatch sample anew for each circuit in instance order (doc/failures.md). `make model-records` uses the same block runs for the records too long for CI, listed under Records below. The planted fault reset_switch_long, which draws both ramp reset switches at w=0.42 l=8, is caught by this row: the blocks, with each ramp held in reset for microseconds, see it start about 0.23 V up, while in the loop each ramp is only partly reset within the other's half period, and in the whole run the model misses the transistors by 60.8 to 81.9% over the three corners. The start-up fault (startup_open) is caught by ref_start at 7 µs.
 
+### Records
+
+`make model-records` (scripts/model_records.py) chooses each corner's code with the model at 1.8 V and 27 °C and then runs the block simulations at -40, -10, 27, 65 and 105 °C and 1.6, 1.8 and 1.95 V, on the extracted core of commit fa07655. The model's frequency after trim stays within 0.990 and 1.012 MHz at every corner. It picks the transistors' codes at tt (17) and ff_hot (3), and code 29 against their 28 at ss_cold, where the two codes lie either side of 1.000 MHz. Each term's share of the change from 1.8 V and 27 °C, with that term's parameters at the point and the others at the trim point, at tt:
+
+| Point | V_D and V_R | R | C/a | V_0 | V_os | comparator delay | latch delay | cross terms |
+|---|---|---|---|---|---|---|---|---|
+| 1.6 V, -40 °C | -3.22 | +2.71 | -0.38 | +0.32 | +0.01 | +0.80 | -0.03 | -0.15 |
+| 1.95 V, -40 °C | -2.78 | +2.76 | -0.13 | +0.10 | +0.01 | +0.72 | +0.02 | -0.09 |
+| 1.6 V, 105 °C | +6.52 | -4.23 | -0.06 | -0.20 | -0.03 | -1.59 | -0.03 | -0.42 |
+| 1.95 V, 105 °C | +7.03 | -4.17 | +0.24 | -0.44 | -0.03 | -2.05 | +0.01 | -0.57 |
+
+The shares at ss_cold and ff_hot are within 0.2% of these, except C/a at ff_hot, 1.6 V and 105 °C (-0.51%). K sets the reference's PTAT share against the resistor and the comparator delay, which together take 5.7 to 6.2% off at 105 °C.
+
+The same block runs on 30 mismatch samples at ss_cold and code 16 give a model sigma over mean of 1.743%, equal to the transistors' 1.743% in the same runs, and no sample's model is more than 0.45% from its transistors. The osc bench's 1.66% (row lowv_sigma) times other edges of a longer run. One term at a time, the charging mirror's copy ratio C/a gives 1.13% and the comparator delay, with its offset inside it, 1.05%, while the reference and the resistor give 0.07% each. Those two terms set the spread of the trim code.
+
 ## Noise estimate
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter (noise.jitter_pct) is an estimate from .noise at fixed operating points, on the corner's netlist. The noise bench (benches/noise.py, hokwakeosc/noise.py) first releases ramp a in a short transient for the slope, the half period and the comparator delay. It then holds ramp a at the level that puts set_a at mid-rail, found by bisection, and takes the comparator's input-referred density (vd included), the densities of vd and rtop, and those of the current into ramp a and of the difference of the two ramps' currents. The threshold noise is averaged over the comparator delay, with the density above the comparator's -3 dB bandwidth held at its value there, and divided by the slope, which is the model's dT/dV_D. The current noise is averaged over a half period, and the reset switch's kT/C is added. The parts are independent, except that vd and the shared part of the current are correlated between the two halves of a period.
@@ -180,16 +195,16 @@ Every margin at ss_cold meets the design target of 80 mV, and the pair at ff_hot
 
 ## The deep n-well
 
-The diode's isolated p-well is also a vertical NPN, so its deep n-well is tied to the anode. `make npn` replaces each 9 µm² diode unit with nine 1 × 1 µm npn_05v5 devices in a copy of the project and runs the ref bench there under `signoff sim` (schematic). It ran on the present cells (commit b1f16ac). The supply current is that of the en-edge copy of the reference, averaged from 7 to 8 µs:
+The diode's isolated p-well is also a vertical NPN, so its deep n-well is tied to the anode. `make npn` replaces each 9 µm² diode unit with nine 1 × 1 µm npn_05v5 devices in a copy of the project and runs the ref bench there under `signoff sim` (schematic). It ran on the circuit of commit fa07655 (K = 8). The supply current is that of the en-edge copy of the reference, averaged from 7 to 8 µs:
 
 | Corner | Junction | Supply current (µA) | V_D (V) |
 |---|---|---|---|
-| tt | pw2nd diode | 20.83 | 0.6029 |
-| tt | npn, collector on the anode | 22.80 | 0.6719 |
-| tt | npn, collector on vdd | 164.53 | 0.7732 |
-| ss_cold | pw2nd diode | 20.59 | 0.7200 |
-| ss_cold | npn, collector on the anode | 22.57 | 0.8041 |
-| ss_cold | npn, collector on vdd | 117.36 | 0.8736 |
+| tt | pw2nd diode | 20.50 | 0.6023 |
+| tt | npn, collector on the anode | 22.35 | 0.6713 |
+| tt | npn, collector on vdd | 160.35 | 0.7725 |
+| ss_cold | pw2nd diode | 20.02 | 0.7192 |
+| ss_cold | npn, collector on the anode | 21.88 | 0.8034 |
+| ss_cold | npn, collector on vdd | 114.24 | 0.8731 |
 
 With the collector on vdd the current budget is broken several times over. On the anode the junction stays a two-terminal diode, and the V_D difference is that between the npn card's emitter and the pw2nd card, not a collector current.
 

@@ -149,7 +149,17 @@ Each corner is trimmed at 1.8 V and 27 °C and then run at every supply and temp
 
 Most of each column is the half step that the trim leaves at 27 °C. The frequency moves by at most 1.04 % over temperature and 0.67 % over supply at any corner, so the stretch limit of ±2 % holds at all 18 points. With K = 3, before the comparator's extracted delay was accounted for, the frequency fell 3.7 to 4.7 % from -40 to 105 °C and the stretch limit was missed at 6 points (doc/failures.md).
 
-Figures 1 and 2 set the model (run R) beside the clock bench of a whole run. Figure 1 is the frequency after trim over temperature, with model lines at 1.6, 1.8 and 1.95 V and the clock bench's points at 1.6 and 1.95 V, a panel for each corner. Figure 2 is the same over supply at -40, 27 and 105 °C. The grey band is the specification's ±5 % and the dotted lines the ±2 % stretch limit, and a panel's title gives the model's code where it differs from the transistors' code. scripts/datasheet_plots.py draws them only from model records and a whole run of the same circuit files. No model records of run W's circuit (K = 3) were completed, so Figures 1 and 2 are not drawn yet. They come with the next whole run and model records of the same circuit, as datasheet_temperature.png and datasheet_supply.png.
+Figures 1 and 2 set the model (run R) beside the clock bench of run W. The model chose each corner's code with its own frequencies at 1.8 V and 27 °C, the same codes as the transistors except at ss_cold, where it chose code 29 against their 28, because it runs 0.43 % slow there and the two codes lie either side of 1.000 MHz. Over -40 to 105 °C and 1.6 to 1.95 V the model's frequency after trim stays within 0.990 and 1.012 MHz at every corner.
+
+![Frequency over temperature after trim](datasheet_temperature.png)
+
+Figure 1. Frequency after trim over temperature, model lines at 1.6, 1.8 and 1.95 V (run R) and the clock bench's points at 1.6 and 1.95 V (run W), a panel for each corner. The grey band is the specification's ±5 % and the dotted lines the ±2 % stretch limit.
+
+![Frequency over supply after trim](datasheet_supply.png)
+
+Figure 2. Frequency after trim over supply at -40, 27 and 105 °C, model (run R) and clock bench (run W).
+
+In the model, the change from 27 to 105 °C at 1.6 V is made up of +6.5 to +6.6 % from the reference (V_R over V_D), -4.2 to -4.3 % from the resistor, -1.4 to -1.6 % from the comparator delay and a few tenths from the rest, at each corner (run R). K sets the first of these against the other two.
 
 ### Model
 
@@ -171,7 +181,7 @@ hokwakeosc/model.py evaluates the half-period equation for each ramp. Its parame
 | transistor frequency | 0.9862 | 0.7847 | 1.2737 | MHz |
 | difference | 0.25 | 0.43 | 0.09 | % |
 
-The comparator and latch delays take about 6 % of the period at tt. Every block deck instantiates the core, the resistor and the latch in the top cell's order, so that under mismatch each block sees the same draw as the whole oscillator.
+Over 30 mismatch samples at ss_cold and code 16, the model's frequency has a sigma over mean of 1.743 %, equal to the transistors' 1.743 % in the same runs, and no sample's model is more than 0.45 % from its transistors (run R). Taken one term at a time, the charging mirror's copy ratio (C/a) gives 1.13 % and the comparator delay, with the comparator's offset inside it, 1.05 %, while the reference, the resistor and the rest give under 0.1 % each. The comparator and latch delays take about 6 % of the period at tt. Every block deck instantiates the core, the resistor and the latch in the top cell's order, so that under mismatch each block sees the same draw as the whole oscillator.
 
 ### Jitter
 

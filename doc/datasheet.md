@@ -93,7 +93,7 @@ Each figure in this datasheet names one of these runs. In every run but P the co
 | W | whole run of `.ci/run` on a clean clone at commit fa07655: both signoff configurations, with the model, noise, logic and flow benches, the Python tests and `make rtl` | extracted core, model, estimate from .noise, RTL and routed logic |
 | R | `make model-records` (scripts/model_records.py) on the circuit of commit fa07655 | model, parameters from the extracted core |
 | T | `make trim-margin` on the circuit of commit fa07655, 30 mismatch samples at each of four crossings | extracted core |
-| P | `make npn` at commit b1f16ac, before K went from 3 to 8 | schematic |
+| P | `make npn` on the circuit of commit fa07655 | schematic |
 
 ## Electrical characteristics
 
@@ -264,7 +264,7 @@ In run W the core passed Magic's full rules and KLayout's DRC deck with no viola
 
 **No res_generic_po segment.** A ratiometric oscillator usually nulls its timing resistor's tempco with a series segment of opposite sign. In the kit's ngspice models the res_high_po body has a first-order tempco of +0.514e-3/K and res_generic_po one of +0.892e-3/K. Both are positive, so a res_generic_po segment could only add to the drift, and the timing resistor is res_high_po alone. The null is set by the pair ratio K instead, because V_R = V_D + n U_T ln K makes V_D/V_R fall with temperature as R rises.
 
-**Deep n-well on the anode.** Each diode's isolated p-well forms a vertical NPN with the deep n-well as its collector. With the deep n-well on vdd the supply current at tt was 164.5 µA against 20.8 µA with the plain diode (run P, npn_05v5 devices standing in for the junction). The deep n-well and its n-tap ring are therefore tied to the anode (vd), where the junction stays a two-terminal diode. LVS cannot show this tie, because Magic extracts no device for it, so `make layout-check` fails unless both deep n-well rings are on vd.
+**Deep n-well on the anode.** Each diode's isolated p-well forms a vertical NPN with the deep n-well as its collector. With the deep n-well on vdd the supply current at tt was 160.4 µA against 20.5 µA with the plain diode (run P, npn_05v5 devices standing in for the junction). The deep n-well and its n-tap ring are therefore tied to the anode (vd), where the junction stays a two-terminal diode. LVS cannot show this tie, because Magic extracts no device for it, so `make layout-check` fails unless both deep n-well rings are on vd.
 
 **Kick capacitor from core_en to vd.** A 0.13 pF MIM capacitor kicks vd up by about 0.3 V on the rising edge of core_en, which shortens the start of the self-biased loop. It also carries vd quickly past 0.1 V, where the sidewall depletion charge of ngspice 45's diode model steps by about 0.14 fC a unit and a slow crossing stalls with "timestep too small". That step belongs to the simulator, not to the silicon. The kick does not help on a supply ramp, so every transient bench also starts vd at 0.12 V.
 

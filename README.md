@@ -30,7 +30,7 @@ core_en -->| hko_ref   |------------>| hko_ramp  |----------------->| hko_comp  
 
 ## Results
 
-Every figure in this section is from the whole run of `.ci/run` on a clean clone at commit fa07655 (`make check`, 21 minutes on 8 cores), with the core extracted from its layout (build/layout/hko_core.extracted.spice), hko_rtim and hko_latch as schematic with estimated wire loads, at reltol 1e-4. signoff labels the analog rows "met on the schematic" because two of the three blocks have no layout. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, res and cap high) and ff_hot (ff, 1.95 V, 105 °C, res and cap low). signoff/hokwakeosc.toml ends SIGNOFF PASS, with all three planted faults caught. signoff/hko_core.toml ends SIGNOFF OPEN with DRC, LVS and its layout fault passing and its osc_typical row open (see below).
+Every figure in this section is from the whole run of `.ci/run` on a clean clone at commit fa07655 (`make check`, 21 minutes on 8 cores, and the same table at b35fc3a, with only documents changed, in 29 minutes beside a sweep on three cores), with the core extracted from its layout (build/layout/hko_core.extracted.spice), hko_rtim and hko_latch as schematic with estimated wire loads, at reltol 1e-4. signoff labels the analog rows "met on the schematic" because two of the three blocks have no layout. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, res and cap high) and ff_hot (ff, 1.95 V, 105 °C, res and cap low). signoff/hokwakeosc.toml ends SIGNOFF PASS, with all three planted faults caught. signoff/hko_core.toml ends SIGNOFF OPEN with DRC, LVS and its layout fault passing and its osc_typical row open (see below).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|

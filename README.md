@@ -154,16 +154,16 @@ Before the core was drawn, its children lost their estimated wire loads, and the
 
 ## Trim reach, crossings and margins
 
-These sweeps run outside CI. `make trim-margin` ran on the extracted core at commit 6e98c63 (R(16) = 244.2 kΩ). The ideal code is the fractional code that gives 1.000 MHz at 1.8 V and 27 °C, and a sample can be trimmed while it lies within -0.5 to 31.5.
+These sweeps run outside CI. `make trim-margin` ran on the extracted core of commit fa07655 (K = 8, R(16) = 261.4 kΩ). The ideal code is the fractional code that gives 1.000 MHz at 1.8 V and 27 °C, and a sample can be trimmed while it lies within -0.5 to 31.5.
 
 | Corner | Codes chosen | Ideal codes | Spare codes at the near end | Worst clock error of the three nearest the end (%) |
 |---|---|---|---|---|
-| ss_cold | 26 to 30 | 26.28 to 30.30 | 1.20 | 3.97 |
-| ff_hot | 1 to 5 | 0.91 to 5.02 | 1.41 | 2.75 |
-| ss_passive_low (ss, res and cap low) | 0 to 4 | -0.03 to 4.05 | 0.47 | 3.04 |
-| ff_passive_high (ff, res and cap high) | 27 to 31 | 27.26 to 31.33 | 0.17 | 4.36 |
+| ss_cold | 26 to 30 | 26.21 to 30.17 | 1.33 | 1.44 |
+| ff_hot | 1 to 5 | 0.81 to 4.92 | 1.31 | 1.62 |
+| ss_passive_low (ss, res and cap low) | 0 to 4 | -0.15 to 3.99 | 0.35 | 1.19 |
+| ff_passive_high (ff, res and cap high) | 27 to 31 | 27.22 to 31.16 | 0.34 | 1.73 |
 
-Every sample can be trimmed and meets the clock row, but the design target of 0.5 spare code is missed at both passive crossings. The sigma of the ideal code is 0.95 code at every corner, and the samples span 31.36 codes in all, so centring alone leaves at best 0.32 code at each end (signoff/pending, doc/failures.md).
+Every sample can be trimmed, and the three nearest each end stay within 1.73% over supply and temperature, inside the stretch limit. The design target of 0.5 spare code is missed at both passive crossings by the same margin. The samples span 31.31 codes, so the centring at 261.4 kΩ, which split the spare equally, is the best that R(16) alone can do. The same sweep at R(16) = 257.8 kΩ had put one sample at ss_passive_low at an ideal code of -0.87, out of reach. The model records show where the spread comes from: the charging mirror's copy ratio and the comparator's offset, 1.1% each in sigma (doc/failures.md).
 
 `make crossings` ran each block's shortest bench on the schematic at commit 7d75ee8 (the circuit of fa07655). The reference starts and loops within its rows, the oscillator starts with a duty cycle of 49.3 to 50.0% and within 0.5 to 2.0 MHz, and the comparator bench's delay stays under 15 ns at every crossing:
 

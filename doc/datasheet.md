@@ -229,14 +229,14 @@ The trim bench times rising edges 3 to 6 of a run cut short for each code and re
 
 Figure 3. Frequency against trim code at tt, and the step between adjacent codes against the specification's 2 % (run W, trim bench, extracted core).
 
-A part is trimmable while its ideal code, the fractional code that gives 1.000 MHz at 1.8 V and 27 °C, lies within -0.5 to 31.5. Over 30 mismatch samples at each of four crossings (run T) every sample is trimmable and meets the clock row, with these spare codes at the near end of the range:
+A part is trimmable while its ideal code, the fractional code that gives 1.000 MHz at 1.8 V and 27 °C, lies within -0.5 to 31.5. Over 30 mismatch samples at each of four crossings (run T) every sample is trimmable, and the three nearest each end meet the clock row within 1.73 %, with these spare codes at the near end of the range:
 
 | Corner | Codes chosen | Ideal codes | Spare codes |
 |---|---|---|---|
-| ss_cold | 26 to 30 | 26.28 to 30.30 | 1.20 |
-| ff_hot | 1 to 5 | 0.91 to 5.02 | 1.41 |
-| ss, res and cap low | 0 to 4 | -0.03 to 4.05 | 0.47 |
-| ff, res and cap high | 27 to 31 | 27.26 to 31.33 | 0.17 |
+| ss_cold | 26 to 30 | 26.21 to 30.17 | 1.33 |
+| ff_hot | 1 to 5 | 0.81 to 4.92 | 1.31 |
+| ss, res and cap low | 0 to 4 | -0.15 to 3.99 | 0.35 |
+| ff, res and cap high | 27 to 31 | 27.22 to 31.16 | 0.34 |
 
 ## Power-down and wake-up
 
@@ -275,7 +275,7 @@ In run W the core passed Magic's full rules and KLayout's DRC deck with no viola
 ## Unmet and open
 
 - The stretch jitter estimate of 0.05 % rms is missed at ff_hot with 0.0630 %, and met at tt (0.0432 %) and ss_cold (0.0321 %) (run W). V_D falls to 0.43 V when hot, so the same threshold noise is a larger share of a smaller swing. The comparator's fold devices carry most of its noise, and no change to them has been tried. The estimate is made at code 16 only, where ff_hot runs at 1.27 MHz, and not at the trimmed code.
-- The design target of 0.5 spare code at each end of the trim range is missed at the passive crossings (run T). The samples span about 31.3 codes, so centring R(16) alone leaves at best about 0.34 code at each end, and a smaller mismatch sigma in the charging mirror and the comparator is the remaining means.
+- The design target of 0.5 spare code at each end of the trim range is missed at the passive crossings, 0.35 and 0.34 code (run T). The samples span 31.31 codes, so the centring of R(16) already splits the spare equally, and a smaller mismatch sigma in the charging mirror and the comparator is the remaining means.
 - hko_core's osc_typical row stays open while hko_rtim and hko_latch have no layout.
 
 ## Plots

@@ -98,7 +98,7 @@ With the wire loads taken out of the core, the supply-ramp start of ref stalled 
 
 ## Trim reach short of its spare codes
 
-On the extracted core with R(16) = 244.2 kΩ, the ideal codes of 30 mismatch samples span 26.28 to 30.30 at ss_cold, 0.91 to 5.02 at ff_hot, -0.03 to 4.05 at ss_passive_low and 27.26 to 31.33 at ff_passive_high (make trim-margin). Every sample can be trimmed, but ff_passive_high keeps 0.17 code and ss_passive_low 0.47 code to the end of the range, against a design target of 0.5. The samples span 31.36 codes, and the range gives 31 with half a code at each end, so centring R(16) alone leaves at best 0.32 code at both ends. The sigma of the ideal code is about 0.95 code (1.85% in frequency), the same seeds are the extremes at every corner, and the spread is the mismatch, not the corners. The means left are a smaller mismatch sigma (a larger mirror) and the centring, and neither was tried here. After K went to 8 with R(16) at 257.8 kΩ, the same sweep (make trim-margin) put the ideal codes at -0.87 to 3.27 at ss_passive_low and 26.50 to 30.44 at ff_passive_high, so one sample could no longer be trimmed. R(16) was then centred on that spread at 261.4 kΩ, which moves every ideal code up by 0.71 code and leaves about 0.34 code at both passive ends. That is the centring's best, and the 0.5 code target is still missed. The model records name the spread: over 30 samples at ss_cold the mirror's copy ratio C/a alone gives 1.3% sigma over mean and the comparator delay, with its offset inside it, 1.0%, while the reference and the resistor give 0.1% or less.
+On the extracted core with R(16) = 244.2 kΩ, the ideal codes of 30 mismatch samples span 26.28 to 30.30 at ss_cold, 0.91 to 5.02 at ff_hot, -0.03 to 4.05 at ss_passive_low and 27.26 to 31.33 at ff_passive_high (make trim-margin). Every sample can be trimmed, but ff_passive_high keeps 0.17 code and ss_passive_low 0.47 code to the end of the range, against a design target of 0.5. The samples span 31.36 codes, and the range gives 31 with half a code at each end, so centring R(16) alone leaves at best 0.32 code at both ends. The sigma of the ideal code is about 0.95 code (1.85% in frequency), the same seeds are the extremes at every corner, and the spread is the mismatch, not the corners. The means left are a smaller mismatch sigma (a larger mirror) and the centring, and neither was tried here. After K went to 8 with R(16) at 257.8 kΩ, the same sweep (make trim-margin) put the ideal codes at -0.87 to 3.27 at ss_passive_low and 26.50 to 30.44 at ff_passive_high, so one sample could no longer be trimmed. R(16) was then centred on that spread at 261.4 kΩ, which moves every ideal code up by 0.71 code, and the sweep at fa07655 then left 0.35 code at ss_passive_low and 0.34 code at ff_passive_high. That is the centring's best, and the 0.5 code target is still missed. The model records name the spread: over 30 samples at ss_cold the mirror's copy ratio C/a alone gives 1.13% sigma over mean and the comparator delay, with its offset inside it, 1.05%, while the reference and the resistor give 0.07% each.
 
 ## Temperature term after the comparator redesign
 

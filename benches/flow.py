@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hokwakeosc import logic_report
+from hokwakeosc import logic_report, runner
 from hokwakeosc.logic_report import ReportError
 
 CORNERS = ("slow", "fast")
@@ -17,8 +17,7 @@ STAGES = Path("sky130hd") / "hko_wake" / "base"
 
 
 def fail(message):
-    # signoff reads figures from stderr too
-    print(message.replace("=", " "), file=sys.stderr)
+    runner.report_failure("flow", message)
     sys.exit(1)
 
 

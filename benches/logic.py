@@ -7,14 +7,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from hokwakeosc import runner
 from hokwakeosc.logic_report import ReportError, bench_figures
 
 SOURCES = [ROOT / "rtl" / "hko_wake.sv", ROOT / "rtl" / "tb_hko_wake.sv"]
 
 
 def fail(message):
-    # signoff reads figures from stderr too
-    print(message.replace("=", " "), file=sys.stderr)
+    runner.report_failure("logic", message)
     sys.exit(1)
 
 

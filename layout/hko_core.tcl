@@ -19,7 +19,7 @@ set size(replica_cas) {w 10 l 2}
 set size(bias_nmos)   {w 16 l 4}
 # m1:m2 pair, drawn as half units of the schematic's w=20
 set size(pair_half)   {w 10 l 4}
-set size(startup_p)   {w 0.42 l 8}
+set size(startup_d)   {w 0.42 l 8}
 set size(startup_n)   {w 2 l 0.5}
 set size(startup_k)   {w 1 l 1}
 set size(small_n)     {w 0.5 l 0.5}
@@ -29,6 +29,7 @@ set size(diode)       {w 3 l 3}
 set size(cap_unit)    {w 22.2 l 22.2}
 set size(cap_hold)    {w 15 l 15}
 set size(cap_kick)    {w 8 l 8}
+set size(cap_start)   {w 5 l 5}
 
 # comparator (hko_comp), used twice
 set size(c_en_p)      {w 0.42 l 0.5}
@@ -224,7 +225,8 @@ lappend rows [list \
     [mos n small_n enb core_en vss] \
     [mos n clamp vg enb vss] \
     [mos n startup_n su vg vss] \
-    [mos n small_n su enb vss] \
+    [mos n startup_d su enb vss] \
+    [tap p vss] \
     [mos n startup_k vbp su vss] \
     [mos n small_n vcas enb vss] \
     [mos n bias_nmos vbn vbn vss] \
@@ -259,14 +261,13 @@ lappend rows [list \
     [gap 8] \
     [diode vd vss] \
     [gap 8] \
-    [cap cap_hold vd vss] [gap 1] [cap cap_kick core_en vd]]
+    [cap cap_hold vd vss] [gap 1] [cap cap_kick core_en vd] [gap 1] [cap cap_start su core_en]]
 
 # replica, headers and switches on the left of the mirror
 lappend rows [concat [list \
     [tap n vdd] \
     [mos p clamp enb core_en vdd] \
     [mos p clamp vbp core_en vdd] \
-    [mos p startup_p su enb vdd] \
     [mos p bias_header bias_supply enb vdd] \
     [tap n vdd] \
     [mos pl replica vbn vbp bias_supply] \

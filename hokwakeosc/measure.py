@@ -171,6 +171,41 @@ def wake_times(t, en, clock_ok, vdd):
     return float(ready[0] - on), float(again[0] - back)
 
 
+# a clean clk_raw period lies within this share of the settled period
+CLEAN_SHARE = 0.05
+
+
+def clean_cycles(t, clk_raw, clock_ok, vdd, end):
+    """Clean clk_raw periods counted back from the first clock_ok rise.
+
+    The settled period is the mean of the periods that start at or after that rise and end
+    by end. A clean period lies within CLEAN_SHARE of it, and the count takes the
+    consecutive clean periods that end at or before the clock_ok rise, from the last one back.
+    """
+    level = vdd / 2
+    rises = _crossings(t, clk_raw, level, "rise", "clk_raw")
+    ok_rises = _crossings(t, clock_ok, level, "rise", "clock_ok")
+    if len(ok_rises) == 0:
+        raise SimulationError("clock_ok never rises")
+    ready = ok_rises[0]
+
+    after = rises[(rises >= ready) & (rises <= end)]
+    if len(after) < 3:
+        raise SimulationError(f"{len(after)} clk_raw edges between clock_ok and {end:g} s, need 3")
+    periods = np.diff(after)
+    settled = float(np.mean(periods))
+    if np.any(np.abs(periods / settled - 1) > CLEAN_SHARE):
+        raise SimulationError("clk_raw has not settled after clock_ok")
+
+    before = np.diff(rises[rises <= ready])
+    count = 0
+    for period in before[::-1]:
+        if abs(period / settled - 1) > CLEAN_SHARE:
+            break
+        count += 1
+    return count, settled
+
+
 def first_crossing(t, v, level, edge, after):
     """Time of the first crossing of level on edge ("rise" or "fall") later than after."""
     after = _finite("after", after)

@@ -12,13 +12,16 @@ module hko_wake (
     logic       busy;
     logic       en_capture;
     logic       en_sync;
-    logic [3:0] count;
+    logic [4:0] count;
     logic       gate;
     logic       stop;
     logic       en_clear;
 
-    localparam logic [3:0] READY = 4'd8;
-    localparam logic [3:0] HOLD  = 4'd15;
+    // A start from core_en counts three edges more than a restart after an en-low pulse,
+    // because the reference is still settling over the first three clk_raw periods.
+    localparam logic [4:0] READY   = 5'd11;
+    localparam logic [4:0] RESTART = READY - 5'd7;
+    localparam logic [4:0] HOLD    = 5'd31;
 
     // core enable and reset
     // busy reaches its own reset through core_en. The loop is stable because that reset only
@@ -40,10 +43,10 @@ module hko_wake (
 
     // start-up count and shutdown
     // Until busy is set the count runs without en_sync, which is low for the first two edges,
-    // so clock_ok rises on the ninth edge after core_en.
+    // so clock_ok rises on the twelfth edge after core_en and on the ninth after a restart.
     always_ff @(posedge clk_raw or posedge stop)
         if (stop) begin
-            count    <= 4'd0;
+            count    <= 5'd0;
             clock_ok <= 1'b0;
             busy     <= 1'b0;
         end else if (!en_sync && (busy || count == HOLD)) begin
@@ -56,9 +59,9 @@ module hko_wake (
             busy     <= clock_ok;
         end else begin
             if (count == HOLD)
-                count <= 4'd1;
+                count <= RESTART;
             else if (count != READY)
-                count <= count + 4'd1;
+                count <= count + 5'd1;
             // Sampling en_capture drops clock_ok an edge before en_sync, and keeps it low while
             // an en-low pulse is still in the synchroniser.
             clock_ok <= count == READY && en_capture;

@@ -117,7 +117,7 @@ module tb_hko_wake;
               $sformatf("clock_ok rose after %0d edges from core_en and %0d from en",
                         edges_since_core, edges_since_en));
         if (core_rise_at >= en_rise_at)
-            check(edges_since_core == 9,
+            check(edges_since_core == 12,
                   $sformatf("clock_ok rose on edge %0d after core_en", edges_since_core));
         else begin
             check(edges_since_en <= 11,
@@ -251,7 +251,7 @@ module tb_hko_wake;
         force dut.busy       = 1'b1;
         force dut.en_capture = 1'b1;
         force dut.en_sync    = 1'b1;
-        force dut.count      = 4'hf;
+        force dut.count      = 5'h1f;
         force dut.clock_ok   = 1'b1;
         force dut.gate       = 1'b1;
         #1;
@@ -263,7 +263,7 @@ module tb_hko_wake;
         release dut.gate;
         watching = 1;
         #49;
-        check(dut.busy === 1'b1 && dut.count === 4'hf && dut.gate === 1'b1,
+        check(dut.busy === 1'b1 && dut.count === 5'h1f && dut.gate === 1'b1,
               "power-up state not deposited");
 
         // power-on reset
@@ -271,7 +271,7 @@ module tb_hko_wake;
         #1;
         check(core_en === 1'b0, "core_en high during rst_n low");
         check(dut.busy === 1'b0 && dut.en_capture === 1'b0 && dut.en_sync === 1'b0
-              && dut.count === 4'd0 && dut.clock_ok === 1'b0 && dut.gate === 1'b0,
+              && dut.count === 5'd0 && dut.clock_ok === 1'b0 && dut.gate === 1'b0,
               "rst_n low left a flop or the latch set");
         force dut.busy = 1'b1;
         #100;

@@ -220,6 +220,69 @@ def test_wake_times_fail_on_a_swapped_enable():
         measure.wake_times(t, np.zeros_like(t), clock_ok, HIGH)
 
 
+# clean cycles before clock_ok
+
+def start_up_record(periods, ok_after_rise, ok_shift=5e-9, first=0.2e-6, stop=16e-6):
+    """clk_raw with the given periods and then 1 us ones, and clock_ok rising ok_shift after rise ok_after_rise."""
+    rises = [first]
+    for period in periods:
+        rises.append(rises[-1] + period)
+    while rises[-1] < stop - 1.5e-6:
+        rises.append(rises[-1] + 1e-6)
+    edges = []
+    for index, rise in enumerate(rises[:-1]):
+        edges += [rise, rise + (rises[index + 1] - rise) / 2]
+    t = np.arange(0, stop, 1e-9)
+    clk_raw = levels(t, edges)
+    clock_ok = levels(t, [rises[ok_after_rise - 1] + ok_shift])
+    return t, clk_raw, clock_ok
+
+
+RUNTS = [124e-9, 498e-9, 903e-9]
+
+
+def test_clean_cycles_known_answer():
+    t, clk_raw, clock_ok = start_up_record(RUNTS, 12)
+    count, settled = measure.clean_cycles(t, clk_raw, clock_ok, HIGH, 16e-6)
+    assert count == 8
+    assert settled == pytest.approx(1e-6, rel=1e-3)
+    t, clk_raw, clock_ok = start_up_record(RUNTS, 9)
+    assert measure.clean_cycles(t, clk_raw, clock_ok, HIGH, 16e-6)[0] == 5
+
+
+def test_clean_cycles_stop_at_clock_ok():
+    t, clk_raw, clock_ok = start_up_record(RUNTS, 12, ok_shift=-5e-9)
+    assert measure.clean_cycles(t, clk_raw, clock_ok, HIGH, 16e-6)[0] == 7
+
+
+def test_clean_cycles_are_consecutive_from_clock_ok():
+    t, clk_raw, clock_ok = start_up_record([300e-9, 1e-6, 600e-9, 1.06e-6], 10)
+    assert measure.clean_cycles(t, clk_raw, clock_ok, HIGH, 16e-6)[0] == 5
+    t, clk_raw, clock_ok = start_up_record([300e-9, 1e-6, 600e-9, 1.04e-6], 10)
+    assert measure.clean_cycles(t, clk_raw, clock_ok, HIGH, 16e-6)[0] == 6
+
+
+def test_clean_cycles_fail_when_never_settled():
+    t, clk_raw, clock_ok = start_up_record(RUNTS, 12)
+    rises = 0.2e-6 + np.cumsum([0] + [0.6e-6 * 1.08 ** k for k in range(20)])
+    edges = [edge for rise, next_rise in zip(rises, rises[1:]) for edge in (rise, (rise + next_rise) / 2)]
+    with pytest.raises(SimulationError, match="not settled"):
+        measure.clean_cycles(t, levels(t, edges), clock_ok, HIGH, 16e-6)
+
+
+def test_clean_cycles_fail_on_missing_or_garbled_input():
+    t, clk_raw, clock_ok = start_up_record(RUNTS, 12)
+    with pytest.raises(SimulationError, match="never rises"):
+        measure.clean_cycles(t, clk_raw, np.zeros_like(t), HIGH, 16e-6)
+    with pytest.raises(SimulationError, match="edges between"):
+        measure.clean_cycles(t, clk_raw, clock_ok, HIGH, 11e-6)
+    with pytest.raises(SimulationError, match="samples"):
+        measure.clean_cycles(t[:-1], clk_raw, clock_ok, HIGH, 16e-6)
+    clk_raw[2000] = np.nan
+    with pytest.raises(SimulationError):
+        measure.clean_cycles(t, clk_raw, clock_ok, HIGH, 16e-6)
+
+
 # ramp readers
 
 def test_first_crossing_after_a_time():

@@ -62,10 +62,10 @@ xbk vcas vcas replica vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.
 xbz vcas enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * start-up, pulls vbp down while vg is low
-* xcs lifts su to about 0.8 of vdd on the core_en edge, or with vdd while en is held high,
+* xcs lifts su to about 0.7 of vdd on the core_en edge, or with vdd while en is held high,
 * and su keeps that charge until xsn pulls it down once vg is up, so the start-up draws
 * no current while the loop runs. In power-down xsd holds su at vss.
-xcs su core_en sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 53 fF against about 12 fF on su
+xcs su core_en sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF against about 50 fF on su with its wiring
 xsn su vg vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsd su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so it takes little of the lift while enb falls
 xsk vbp su vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -29,7 +29,7 @@ set size(diode)       {w 3 l 3}
 set size(cap_unit)    {w 22.2 l 22.2}
 set size(cap_hold)    {w 15 l 15}
 set size(cap_kick)    {w 8 l 8}
-set size(cap_start)   {w 5 l 5}
+set size(cap_start)   {w 10 l 10}
 
 # comparator (hko_comp), used twice
 set size(c_en_p)      {w 0.42 l 0.5}
@@ -227,6 +227,8 @@ lappend rows [list \
     [mos n startup_n su vg vss] \
     [mos n startup_d su enb vss] \
     [tap p vss] \
+    [cap cap_start su core_en] \
+    [tap p vss] \
     [mos n startup_k vbp su vss] \
     [mos n small_n vcas enb vss] \
     [mos n bias_nmos vbn vbn vss] \
@@ -261,7 +263,7 @@ lappend rows [list \
     [gap 8] \
     [diode vd vss] \
     [gap 8] \
-    [cap cap_hold vd vss] [gap 1] [cap cap_kick core_en vd] [gap 1] [cap cap_start su core_en]]
+    [cap cap_hold vd vss] [gap 1] [cap cap_kick core_en vd]]
 
 # replica, headers and switches on the left of the mirror
 lappend rows [concat [list \

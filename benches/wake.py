@@ -80,6 +80,7 @@ def main(bench):
             ratio = measure.narrowest_pulse_ratio(t, columns["clk_out"], bench.vdd / 2, 1 / freq)
         except ValueError as error:
             raise SimulationError(f"clk_out: {error}") from None
+        clean, settled = measure.clean_cycles(t, columns["clk_raw"], columns["clock_ok"], bench.vdd, T_PULSE)
         notes.write(f"code {code} at {bench.vdd:g} V and {bench.temp:g} C: {freq / 1e6:.5f} MHz\n")
 
     print(f"code = {code}")
@@ -87,6 +88,8 @@ def main(bench):
     print(f"ready_us = {ready * 1e6:.4f}")
     print(f"rewake_us = {rewake * 1e6:.4f}")
     print(f"pulse_ratio = {ratio:.4f}")
+    print(f"clean_cycles = {clean}")
+    print(f"settled_ns = {settled * 1e9:.2f}")
 
 
 if __name__ == "__main__":

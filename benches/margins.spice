@@ -23,7 +23,7 @@ ren en_drive core_en 1k
 .save @m.xosc.xcore.xcomp_a.xtail_switch.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xcomp_a.xgain.msky130_fd_pr__pfet_01v8[id]
 .save @m.xosc.xcore.xcomp_a.xmirror_diode.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xcomp_a.xmirror_out.msky130_fd_pr__pfet_01v8[id]
 .save @m.xosc.xcore.xcomp_a.xout_p.msky130_fd_pr__pfet_01v8[id]
-.save @m.xosc.xcore.xref.xsp.msky130_fd_pr__pfet_01v8[id]
+.save @m.xosc.xcore.xref.xsk.msky130_fd_pr__nfet_01v8[id] @m.xosc.xcore.xref.xsn.msky130_fd_pr__nfet_01v8[id]
 .tran 2n {t_stop}
 
 .control
@@ -70,7 +70,9 @@ meas tran ref_mean avg ref_branches from=$&t_rise4 to=$&t_rise9
 meas tran ramp_mean avg ramp_branches from=$&t_rise4 to=$&t_rise9
 meas tran comp_mean avg comp_branches from=$&t_rise4 to=$&t_rise9
 meas tran supply_mean avg i(vsupply) from=$&t_rise4 to=$&t_rise9
-meas tran startup_mean avg @m.xosc.xcore.xref.xsp.msky130_fd_pr__pfet_01v8[id] from=$&t_rise4 to=$&t_rise9
+* the start-up takes supply current only through xsk from vbp, and through xsn from su
+let startup_branches = abs(@m.xosc.xcore.xref.xsk.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xosc.xcore.xref.xsn.msky130_fd_pr__nfet_01v8[id])
+meas tran startup_mean avg startup_branches from=$&t_rise4 to=$&t_rise9
 let ref_ua = 1e6 * abs(ref_mean)
 let ramp_ua = 1e6 * abs(ramp_mean)
 let comp_a_ua = 1e6 * abs(comp_mean)

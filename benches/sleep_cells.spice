@@ -13,7 +13,7 @@ cclk clk_raw 0 20f
 
 .save i(vsupply)
 .save @m.xosc.xcore.xref.xh1.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xref.xh2.msky130_fd_pr__pfet_01v8[id]
-.save @m.xosc.xcore.xref.xbh.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xref.xsp.msky130_fd_pr__pfet_01v8[id]
+.save @m.xosc.xcore.xref.xbh.msky130_fd_pr__pfet_01v8[id]
 .save @m.xosc.xcore.xref.xcu.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xref.xie_p.msky130_fd_pr__pfet_01v8[id]
 .save @m.xosc.xcore.xramp.xhead_a.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xramp.xhead_b.msky130_fd_pr__pfet_01v8[id]
 .save @m.xosc.xcore.xcomp_a.xtail_switch.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xcomp_a.xen_p.msky130_fd_pr__pfet_01v8[id]
@@ -26,7 +26,7 @@ cclk clk_raw 0 20f
 run
 
 * drain currents of the devices on vdd in each cell, the rest is the latch, the tap tree and the wells
-let ref_leak = @m.xosc.xcore.xref.xh1.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xref.xh2.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xref.xbh.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xref.xsp.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xref.xcu.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xref.xie_p.msky130_fd_pr__pfet_01v8[id]
+let ref_leak = @m.xosc.xcore.xref.xh1.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xref.xh2.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xref.xbh.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xref.xcu.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xref.xie_p.msky130_fd_pr__pfet_01v8[id]
 let ramp_leak = @m.xosc.xcore.xramp.xhead_a.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xramp.xhead_b.msky130_fd_pr__pfet_01v8[id]
 let comp_leak = @m.xosc.xcore.xcomp_a.xtail_switch.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xen_p.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xmirror_diode.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xmirror_out.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xmirror_park.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xgain.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xout_p.msky130_fd_pr__pfet_01v8[id]
 meas tran ref_mean avg ref_leak from=1u to=2u

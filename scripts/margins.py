@@ -8,16 +8,17 @@ from hokwakeosc.runner import SimulationError
 
 CONFIG = "signoff/hokwakeosc.toml"
 FOLDER = ROOT / "build" / "sweeps" / "margins"
-CORNERS = ["ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 MARGINS = ["margin_src_mv", "margin_cas_mv", "margin_bias_mv", "margin_tail_mv", "margin_pair_mv",
            "margin_m1_mv", "margin_m2_mv", "margin_p1_mv"]
-CURRENTS = ["ref_ua", "ramp_ua", "comp_a_ua", "rest_ua", "supply_ua"]
+CURRENTS = ["ref_ua", "ramp_ua", "comp_a_ua", "rest_ua", "supply_ua", "startup_na"]
 SLEEP = ["ref_na", "ramp_na", "comp_a_na", "rest_na", "idd_na"]
 SLEEP_CORNER = "ff_hot"
 
-# design targets of the plan, in mV
-TARGETS = {"ss_cold": {name: 80 for name in MARGINS}, "ff_hot": {"margin_pair_mv": 100}}
+# design targets of the plan, least margins in mV and the most start-up current in nA
+TARGETS = {"tt": {}, "ss_cold": {name: 80 for name in MARGINS}, "ff_hot": {"margin_pair_mv": 100}}
+CEILINGS = {corner: {"startup_na": 50} for corner in CORNERS}
 
 
 def trimmed_code(corner):
@@ -78,7 +79,13 @@ def main():
                 continue
             value = results[corner][1][name]
             target = TARGETS[corner].get(name)
-            if target is None:
+            ceiling = CEILINGS[corner].get(name)
+            if ceiling is not None:
+                met = "met" if value <= ceiling else "missed"
+                cells.append(f"{value:.3f} (target at most {ceiling}, {met})")
+                if value > ceiling:
+                    missed.append(f"{corner} {name} {value:.3f} over {ceiling}")
+            elif target is None:
                 cells.append(f"{value:.1f}")
             elif value >= target:
                 cells.append(f"{value:.1f} (target {target}, met)")

@@ -127,3 +127,13 @@ The noise bench estimates 0.063% rms period jitter at ff_hot, against the stretc
 ## Model against mismatch samples
 
 Run on 30 mismatch samples at ss_cold, the model bench put the model's frequency up to 7.2% away from the whole transient's, while the nominal corners agreed within 0.44%. ngspice draws a mismatch sample anew for every circuit that a session loads, in the order of its instances, and the block decks placed the trim resistor ahead of the core, so each block saw other draws than the oscillator. Fix: every block deck instantiates the core, the resistor and the latch in the top cell's order (the resistor deck keeps the core and the latch in power-down for that). Samples 1 and 22, the worst two, then agreed within 0.44%.
+
+## Start-up branch current while running
+
+The start-up pull-up xsp (pfet_01v8 w=0.42 l=8, gate on enb) stayed on while the core ran and fed xsn, 1.40 µA at tt, 0.72 µA at ss_cold and 2.06 µA at ff_hot (schematic probe of the running oscillator at fa07655).
+
+First attempt: xsq in series with xsp, its gate on a node run that a lvt copy of the mirror input (w=1 l=2 on vbp) charged once current flowed. At tt the branch fell to 0.07 nA and the start from en took 0.70 µs, but from a supply ramp with en high the ramp's displacement current through the mirror input also went through the copy, run rose with vdd and turned xsq off before su had risen. ss_cold did not start within 7 µs, and ff_hot took 3.21 µs (ref bench, schematic).
+
+Second attempt: no static pull-up, and a 5 µm MIM capacitor from core_en lifts su. From en no corner started within 6.7 µs, because xsd (w=0.5 l=0.5, gate on enb) drained the lift while enb fell. With xsd at w=0.42 l=8 the schematic started in 0.63 to 1.04 µs from en and 1.37 to 1.58 µs from a ramp. On the extracted core su carried 40 fF of wiring across the row, the lift fell to 0.6 V, and at ff, 1.8 V and 27 °C the reference did not start within 7 µs, so the wake bench's trim search at ff_hot failed.
+
+Fix: a 10 µm capacitor (about 0.2 pF) placed beside xsk in the row, which cut su's wiring to 16 fF and lifts su to about 1.3 V at 1.8 V. On the extracted core the reference settled in 0.63 to 1.11 µs from en and 1.35 to 1.70 µs from a ramp at tt, ss_cold, ff_hot, and ff at 1.8 V and 27 °C.

@@ -236,7 +236,7 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
 | en | input | high runs the oscillator, low is power-down |
 | t[4:0] | input | trim code, 16 at reset; each step raises the frequency by about 1.95%; static while en is high |
 | clk_out | output | 1 MHz clock, low until clock_ok, never a pulse under 40% of the period |
-| clock_ok | output | high from the ninth rising edge of clk_raw after en |
+| clock_ok | output | high from the twelfth rising edge of clk_raw after en, and from the ninth after an en-low pulse while running |
 
 ## Files
 

@@ -66,7 +66,7 @@ The wake-up logic hko_wake:
 | clk_raw | input | clock from hokwakeosc |
 | core_en | output | enable of hokwakeosc, rst_n AND (en OR busy) |
 | clk_out | output | system clock, low until clock_ok, never a pulse under 40 % of the period |
-| clock_ok | output | high from the ninth rising edge of clk_raw after core_en rises |
+| clock_ok | output | high from the twelfth rising edge of clk_raw after core_en rises, and from the ninth after a restart |
 
 ## Operating conditions
 
@@ -242,7 +242,7 @@ A part is trimmable while its ideal code, the fractional code that gives 1.000 M
 
 While en is low the core is off. core_en is low, every branch of the core is switched off by a standard-Vt header or footer, both ramps are held in reset and the latch is forced, so clk_raw is low. The macro then draws 4.86 nA at ff_hot (run W, sleep bench).
 
-When en rises, core_en rises with it, the kick capacitor and the start-up branch start the reference, and the ramps leave reset at once, so the first half period overlaps the reference's settling. hko_wake counts rising edges of clk_raw and raises clock_ok at the ninth rising edge after core_en rose. clk_raw itself is not fit for use before then: while the reference settles its first pulses are short, 52 ns high and then 173 ns low at tt in run W (Figure 4), and only clk_out, which stays low until clock_ok, may clock the system. The clock gate is a latch that is transparent only while clk_raw is low, so clk_out starts with the next whole high phase of clk_raw. clock_ok came 7.20 µs after en at tt and 7.53 µs at ss_cold (run W), against the specification's 12 µs and a design target of 11 µs.
+When en rises, core_en rises with it, the kick capacitor and the start capacitor start the reference, and the ramps leave reset at once, so the first half period overlaps the reference's settling. The start capacitor lifts the gate of the start-up pull-down, which then holds its charge until the loop runs, so the start-up draws no current afterwards. The reference settles over the first three clk_raw periods, so hko_wake counts rising edges of clk_raw and raises clock_ok at the twelfth rising edge after core_en rose, after eight clean cycles. clk_raw itself is not fit for use before then: while the reference settles its first pulses are short, 52 ns high and then 173 ns low at tt in run W (Figure 4), and only clk_out, which stays low until clock_ok, may clock the system. The clock gate is a latch that is transparent only while clk_raw is low, so clk_out starts with the next whole high phase of clk_raw. clock_ok came 7.20 µs after en at tt and 7.53 µs at ss_cold (run W), against the specification's 12 µs and a design target of 11 µs.
 
 When en falls while the clock runs, clock_ok falls at the next rising edge of clk_raw, the gate closes in the low phase that follows, and the last clk_out pulse is whole. At the second rising edge after the fall busy clears, and core_en then follows en. If en is still low the core powers down. If en has returned, core_en stays high, the core keeps running and the count of eight starts again, so clock_ok returns after eight full cycles (10.05 µs after a 50 ns en-low pulse at tt in run W). en is synchronised on clk_raw by two flops, and the logic's asynchronous reset acts only while core_en is low, so an en pulse cannot glitch core_en or release the logic out of step with clk_raw. The RTL bench checks this with en-low pulses of 10 ns to 3 µs at 64 phases of clk_raw, both while running and while counting.
 

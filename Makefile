@@ -3,7 +3,7 @@ CONFIG = signoff/hokwakeosc.toml
 JOBS ?= 3
 VVP = build/rtl/hko_wake.vvp
 
-.PHONY: check sim lint test rtl flow npn trim-margin model-records crossings margins layout-gds layout layout-check layout-png datasheet clean
+.PHONY: check sim lint test rtl flow npn trim-margin model-records crossings margins layout-gds layout layout-check lef layout-png datasheet clean
 
 check: layout lint test rtl
 	signoff run signoff/hko_core.toml
@@ -51,27 +51,42 @@ margins:
 	$(PYTHON) scripts/margins.py -j $(JOBS)
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# the macro reads the three blocks' built views, so it comes last
+LAYOUT_CELLS = hko_core hko_latch hko_rtim hokwakeosc
 
 layout-gds:
-	rm -f build/layout/hko_core.gds build/layout/hko_core.mag
 	mkdir -p build/layout
-	$(MAGIC) layout/hko_core.tcl < /dev/null > build/layout/magic.log 2>&1; tail -1 build/layout/magic.log
-	test -s build/layout/hko_core.gds
-	test -s build/layout/hko_core.mag
+	rm -f build/layout/hokwakeosc.lef
+	for cell in $(LAYOUT_CELLS); do \
+	  rm -f build/layout/$$cell.gds build/layout/$$cell.mag; \
+	  $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; tail -1 build/layout/$$cell.log; \
+	  test -s build/layout/$$cell.gds && test -s build/layout/$$cell.mag || exit 1; \
+	done
+	test -s build/layout/hokwakeosc.lef
 
 # signoff extract checks the named file while extracted is set, so it runs with the key empty
 layout: layout-gds
-	rm -f build/layout/hko_core.extracted.spice
+	rm -f build/layout/hko_core.extracted.spice build/layout/hokwakeosc.extracted.spice
 	signoff extract signoff/hko_core.toml hko_core -D extracted= --to build/layout/extract --out build/layout/extract_run
 	$(PYTHON) scripts/extract_core.py build/layout/extract/hko_core.spice build/layout/hko_core.extracted.spice --diodes 2
+	signoff extract signoff/hokwakeosc_macro.toml hokwakeosc -D extracted= --to build/layout/extract --out build/layout/extract_run
+	$(PYTHON) scripts/extract_core.py build/layout/extract/hokwakeosc.spice build/layout/hokwakeosc.extracted.spice \
+	  --cell hokwakeosc --diodes 2
 	$(MAKE) layout-check
 
 layout-check:
 	$(MAGIC) scripts/check_dnw_tie.tcl < /dev/null 2>&1 | grep '^dnw tie' | tee build/layout/dnw_tie.log
 	grep -q '^dnw tie: pass' build/layout/dnw_tie.log
 
+# lef/hokwakeosc.lef is a committed copy of the built abstract, which the rebuilt check of
+# signoff/hokwakeosc_macro.toml compares with the build; copy it after a layout change
+lef: layout-gds
+	cp build/layout/hokwakeosc.lef lef/hokwakeosc.lef
+
 layout-png:
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/hko_core.gds doc/hko_core.png
+	for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; \
+	done
 
 datasheet:
 	$(PYTHON) -m pip install --quiet matplotlib

@@ -5,12 +5,4 @@ xcore vdd vss core_en enb rtop rst_a rst_b set_a set_b vd vg vbp vbp vcas ramp_a
 xrtim vdd vss rtop t0 t1 t2 t3 t4 hko_rtim
 xlatch vdd vss core_en enb set_a set_b rst_a rst_b clk_raw hko_latch
 
-* wire loads on the nets that leave the core, estimated
-cw_rtop rtop vss 20f
-cw_rst_a rst_a vss 10f
-cw_rst_b rst_b vss 10f
-cw_set_a set_a vss 5f
-cw_set_b set_b vss 5f
-cw_enb enb vss 30f
-cw_core_en core_en vss 10f
 .ends hokwakeosc

@@ -12,6 +12,7 @@ proc rect {layer x1 y1 x2 y2} {
 proc via1 {x y} {bx [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]; sky130::via1_draw}
 proc via2 {x y} {bx [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]; sky130::via2_draw}
 proc via3 {x y} {bx [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]; sky130::via3_draw}
+proc via4 {x y} {bx [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]; sky130::via4_draw}
 
 proc i2um {v} {return [expr {$v * [magic::i2u 1]}]}
 

@@ -740,6 +740,51 @@ foreach net [array names riser_y] {
     set label_at($net) [list m4 $x [expr {($y1 + $y2) / 2}]]
 }
 
+# exits for the macro
+# rtop and the resistor's vdd leave on their own tracks to the left edge, and vbp and
+# vbpm to the right edge, where the macro joins them; no other net has a track at the
+# same height, so each line is clear to the edge
+set side_exits {{rtop {3 lo} left} {vdd {1 lo} left} {vbp {3 hi} right} {vbpm {3 hi} right}}
+foreach exit $side_exits {
+    lassign $exit net half side
+    set ty [dict get $track_y $half $net]
+    lassign $span([list $half $net]) x1 x2
+    if {$side eq "left"} {
+        rect m3 $ring_left [expr {$ty - 0.2}] [expr {$x1 + 0.3}] [expr {$ty + 0.2}]
+        lappend exit_labels [list $net metal3 $ring_left [expr {$ty - 0.2}] [expr {$ring_left + 0.4}] [expr {$ty + 0.2}]]
+    } else {
+        rect m3 [expr {$x2 - 0.3}] [expr {$ty - 0.2}] $ring_right [expr {$ty + 0.2}]
+        lappend exit_labels [list $net metal3 [expr {$ring_right - 0.4}] [expr {$ty - 0.2}] $ring_right [expr {$ty + 0.2}]]
+    }
+}
+
+# the latch's nets, core_en and the supplies leave on metal5 lanes to the bottom edge,
+# clear of the capacitors and the ramps; each lane drops onto its track, which is
+# carried out to it on metal3, and the lanes are listed from the capacitors outwards
+set lane_pitch 3.4
+set lane_base [expr {$row_width(0) / 2 + $quiet_clearance + 0.8}]
+set bottom_exits {
+    left  {{rst_a {1 lo}} {set_a {1 lo}} {vss {1 lo}} {vdd {1 lo}} {core_en {2 hi}}}
+    right {{rst_b {1 lo}} {set_b {1 lo}} {enb {0 hi}}}
+}
+dict for {side exits} $bottom_exits {
+    set sign [expr {$side eq "left" ? -1 : 1}]
+    set lane 0
+    foreach exit $exits {
+        lassign $exit net half
+        set x [expr {$sign * ($lane_base + $lane * $lane_pitch)}]
+        incr lane
+        set ty [dict get $track_y $half $net]
+        if {![riser_free $x $ty $ty 0]} {error "the lane of $net meets metal4 at y = $ty"}
+        lassign $span([list $half $net]) x1 x2
+        rect m3 [expr {min($x, $x1) - 0.3}] [expr {$ty - 0.2}] [expr {max($x, $x2) + 0.3}] [expr {$ty + 0.2}]
+        via3 $x $ty
+        via4 $x $ty
+        rect m5 [expr {$x - 0.8}] $ring_bottom [expr {$x + 0.8}] [expr {$ty + 0.71}]
+        lappend exit_labels [list $net metal5 [expr {$x - 0.8}] $ring_bottom [expr {$x + 0.8}] [expr {$ring_bottom + 0.4}]]
+    }
+}
+
 # substrate ties around the core
 tap_paint p $ring_left $ring_bottom [expr {$ring_left + 1}] $ring_top
 tap_paint p [expr {$ring_right - 1}] $ring_bottom $ring_right $ring_top
@@ -759,6 +804,13 @@ foreach net $ports {
         label $net c metal3
     }
     port make [incr port_index]
+}
+
+# plain labels on the exits, which the macro reads
+foreach exit $exit_labels {
+    lassign $exit net layer x1 y1 x2 y2
+    bx $x1 $y1 $x2 $y2
+    label $net c $layer
 }
 
 # flat copy for the checks

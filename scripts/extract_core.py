@@ -1,4 +1,4 @@
-"""Write the project's extracted netlist of hko_core from signoff's extraction.
+"""Write the project's extracted netlist of a drawn cell (hko_core or the macro) from signoff's extraction.
 
 Magic writes each pw2nd diode with its area and perimeter only, so the combined models
 give it an internal node behind rs_int, which stalls every run from power-down. Each
@@ -10,7 +10,7 @@ capm plate between the two metals, which is on the metal4 net, shields nothing t
 while the device model already holds that field. The area term of that overlap is taken
 off the capacitor between the two plate nets, one unit at a time.
 
-Usage: python3 scripts/extract_core.py EXTRACTION OUTPUT [--diodes N]
+Usage: python3 scripts/extract_core.py EXTRACTION OUTPUT [--cell NAME] [--diodes N]
 """
 
 import argparse
@@ -45,9 +45,10 @@ def logical_lines(text):
     return lines
 
 
-def set_rs_int(text, diodes):
-    if ".subckt hko_core" not in text.lower() or not re.search(r"^\.ends\b", text, re.MULTILINE | re.IGNORECASE):
-        raise ExtractionError("no complete .subckt hko_core in the extraction")
+def set_rs_int(text, diodes, cell="hko_core"):
+    header = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s", re.MULTILINE | re.IGNORECASE)
+    if not header.search(text) or not re.search(r"^\.ends\b", text, re.MULTILINE | re.IGNORECASE):
+        raise ExtractionError(f"no complete .subckt {cell} in the extraction")
 
     found = 0
     out = []
@@ -122,12 +123,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="add rs_int=0 to the extracted pw2nd diodes")
     parser.add_argument("extraction", type=Path)
     parser.add_argument("output", type=Path)
+    parser.add_argument("--cell", default="hko_core", help="subcircuit that the extraction must hold")
     parser.add_argument("--diodes", type=int, default=2, help="diode units drawn")
     args = parser.parse_args(argv)
 
     try:
         text = args.extraction.read_text()
-        result = set_rs_int(text, args.diodes)
+        result = set_rs_int(text, args.diodes, args.cell)
         result, removed = remove_plate_overlap(result)
     except (OSError, UnicodeDecodeError, ExtractionError) as error:
         print(f"extract_core: {args.extraction}: {error}", file=sys.stderr)

@@ -1,4 +1,4 @@
-"""Draw doc/hko_core.png from the built GDS of hko_core (make layout writes it).
+"""Draw a block's picture in doc/ from its built GDS (make layout writes it).
 
 Usage: $PYTHON_EXE scripts/layout_png.py build/layout/hko_core.gds doc/hko_core.png
 """
@@ -20,6 +20,7 @@ LAYERS = [
     ((70, 20), 0x30c0c0, 0, "met3"),
     ((89, 44), 0xa050d0, 1, "capm"),
     ((71, 20), 0xc050c0, 0, "met4"),
+    ((72, 20), 0xe06080, 5, "met5"),
 ]
 WIDTH = 1100
 LIMIT = 300_000

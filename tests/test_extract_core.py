@@ -57,6 +57,22 @@ def test_garbled_extraction_fails(tmp_path):
     assert not output.exists()
 
 
+def test_cell_name_is_checked(tmp_path):
+    source = tmp_path / "hokwakeosc.spice"
+    source.write_text((CASES / "extract_two_diodes.spice").read_text().replace("hko_core", "hokwakeosc"))
+    output = tmp_path / "hokwakeosc.extracted.spice"
+
+    result = run_extract(source, output, "--cell", "hokwakeosc", "--diodes", "2")
+    assert result.returncode == 0, result.stderr
+    assert sum("rs_int=0" in line for line in output.read_text().splitlines()) == 2
+
+    output.unlink()
+    result = run_extract(source, output, "--diodes", "2")
+    assert result.returncode != 0
+    assert "no complete .subckt hko_core" in result.stderr
+    assert not output.exists()
+
+
 def capacitors(path):
     values = {}
     for line in path.read_text().splitlines():

@@ -5,8 +5,10 @@ VVP = build/rtl/hko_wake.vvp
 
 .PHONY: check sim lint test rtl flow npn trim-margin model-records crossings margins layout-gds layout layout-check lef layout-png datasheet clean
 
+ANALOG_CONFIGS = hko_core hko_rtim hko_latch hokwakeosc_macro
+
 check: layout lint test rtl
-	signoff run signoff/hko_core.toml
+	for config in $(ANALOG_CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -28,13 +28,6 @@ CORE = """\
 xcore vdd 0 core_en enb rtop rst_a rst_b set_a set_b vd vg vbp vbp vcas ramp_a ramp_b hko_core
 xrtim vdd 0 rtop 0 0 0 0 vdd hko_rtim
 xlatch vdd 0 core_en enb set_a set_b rst_a_open rst_b_open clk_raw hko_latch
-cw_rtop rtop 0 20f
-cw_rst_a rst_a 0 10f
-cw_rst_b rst_b 0 10f
-cw_set_a set_a 0 5f
-cw_set_b set_b 0 5f
-cw_enb enb 0 30f
-cw_core_en core_en 0 10f
 cclk clk_raw 0 20f
 """
 

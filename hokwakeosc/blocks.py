@@ -76,9 +76,6 @@ vbranch rtop_core rtop 0
 
 * the latch loads the comparators, its outputs drive nothing
 xlatch vdd 0 core_en enb set_a set_b free_a free_b free_clock hko_latch
-cw_set_a set_a 0 5f
-cw_set_b set_b 0 5f
-cw_rtop rtop 0 20f
 
 {_enable(vdd)}
 {_pulse("rst_a", vdd, release_a, release_a + span)}
@@ -113,8 +110,6 @@ xcore vdd 0 core_en enb rtop rst_a rst_b free_a free_b vd vg vbp vbp vcas ramp_a
 xrtim vdd 0 rtop t0 t1 t2 t3 t4 hko_rtim
 xlatch vdd 0 core_en enb set_a set_b rst_a rst_b clk_raw hko_latch
 cclk clk_raw 0 20f
-cw_rst_a rst_a 0 10f
-cw_rst_b rst_b 0 10f
 
 {_enable(vdd)}
 * set pulses through the comparator output's resistance, b then a then b
@@ -122,8 +117,6 @@ vset_a set_a_drive 0 pwl({_set_pulses(vdd, [LATCH_SET_A])})
 rset_a set_a_drive set_a 2k
 vset_b set_b_drive 0 pwl({_set_pulses(vdd, [LATCH_SET_B_FIRST, LATCH_SET_B])})
 rset_b set_b_drive set_b 2k
-cw_set_a set_a 0 5f
-cw_set_b set_b 0 5f
 
 .ic v(vd)=0.12
 .end

@@ -762,6 +762,7 @@ foreach exit $side_exits {
 # clear of the capacitors and the ramps; each lane drops onto its track, which is
 # carried out to it on metal3, and the lanes are listed from the capacitors outwards
 set lane_pitch 3.4
+set switching_lanes {rst_a set_a rst_b set_b}
 set lane_base [expr {$row_width(0) / 2 + $quiet_clearance + 0.8}]
 set bottom_exits {
     left  {{rst_a {1 lo}} {set_a {1 lo}} {vss {1 lo}} {vdd {1 lo}} {core_en {2 hi}}}
@@ -782,6 +783,19 @@ dict for {side exits} $bottom_exits {
         via4 $x $ty
         rect m5 [expr {$x - 0.8}] $ring_bottom [expr {$x + 0.8}] [expr {$ty + 0.71}]
         lappend exit_labels [list $net metal5 [expr {$x - 0.8}] $ring_bottom [expr {$x + 0.8}] [expr {$ring_bottom + 0.4}]]
+        # a switching lane passes over the bias tracks of the comparator rows, and a
+        # fraction of a femtofarad into vbp kicks the charging current at every edge, so a
+        # metal4 strip on vss runs under it up to its own drop
+        if {$net in $switching_lanes} {
+            set top [expr {$ty - 1.2}]
+            rect m4 [expr {$x - 1.5}] [expr {$ring_bottom + 0.1}] [expr {$x + 1.5}] $top
+            set tie_y [expr {$ring_bottom + 0.5}]
+            via1 $x $tie_y
+            via2 $x $tie_y
+            via3 $x $tie_y
+            rect m2 [expr {$x - 0.4}] [expr {$tie_y - 0.4}] [expr {$x + 0.4}] [expr {$tie_y + 0.4}]
+            rect m3 [expr {$x - 0.4}] [expr {$tie_y - 0.4}] [expr {$x + 0.4}] [expr {$tie_y + 0.4}]
+        }
     }
 }
 

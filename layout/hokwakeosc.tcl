@@ -145,23 +145,33 @@ via_stack $x $y [level $layer] m3
 lassign [block_label core rtop metal3] layer x1 y1 x2 y2
 rect m3 $x [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 
-# the resistor's vdd from its n-tap column to the core's vdd exit at the same height,
-# on metal2 under the trim inputs' metal3 and clear of their rails
+# the resistor's vdd from its n-tap column to the core's vdd exit, on metal2 under the
+# trim inputs' metal3, at the height nearest the exit that keeps clear of their rails,
+# with a metal2 jog in the gap between the blocks where the two heights differ
 lassign [block_label core vdd metal3] layer x1 y1 x2 vdd_y2
-set vdd_y [expr {$vdd_y2 - 0.2}]
+set exit_y [expr {$vdd_y2 - 0.2}]
 lassign [block_label rtim vdd] layer strip_x1 strip_y1 strip_x2 strip_y2
-if {$vdd_y < $strip_y1 + 0.4 || $vdd_y > $strip_y2 - 0.4} {error "the core's vdd exit misses the resistor's vdd"}
+set rails {}
 foreach entry $pins {
     lassign $entry pin block
-    if {$block ne "rtim"} continue
-    if {abs([lindex [centre [block_label rtim $pin]] 1] - $vdd_y) < 0.6} {error "the resistor's vdd meets the rail of $pin"}
+    if {$block eq "rtim"} {lappend rails [lindex [centre [block_label rtim $pin]] 1]}
 }
+proc clear_of {y rails} {
+    foreach rail $rails {if {abs($rail - $y) < 0.6} {return 0}}
+    return 1
+}
+for {set step 0} {$step < 40} {incr step} {
+    set vdd_y [expr {$exit_y + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.1}]
+    if {[clear_of $vdd_y $rails]} break
+}
+if {$step == 40 || $vdd_y < $strip_y1 + 0.4 || $vdd_y > $strip_y2 - 0.4} {error "no clear height for the resistor's vdd"}
 set strip_x [expr {($strip_x1 + $strip_x2) / 2}]
 via_stack $strip_x $vdd_y [level $layer] m2
 set join_x [expr {$core_x1 - $resistor_gap / 2}]
 rect m2 $strip_x [expr {$vdd_y - 0.14}] $join_x [expr {$vdd_y + 0.14}]
-via2 $join_x $vdd_y
-rect m3 $join_x [expr {$vdd_y - 0.2}] $x2 [expr {$vdd_y + 0.2}]
+rect m2 [expr {$join_x - 0.14}] [expr {min($vdd_y, $exit_y) - 0.14}] [expr {$join_x + 0.14}] [expr {max($vdd_y, $exit_y) + 0.14}]
+via2 $join_x $exit_y
+rect m3 $join_x [expr {$exit_y - 0.2}] $x2 [expr {$exit_y + 0.2}]
 
 # the resistor's vss ring joins the core's substrate ring, which is vss, on metal1
 lassign [centre [block_label rtim vss]] x y

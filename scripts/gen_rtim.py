@@ -4,7 +4,7 @@
 import argparse
 import pathlib
 
-R16 = 261.4e3
+R16 = 259.3e3
 RATIO = 1.0195
 CODES = 32
 

@@ -18,7 +18,7 @@ sim: layout
 	grep -E '^(freq_mhz|duty_pct|idd_ua) =' build/signoff/hokwakeosc.sim.osc/spec/osc/tt/run.log
 
 lint:
-	$(PYTHON) -m hokwakeosc.lint cells/*.spice benches/*.spice --extracted build/layout/hko_core.extracted.spice
+	$(PYTHON) -m hokwakeosc.lint cells/*.spice benches/*.spice --extracted build/layout/hko_core.extracted.spice build/layout/hokwakeosc.extracted.spice
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

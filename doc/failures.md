@@ -137,3 +137,15 @@ First attempt: xsq in series with xsp, its gate on a node run that a lvt copy of
 Second attempt: no static pull-up, and a 5 µm MIM capacitor from core_en lifts su. From en no corner started within 6.7 µs, because xsd (w=0.5 l=0.5, gate on enb) drained the lift while enb fell. With xsd at w=0.42 l=8 the schematic started in 0.63 to 1.04 µs from en and 1.37 to 1.58 µs from a ramp. On the extracted core su carried 40 fF of wiring across the row, the lift fell to 0.6 V, and at ff, 1.8 V and 27 °C the reference did not start within 7 µs, so the wake bench's trim search at ff_hot failed.
 
 Fix: a 10 µm capacitor (about 0.2 pF) placed beside xsk in the row, which cut su's wiring to 16 fF and lifts su to about 1.3 V at 1.8 V. On the extracted core the reference settled in 0.63 to 1.11 µs from en and 1.35 to 1.70 µs from a ramp at tt, ss_cold, ff_hot, and ff at 1.8 V and 27 °C.
+
+## Macro assembly
+
+The first macro script failed Magic's rules on metal3: the resistor's vdd ran 0.68 µm from the via pad of the t3 rail, and stacked vias left metal3 pads under the minimum area. Fix: the resistor's vdd runs on metal2, the trim inputs on metal3 and then metal4, and every stacked landing on metal3 or metal4 gets a pad of the minimum area.
+
+Magic's `save` renamed the macro after its path, so the first LEF named its macro build/layout/hokwakeosc. Fix: the LEF is written before the save, with `-hide`.
+
+After R(16) moved to 259.3 kΩ the resistor became 0.24 µm shorter, and its vdd, joined at the height of the core's vdd exit, fell within 0.6 µm of the t3 rail, so the macro script stopped. Fix: the join takes the nearest height clear of every trim rail, with a metal2 jog between the blocks.
+
+## Set and reset lanes coupled into vbp
+
+The first cut of the core's exits ran the set and reset lines on metal5 lanes over the comparator rows and carried rst_a's metal3 track under the vbp riser. The core's extraction then held 1.39 fF between those four lines and vbp, against 0.04 fF before. The noise bench, which holds the comparator at its trip point with set_a at mid-rail, read a charging-current term of 732 ps at ff_hot against 284 ps before, and a jitter estimate of 0.106% against 0.063% (extracted core, the same bench with these couplings taken out of the netlist read 0.0626%). In the running circuit every set and reset edge kicks the mirror gate by about 2 mV. Fix: a 3 µm metal4 strip on vss under each switching lane, up to its own drop. The coupling fell to 0.51 fF and the estimate to 0.0666% (charging current 336 ps). The rest comes from the rst_a track crossing under the vbp riser and from the ends of the lanes, and was not chased further.

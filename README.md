@@ -30,42 +30,53 @@ core_en -->| hko_ref   |------------>| hko_ramp  |----------------->| hko_comp  
 
 ## Results
 
-Every figure in this section is from the whole run of `.ci/run` on a clean clone at commit fa07655 (`make check`, 21 minutes on 8 cores, and the same table at b35fc3a, with only documents changed, in 29 minutes beside a sweep on three cores), with the core extracted from its layout (build/layout/hko_core.extracted.spice), hko_rtim and hko_latch as schematic with estimated wire loads, at reltol 1e-4. signoff labels the analog rows "met on the schematic" because two of the three blocks have no layout. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, res and cap high) and ff_hot (ff, 1.95 V, 105 °C, res and cap low). signoff/hokwakeosc.toml ends SIGNOFF PASS, with all three planted faults caught. signoff/hko_core.toml ends SIGNOFF OPEN with DRC, LVS and its layout fault passing and its osc_typical row open (see below).
+Every figure in this section is from the whole run of `.ci/run` on a clean clone at commit 9283c56 (`make check`, 15.9 minutes on an idle 8-core machine), in which every analog block is extracted from its layout: the core and the macro from the project's extractions (build/layout/hko_core.extracted.spice and hokwakeosc.extracted.spice), hko_rtim and hko_latch from signoff's, at reltol 1e-4. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, res and cap high) and ff_hot (ff, 1.95 V, 105 °C, res and cap low). Every configuration ends SIGNOFF PASS, and every planted fault is caught.
+
+| Configuration | Kind | Verdict | Time in the whole run |
+|---|---|---|---|
+| signoff/hko_core.toml | analog | PASS, with its layout fault caught by LVS | 40 s |
+| signoff/hko_rtim.toml | analog | PASS | 32 s |
+| signoff/hko_latch.toml | analog | PASS | 33 s |
+| signoff/hokwakeosc_macro.toml | analog | PASS, LEF and rebuilt included | 33 s |
+| signoff/hokwakeosc.toml | models | PASS, three faults caught | 13.3 min |
+
+The layout build, lint, Python tests and RTL bench took the other 0.4 minutes. The row osc_typical reads 0.9912 MHz at tt in each of the three block configurations and in the models configuration, where each block is extracted alone, and 0.9909 MHz in the macro's configuration, where the wiring between the blocks is extracted too.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| frequency at code 16 (MHz) | 0.95 to 1.05 at tt, 0.5 to 2.0 everywhere | 0.986 | 0.784 | 1.276 | osc |
-| duty cycle at code 16 (%) | 40 to 60 | 49.94 | 49.94 | 49.36 | osc |
-| active supply current (µA) | 40 at tt | 21.8 | 20.5 | 22.0 | osc |
-| trim code chosen at 1.8 V, 27 °C | | 17 | 28 | 3 | clock |
-| worst error after trim over 1.6 to 1.95 V, -40 to 105 °C (%) | 5 (stretch 2) | 1.37 | 1.13 | 0.84 | clock |
-| reference settling from en or a supply ramp (µs) | 3 | 1.53 | 1.53 | 1.79 | ref |
+| frequency at code 16 (MHz) | 0.95 to 1.05 at tt, 0.5 to 2.0 everywhere | 0.991 | 0.785 | 1.286 | osc |
+| duty cycle at code 16 (%) | 40 to 60 | 49.92 | 49.91 | 49.40 | osc |
+| active supply current (µA) | 40 at tt | 20.7 | 20.1 | 20.4 | osc |
+| trim code chosen at 1.8 V, 27 °C | | 16 | 28 | 3 | clock |
+| worst error after trim over 1.6 to 1.95 V, -40 to 105 °C (%) | 5 (stretch 2) | 1.18 | 1.00 | 1.72 | clock |
+| reference settling from en or a supply ramp (µs) | 3 | 1.45 | 1.43 | 1.70 | ref |
 | reference return ratio (dB) | -6 | -19.8 | -22.4 | -16.6 | ref |
-| clock_ok after en (µs) | 12 | 7.20 | 7.53 | 6.66 | wake |
-| clock_ok after an en-low pulse while running (µs) | | 10.05 | 10.66 | 10.67 | wake |
+| clock_ok after en (µs) | 12 | 10.32 | 10.68 | 9.55 | wake |
+| clean clk_raw periods before clock_ok | 8 | 9 | 10 | 8 | wake |
+| clock_ok after an en-low pulse while running (µs) | | 10.40 | 10.76 | 10.41 | wake |
 | narrowest clk_out pulse over period | 0.4 | 0.499 | 0.499 | 0.500 | wake |
 | power-down supply current (nA) | 100 at ff_hot | | | 4.86 | sleep |
-| trim range above and below code 16 (%) | 20 each at tt | 33.6, 26.5 | | | trim |
-| largest step between codes (%) | 2 at tt | 1.952 | | | trim |
-| model against transistors at code 16 (%) | 2 | 0.25 | 0.43 | 0.09 | model |
-| rms period jitter, an estimate from .noise (%) | 0.05, stretch | 0.043 | 0.032 | 0.063 | noise |
+| trim range above and below code 16 (%) | 20 each at tt | 33.5, 26.5 | 33.7, 26.6 | 32.3, 25.5 | trim |
+| largest step between codes (%) | 2 at tt | 1.950 | 1.954 | 1.896 | trim |
+| model against transistors at code 16 (%) | 2 | 0.23 | 0.41 | 0.08 | model |
+| rms period jitter, an estimate from .noise (%) | 0.05, stretch | 0.049 | 0.035 | 0.067 | noise |
 
-Over 30 mismatch samples at ss_cold every sample starts, the duty cycle stays within 48.96 to 51.22%, and the untrimmed frequency has a sigma over mean of 1.66% (limit 4%). The wake-up logic's bench ran 22815 checks with no failure and no unknown output after the reset test. The stock OpenROAD flow placed and routed hko_wake in 79 standard cells on a 60 × 60 µm die with no routing violation, and its worst slacks over the slow and fast corners, with a 5% derate, are 16.49 ns for setup and 0.078 ns for hold.
+The trim figures at ss_cold and ff_hot are not rows of the whole run. They come from `signoff sim signoff/hokwakeosc.toml trim` at each of those corners once, on the drawn blocks of commit 9ed49b6, the circuit of the whole run. Over 30 mismatch samples at ss_cold every sample starts, the duty cycle stays within 48.95 to 51.13%, and the untrimmed frequency has a sigma over mean of 1.53% (limit 4%). The wake-up logic's bench ran 21367 checks with no failure and no unknown output after the reset test. The stock OpenROAD flow placed and routed hko_wake in 85 standard cells on a 60 × 60 µm die with no routing violation, and its worst slacks over the slow and fast corners, with a 5% derate, are 16.63 ns for setup and 0.111 ns for hold.
 
-The core's own configuration holds its osc_typical row open, because signoff holds a row while a block of its bench (hko_rtim and hko_latch) has no layout. Its osc_typical/schematic item, which runs the extracted core with those two as schematic, passes at 0.986 MHz. The jitter estimate misses its stretch limit at ff_hot, and the trim's spare-code target is missed at the passive crossings (signoff/pending, doc/failures.md).
+The active current at tt fell from 21.8 µA in the run at fa07655 to 20.7 µA, because the start-up no longer draws current while the loop runs (`make margins`, under Trim reach, crossings and margins). clock_ok now follows the twelfth clk_raw edge after core_en, so that the eight counted cycles are clean. The first periods after en are 126, 487 and 893 ns at ff_hot before settling at 994 ns (240 and 892 ns at tt, 462 ns at ss_cold), so 8 clean periods lie before clock_ok there, the least that the row allows, and the fourth period, the first of them, is 0.9% short. The jitter estimate misses its stretch limit at ff_hot (signoff/pending, doc/failures.md).
 
-Every one of the clock row's 18 points after trim lies within 1.37%, so the stretch limit of 2% now holds everywhere. The frequency error after trim, in percent:
+Every one of the clock row's 18 points after trim lies within 1.72%, inside the stretch limit of 2%. The frequency error after trim, in percent:
 
-| Point | tt, code 17 | ss_cold, code 28 | ff_hot, code 3 |
+| Point | tt, code 16 | ss_cold, code 28 | ff_hot, code 3 |
 |---|---|---|---|
-| 1.6 V, -40 °C | +0.81 | -0.98 | +0.37 |
-| 1.95 V, -40 °C | +1.37 | -0.32 | +0.84 |
-| 1.6 V, 27 °C | +0.38 | -1.13 | -0.41 |
-| 1.95 V, 27 °C | +0.65 | -0.79 | -0.21 |
-| 1.6 V, 105 °C | +0.25 | -0.92 | -0.61 |
-| 1.95 V, 105 °C | +0.33 | -0.83 | -0.23 |
+| 1.6 V, -40 °C | -0.69 | -0.88 | +1.15 |
+| 1.95 V, -40 °C | -0.06 | -0.13 | +1.72 |
+| 1.6 V, 27 °C | -1.10 | -1.00 | +0.36 |
+| 1.95 V, 27 °C | -0.72 | -0.56 | +0.68 |
+| 1.6 V, 105 °C | -1.18 | -0.75 | +0.16 |
+| 1.95 V, 105 °C | -0.98 | -0.53 | +0.63 |
 
-Most of each column is the half step that the trim leaves at 27 °C. The drift from -40 to 105 °C is at most 1.04% at any corner since the pair ratio K went from 3 to 8, which adds PTAT to V_R against the resistor's tempco and the rise of the extracted comparator's delay when hot. R(16) is 261.4 kΩ, centred on the trim spread of 30 mismatch samples at the passive crossings rather than on tt, so tt runs at 0.986 MHz at code 16 and trims to code 17.
+Most of each column is the half step that the trim leaves at 27 °C. The drift from -40 to 105 °C is at most 1.09% at any corner, since the pair ratio K = 8 adds PTAT to V_R against the resistor's tempco and the rise of the extracted comparator's delay when hot. R(16) is 259.3 kΩ, centred on the trim spread of 30 mismatch samples at the passive crossings rather than on tt, so tt runs at 0.991 MHz at code 16.
 
 ## Model
 
@@ -73,24 +84,24 @@ hokwakeosc/model.py gives each half period as C (V_D + V_os - V_0) / (a I) + t_d
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| V_D | 0.6022 | 0.7193 | 0.4291 | V |
-| V_R | 0.6865 | 0.7907 | 0.5271 | V |
-| R at code 16 | 261.96 | 286.64 | 236.39 | kΩ |
-| I | 2.621 | 2.758 | 2.230 | µA |
-| C/a, ramp a and b | 2.076, 2.073 | 2.338, 2.336 | 1.839, 1.836 | pF |
+| V_D | 0.6025 | 0.7194 | 0.4296 | V |
+| V_R | 0.6869 | 0.7908 | 0.5277 | V |
+| R at code 16 | 259.87 | 285.30 | 233.70 | kΩ |
+| I | 2.643 | 2.772 | 2.258 | µA |
+| C/a, ramp a and b | 2.076, 2.072 | 2.338, 2.336 | 1.839, 1.836 | pF |
 | V_0, ramp a and b | -3.4, -3.2 | -0.9, -0.8 | -8.0, -7.9 | mV |
-| V_os, ramp a and b | +0.06, +0.10 | -0.02, -0.00 | +0.35, +0.42 | mV |
-| comparator delay, ramp a and b | 28.7, 28.1 | 29.4, 28.8 | 32.5, 31.7 | ns |
-| latch delay, ramp a and b | 0.51, 0.52 | 0.80, 0.72 | 0.39, 0.43 | ns |
-| model frequency | 0.9837 | 0.7813 | 1.2726 | MHz |
-| transistor frequency | 0.9862 | 0.7847 | 1.2737 | MHz |
-| difference | 0.25 | 0.43 | 0.09 | % |
+| V_os, ramp a and b | +0.06, +0.11 | -0.02, +0.00 | +0.36, +0.43 | mV |
+| comparator delay, ramp a and b | 29.7, 28.9 | 30.7, 30.0 | 33.0, 32.1 | ns |
+| latch delay, ramp a and b | 0.87, 0.76 | 1.40, 1.09 | 0.66, 0.62 | ns |
+| model frequency | 0.9889 | 0.7827 | 1.2837 | MHz |
+| transistor frequency | 0.9912 | 0.7859 | 1.2847 | MHz |
+| difference | 0.23 | 0.41 | 0.08 | % |
 
-The model is slow by 0.1 to 0.4% at every corner, and the cause of that small offset was not isolated. Every block deck instantiates the core, the resistor and the latch in the top cell's order, because ngspice draws a mismatch sample anew for each circuit in instance order (doc/failures.md). `make model-records` uses the same block runs for the records too long for CI, listed under Records below. The planted fault reset_switch_long, which draws both ramp reset switches at w=0.42 l=8, is caught by this row: the blocks, with each ramp held in reset for microseconds, see it start about 0.23 V up, while in the loop each ramp is only partly reset within the other's half period, and in the whole run the model misses the transistors by 60.8 to 81.9% over the three corners. The start-up fault (startup_open) is caught by ref_start at 7 µs.
+Every block of these runs is extracted: the core with its wiring, the latch driving the core's reset switches, and the drawn resistor at V_R. The model is slow by 0.1 to 0.4% at every corner, and the cause of that small offset was not isolated. Every block deck instantiates the core, the resistor and the latch in the top cell's order, because ngspice draws a mismatch sample anew for each circuit in instance order (doc/failures.md). `make model-records` uses the same block runs for the records too long for CI, listed under Records below. The planted fault reset_switch_long, which draws both ramp reset switches at w=0.42 l=8, is caught by this row: the blocks, with each ramp held in reset for microseconds, see it start about 0.23 V up, while in the loop each ramp is only partly reset within the other's half period, and in the whole run the model misses the transistors by 59.5 to 81.0% over the three corners. The start-up fault (startup_open) is caught by ref_start at 7 µs.
 
 ### Records
 
-`make model-records` (scripts/model_records.py) chooses each corner's code with the model at 1.8 V and 27 °C and then runs the block simulations at -40, -10, 27, 65 and 105 °C and 1.6, 1.8 and 1.95 V, on the extracted core of commit fa07655. The model's frequency after trim stays within 0.990 and 1.012 MHz at every corner. It picks the transistors' codes at tt (17) and ff_hot (3), and code 29 against their 28 at ss_cold, where the two codes lie either side of 1.000 MHz. Each term's share of the change from 1.8 V and 27 °C, with that term's parameters at the point and the others at the trim point, at tt:
+`make model-records` (scripts/model_records.py) chooses each corner's code with the model at 1.8 V and 27 °C and then runs the block simulations at -40, -10, 27, 65 and 105 °C and 1.6, 1.8 and 1.95 V, on the extracted core of commit fa07655, and was not run again after the start-up and the timing resistor changed. The model's frequency after trim stays within 0.990 and 1.012 MHz at every corner. It picks the transistors' codes at tt (17) and ff_hot (3), and code 29 against their 28 at ss_cold, where the two codes lie either side of 1.000 MHz. Each term's share of the change from 1.8 V and 27 °C, with that term's parameters at the point and the others at the trim point, at tt:
 
 | Point | V_D and V_R | R | C/a | V_0 | V_os | comparator delay | latch delay | cross terms |
 |---|---|---|---|---|---|---|---|---|
@@ -109,25 +120,27 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 | Part (rms, code 16) | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| comparator threshold, vd included | 336 | 304 | 399 | ps |
-| of which vd | 45 | 37 | 60 | ps |
-| charging current | 278 | 273 | 284 | ps |
-| of which V_R | 40 | 29 | 59 | ps |
-| reset kT/C | 50 | 45 | 62 | ps |
-| period jitter, estimate | 0.043 | 0.032 | 0.063 | % |
+| comparator threshold, vd included | 329 | 301 | 392 | ps |
+| of which vd | 46 | 36 | 60 | ps |
+| charging current | 371 | 320 | 333 | ps |
+| of which V_R | 41 | 29 | 60 | ps |
+| reset kT/C | 50 | 44 | 61 | ps |
+| period jitter, estimate | 0.049 | 0.035 | 0.067 | % |
+
+The charging current's part rose from 278, 273 and 284 ps in the run at fa07655, because the set and reset lines now leave the core on lanes that pass over the bias tracks, and 0.51 fF between them and vbp remains after the lanes were shielded. The bench holds set_a at mid-rail, where the comparator's output noise is largest, for the whole half period, so this part overstates that path (doc/failures.md).
 
 Before its spectra the bench runs one res_high_po unit in .noise at the corner and fails unless its density is within 2% of √(4kTR). It read a ratio of 1.0000 at every corner, so the kit's model of the timing resistor does make noise in this analysis, and every deck runs without KLU, which breaks .noise. The estimate leaves out the comparator as a time-varying circuit, the latch's own noise, supply noise and mismatch, and it is made at code 16 only.
 
 ## Wake-up logic
 
-benches/logic.py builds rtl/ from source with Icarus and runs rtl/tb_hko_wake.sv under signoff, printing logic.failures and logic.unknown. The testbench forces every flop and the gate latch to 1 with no initial values in the RTL before the reset test, and sweeps en-low pulses of 10 ns to 3 µs over 64 phases of clk_raw. The planted fault gate_latch_high_phase makes the clock gate transparent while clk_raw is high and gives 2315 failures.
+benches/logic.py builds rtl/ from source with Icarus and runs rtl/tb_hko_wake.sv under signoff, printing logic.failures and logic.unknown. The testbench forces every flop and the gate latch to 1 with no initial values in the RTL before the reset test, and sweeps en-low pulses of 10 ns to 3 µs over 64 phases of clk_raw. The planted fault gate_latch_high_phase makes the clock gate transparent while clk_raw is high and gives 2063 failures in the whole run.
 
 scripts/flow.sh runs the stock OpenROAD flow of $FLOW_HOME on hko_wake for sky130hd with flow/config.mk, at the slow corner ss_n40C_1v60 and the fast corner ff_n40C_1v95 (CORNERS = slow fast). flow/hko_wake.sdc sets clk_raw at 1000 ns with a 600 ns high phase, a 5% derate on cells and nets, and a 20 ns bound on the asynchronous inputs rst_n and en and on core_en. It disables busy's reset-to-output arc and declares the hold half of the clock gating check false from busy, each with its reason. benches/flow.py reads setup and hold slack at each corner, the routing violations and the cell count from the flow's own reports, and fails on a missing report or a line it cannot read. `make flow` runs it alone, in about 1.5 minutes on one thread.
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
-| setup slack (ns) | 16.49 | 17.24 |
-| hold slack (ns) | 0.249 | 0.078 |
+| setup slack (ns) | 16.63 | 17.26 |
+| hold slack (ns) | 0.448 | 0.111 |
 
 ## Comparator and reference redesign
 
@@ -144,28 +157,63 @@ On the extracted core the supply term is at most 0.67% at any corner and tempera
 
 ## Layout
 
+![hokwakeosc layout](doc/hokwakeosc.png)
+
+The macro hokwakeosc is 405.6 × 238.5 µm (96,821 µm²). It holds the core, the timing resistor to its left and the latch under the core's axis, and layout/hokwakeosc.tcl places them from the labels of their built cells and wires them with straight metal. The resistor is mirrored, so that rtop at the start of its string lies level with the core's rtop exit, and rtop crosses the 2 µm gap between them on one metal3 run. The set and reset lines leave the core on metal5 lanes outside the capacitor row, clear of the ramps, and reach the latch over two tracks above its top edge. Every pin is on the bottom edge (t0 to t4 on metal4, core_en, vdd and vss on metal5, clk_raw on metal2), and Magic writes the abstract, which is committed as lef/hokwakeosc.lef and compared with the build by the rebuilt check of signoff/hokwakeosc_macro.toml (`make lef` copies it after a layout change).
+
+Each block is drawn by its own script from the kit's device generators, and layout/draw.tcl holds the drawing helpers that they share. `make layout` builds the core, the latch, the resistor and then the macro, and writes the project's extractions of the core and of the macro.
+
+| Cell | Size (µm) | Script |
+|---|---|---|
+| hko_core | 280.7 × 215.4 | layout/hko_core.tcl |
+| hko_rtim | 122.3 × 72.2 | layout/hko_rtim.tcl |
+| hko_latch | 17.5 × 13.2 | layout/hko_latch.tcl |
+| hokwakeosc | 405.6 × 238.5 | layout/hokwakeosc.tcl |
+
 ![hko_core layout](doc/hko_core.png)
 
-layout/hko_core.tcl draws hko_core, 280.7 × 216.4 µm (60,848 µm²), from the kit's device generators with straight metal. From the top: the lvt PMOS row of the mirror input, the diode-branch mirror (each w = 100 unit as two 50 µm halves) and both charging sources in common centroid with a dummy at each end; the M1:M2 row as half units, eight of M2, the two of M1 and eight of M2 with p-taps among them and a dummy at each end, with the two pw2nd units in their deep n-well rings and the hold and kick capacitors beside it; the two comparators mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them; and the four timing capacitor units in a b b a. A p-tap ring on vss surrounds the core, and every port is labelled on metal in the top cell. In the whole run it passes Magic's full rules and KLayout's deck with no error, and LVS matches.
+The core, from the top: the lvt PMOS row of the mirror input, the diode-branch mirror (each w = 100 unit as two 50 µm halves) and both charging sources in common centroid with a dummy at each end; the M1:M2 row as half units, eight of M2, the two of M1 and eight of M2 with p-taps among them and a dummy at each end, with the start-up devices and the start capacitor on its left and the two pw2nd units in their deep n-well rings and the hold and kick capacitors on its right; the two comparators mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them; and the four timing capacitor units in a b b a. A p-tap ring on vss surrounds the core, and every port is labelled on metal in the top cell. The nets that leave the core are carried to its edges: rtop and a vdd track to the left edge, vbp and vbpm to the right edge (the macro joins them there), and the set, reset, enable and supply nets down to the bottom edge on metal5 lanes. A metal4 strip on vss runs under each set and reset lane, which keeps those lines' coupling into vbp at 0.51 fF (doc/failures.md).
 
-`make layout` extracts the core with `signoff extract` and writes the project's own netlist with two corrections, each checked. Every pw2nd line gets rs_int=0, since Magic writes only area and perimeter, and their count must be 2. The metal4 over metal3 area term that Magic adds inside each MIM unit (39.9 fF for a 22.2 µm unit) is taken off the capacitor between its plates. The kit's tech file orders the capm plane after metal5, so the capm plate, on the metal4 net between the two metals, shields nothing in the extraction, while the device model's 2.0 fF/µm² already holds that field. The extraction holds the same MIM devices as the schematic, so each ramp's device capacitance matches exactly, and the ramps carry 35.6 and 34.6 fF of wiring besides (1.8% of 2.0 pF), which every extracted frequency, and so the centring of R(16), includes. LVS cannot show where the deep n-well is tied, because Magic extracts no device for it, so `make layout-check` asks Magic for the node of each deep n-well's n-tap ring and fails unless there are exactly two and both are on vd.
+![hko_rtim layout](doc/hko_rtim.png)
 
-Before the core was drawn, its children lost their estimated wire loads, and the top kept loads only on the nets that leave the core. Each bench was run once at tt on the schematic then (signoff sim, with the cells of commit ff54bb9). The oscillator moved from 0.997 to 1.007 MHz at code 16, the reference settled in 1.09 µs instead of 1.11 µs with the same return ratio (-19.9 dB), clock_ok came at 7.92 µs instead of 7.98 µs, and the power-down current (3.31 nA) and the trim range and step (33.0%, 26.2%, 1.92%) did not move. The clock row's worst point at tt went from 1.84% to 2.78%, because the tt search still chose code 16, now 0.7% fast.
+The resistor is one serpentine of 60 res_high_po strips at 1.41 µm, the 29 equal head units and the 31 segments between taps, at the generator's pitch with a dummy strip on vss at each end. Each tap drops on metal2 straight onto its first switch of the 5-level tap tree below the string, each level with its true and complement gate rails, and the five trim inverters stand in one n-well column beside the tree. The script draws a string with its tree from its list of segment lengths, read from cells/hko_rtim.spice, in one call. The extracted body lengths equal the schematic's, since the generator types every length on the 10 nm grid, and the resistance from rtop to vss through the tree at tt is 356.469, 261.967 and 196.288 kΩ at codes 0, 16 and 31 on both.
+
+![hko_latch layout](doc/hko_latch.png)
+
+The latch is eleven columns, each a pfet over the nfet that shares its gate, with the rst_a driver at the left end and the rst_b driver as its mirror image at the right end. set_a, set_b, rst_a and rst_b leave on metal2 at its top edge, which faces the core, and clk_raw at its bottom edge.
+
+`make layout` extracts the core and the macro with `signoff extract` and writes the project's own netlists with two corrections, each checked. Every pw2nd line gets rs_int=0, since Magic writes only area and perimeter, and their count must be 2. The metal4 over metal3 area term that Magic adds inside each MIM unit (39.9 fF for a 22.2 µm unit) is taken off the capacitor between its plates. The kit's tech file orders the capm plane after metal5, so the capm plate, on the metal4 net between the two metals, shields nothing in the extraction, while the device model's 2.0 fF/µm² already holds that field. The ramps carry 35.8 and 34.4 fF of wiring besides their MIM devices (1.8% of 2.0 pF), which every extracted frequency, and so the centring of R(16), includes. LVS cannot show where the deep n-well is tied, because Magic extracts no device for it, so `make layout-check` asks Magic for the node of each deep n-well's n-tap ring and fails unless there are exactly two and both are on vd.
+
+The top cell cells/hokwakeosc.spice had seven estimated wire loads while the blocks were not drawn. They are gone, because LVS refuses ideal elements and the macro's extraction now holds that wiring. The wiring capacitance of those nets in the macro's extraction (build/layout/hokwakeosc.extracted.spice, commit 9283c56), against the estimates and against the core's own extraction, in fF:
+
+| Net | Former estimate | In the core's extraction | In the macro's extraction |
+|---|---|---|---|
+| rtop | 20 | 56.6 | 58.3 |
+| rst_a | 10 | 29.4 | 37.8 |
+| rst_b | 10 | 29.3 | 37.5 |
+| set_a | 5 | 36.5 | 45.2 |
+| set_b | 5 | 34.1 | 42.6 |
+| enb | 30 | 116.4 | 127.9 |
+| core_en | 10 | 65.4 | 79.5 |
+
+The configuration of kind models simulates the three blocks each from its own extraction, so it holds the first of those two columns but not the wiring between the blocks. The macro's configuration simulates the macro as one extracted cell, and its osc_typical row is set beside the models configuration's under Results.
 
 ## Trim reach, crossings and margins
 
-These sweeps run outside CI. `make trim-margin` ran on the extracted core of commit fa07655 (K = 8, R(16) = 261.4 kΩ). The ideal code is the fractional code that gives 1.000 MHz at 1.8 V and 27 °C, and a sample can be trimmed while it lies within -0.5 to 31.5.
+These sweeps run outside CI. `make trim-margin` ran on the drawn blocks of commit 9ed49b6 (the core, the resistor and the latch each extracted, R(16) = 259.3 kΩ). The ideal code is the fractional code that gives 1.000 MHz at 1.8 V and 27 °C, and a sample can be trimmed while it lies within -0.5 to 31.5.
 
 | Corner | Codes chosen | Ideal codes | Spare codes at the near end | Worst clock error of the three nearest the end (%) |
 |---|---|---|---|---|
-| ss_cold | 26 to 30 | 26.21 to 30.17 | 1.33 | 1.44 |
-| ff_hot | 1 to 5 | 0.81 to 4.92 | 1.31 | 1.62 |
-| ss_passive_low (ss, res and cap low) | 0 to 4 | -0.15 to 3.99 | 0.35 | 1.19 |
-| ff_passive_high (ff, res and cap high) | 27 to 31 | 27.22 to 31.16 | 0.34 | 1.73 |
+| ss_cold | 27 to 30 | 26.52 to 30.22 | 1.28 | 1.15 |
+| ff_hot | 1 to 5 | 0.81 to 4.63 | 1.31 | 2.11 |
+| ss_passive_low (ss, res and cap low) | 0 to 4 | 0.25 to 4.04 | 0.75 | 1.58 |
+| ff_passive_high (ff, res and cap high) | 27 to 31 | 27.13 to 30.86 | 0.64 | 1.74 |
 
-Every sample can be trimmed, and the three nearest each end stay within 1.73% over supply and temperature, inside the stretch limit. The design target of 0.5 spare code is missed at both passive crossings by the same margin. The samples span 31.31 codes, so the centring at 261.4 kΩ, which split the spare equally, is the best that R(16) alone can do. The same sweep at R(16) = 257.8 kΩ had put one sample at ss_passive_low at an ideal code of -0.87, out of reach. The model records show where the spread comes from: the charging mirror's copy ratio and the comparator's offset, 1.1% each in sigma (doc/failures.md).
+Every sample can be trimmed with at least 0.64 code to spare, so the design target of 0.5 code is met at all four corners. The three samples nearest each end stay within the clock row's 5% over supply and temperature, and all but one within the stretch limit of 2%: sample 30 at ff_hot, code 2, reads 2.11% at 1.95 V and -40 °C. The samples span about 30.7 codes at the passive crossings.
 
-`make crossings` ran each block's shortest bench on the schematic at commit 7d75ee8 (the circuit of fa07655). The reference starts and loops within its rows, the oscillator starts with a duty cycle of 49.3 to 50.0% and within 0.5 to 2.0 MHz, and the comparator bench's delay stays under 15 ns at every crossing:
+R(16) was centred by the method used before the blocks were drawn. The same sweep at R(16) = 261.4 kΩ (commit ddee6dc, the core before its set and reset lanes were shielded) gave ideal codes of 0.61 to 4.41 at ss_passive_low and 27.51 to 31.23 at ff_passive_high, 1.11 and 0.27 code to spare. The codes are geometric, so a move of R(16) by 1.0195^-0.42 shifts every ideal code by -0.42 and splits the spare equally, which set 259.3 kΩ. The run above is at that value and reads 0.75 and 0.64. The earlier spread of 31.31 codes (commit fa07655) came down to about 30.7, because the resistor's body mismatch falls at 1.41 µm and the charging mirror's copy ratio and the comparator offset, 1.1% each in sigma, set the rest (make model-records at fa07655).
+
+`make crossings` ran each block's shortest bench on the schematic at commit 7d75ee8 (the circuit of fa07655). It was not run again after the start-up and the timing resistor changed. The reference starts and loops within its rows, the oscillator starts with a duty cycle of 49.3 to 50.0% and within 0.5 to 2.0 MHz, and the comparator bench's delay stays under 15 ns at every crossing:
 
 | Crossing | osc (MHz, duty %, µA) | ref (start µs, return ratio dB) | comparator delay (ns) |
 |---|---|---|---|
@@ -180,22 +228,29 @@ Every sample can be trimmed, and the three nearest each end stay within 1.73% ov
 
 These are schematic runs at code 16. The schematic's comparator is faster than the extracted one and its delay rises less when hot, so K = 8, chosen on the extraction, overcompensates here: at ss and 1.6 V the frequency at 105 °C is 2.2% above that at -40 °C, where with K = 3 it was 1.8% below.
 
-`make margins` ran on the schematic at commit fa07655 at the code each extreme is trimmed to on the schematic, which runs about 4.5% faster than the extraction. Saturation margins (V_DS − V_DSAT) are the smallest over the running cycles, the comparator's with the ramp at 95% of vd:
+`make margins` ran on the schematic at commit 9283c56 at the code each corner is trimmed to on the schematic, which runs about 4.5% faster than the extraction. Saturation margins (V_DS − V_DSAT) are the smallest over the running cycles, the comparator's with the ramp at 95% of vd:
 
-| Device | ss_cold, code 26 (mV) | ff_hot, code 0 (mV) |
-|---|---|---|
-| charging source | 563 | 88 |
-| its cascode | 172 | 1267 |
-| cascode bias (xbs) | 86 | 1456 |
-| comparator tail | 165 | 1252 |
-| comparator input pair | 759 | 147 |
-| M1, M2, P1 | 598, 117, 159 | 378, 1232, 1007 |
+| Device | tt, code 14 (mV) | ss_cold, code 26 (mV) | ff_hot, code 0 (mV) |
+|---|---|---|---|
+| charging source | 336 | 563 | 88 |
+| its cascode | 705 | 173 | 1265 |
+| cascode bias (xbs) | 768 | 86 | 1454 |
+| comparator tail | 691 | 165 | 1251 |
+| comparator input pair | 486 | 760 | 148 |
+| M1, M2, P1 | 499, 660, 566 | 598, 117, 159 | 379, 1230, 1006 |
 
-Every margin at ss_cold meets the design target of 80 mV, and the pair at ff_hot meets 100 mV. M2 had 138 mV in the run before K went from 3 to 8 (commit a44185d). In power-down at ff_hot, code 16, the reference draws 2.95 nA (1.13 nA with K = 3, since M2 is now eight units), the ramps nothing measurable, each comparator 0.35 nA and the rest (latch, tap tree and wells) 1.19 nA, 4.85 nA in all.
+Every margin at ss_cold meets the design target of 80 mV, and the pair at ff_hot meets 100 mV. The same run reads the start-up branch's current while the loop runs, the drain currents of xsk and xsn averaged over the same cycles:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| start-up branch (nA) | 0.64 | 0.94 | 0.30 |
+| supply current at the trimmed code (µA) | 19.6 | 24.3 | 14.4 |
+
+The former pull-up drew 1.40, 0.72 and 2.06 µA there (schematic probe at fa07655), and the design target is 50 nA. What remains is the leakage of the two nfets. In power-down at ff_hot, code 16, the reference draws 2.95 nA, the ramps nothing measurable, each comparator 0.35 nA and the rest (latch, tap tree and wells) 1.19 nA, 4.85 nA in all.
 
 ## The deep n-well
 
-The diode's isolated p-well is also a vertical NPN, so its deep n-well is tied to the anode. `make npn` replaces each 9 µm² diode unit with nine 1 × 1 µm npn_05v5 devices in a copy of the project and runs the ref bench there under `signoff sim` (schematic). It ran on the circuit of commit fa07655 (K = 8). The supply current is that of the en-edge copy of the reference, averaged from 7 to 8 µs:
+The diode's isolated p-well is also a vertical NPN, so its deep n-well is tied to the anode. `make npn` replaces each 9 µm² diode unit with nine 1 × 1 µm npn_05v5 devices in a copy of the project and runs the ref bench there under `signoff sim` (schematic). It ran on the circuit of commit fa07655 (K = 8), before the start-up changed. The supply current is that of the en-edge copy of the reference, averaged from 7 to 8 µs:
 
 | Corner | Junction | Supply current (µA) | V_D (V) |
 |---|---|---|---|
@@ -212,18 +267,18 @@ With the collector on vdd the current budget is broken several times over. On th
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the core from layout/hko_core.tcl in Magic, extracts it, writes the project's extraction (build/layout/hko_core.extracted.spice) and checks the deep n-well tie |
+| `make layout` | draws the core, the latch, the resistor and the macro in Magic (layout/*.tcl), writes the macro's LEF, extracts the core and the macro, writes the project's extractions (build/layout/hko_core.extracted.spice and hokwakeosc.extracted.spice) and checks the deep n-well tie |
 | `make sim` | builds the layout and runs the oscillator at tt and code 16, printing frequency, duty cycle and supply current |
-| `make check` | builds the layout, runs the netlist lint, the Python tests and the wake-up logic's bench, then `signoff run` on signoff/hko_core.toml and signoff/hokwakeosc.toml, and prints signoff/pending |
-| `make margins` | saturation margins and branch currents at the code each extreme is trimmed to, and each cell's power-down current, on the schematic |
+| `make check` | builds the layout, runs the netlist lint, the Python tests and the wake-up logic's bench, then `signoff run` on signoff/hko_core.toml, hko_rtim.toml, hko_latch.toml, hokwakeosc_macro.toml and hokwakeosc.toml, and prints signoff/pending |
+| `make margins` | saturation margins, branch currents and the start-up branch's current at the code each corner is trimmed to, and each cell's power-down current, on the schematic |
 | `make crossings` | the ref, osc and comparator benches at the crossings of process, supply, temperature and passives, on the schematic |
-| `make trim-margin` | the trim search on 30 mismatch samples at ss_cold, ff_hot and the two passive crossings, on the extracted core |
+| `make trim-margin` | the trim search on 30 mismatch samples at ss_cold, ff_hot and the two passive crossings, on the drawn blocks |
 | `make npn` | the ref bench with npn_05v5 devices standing in for the diode junction, on the schematic |
 | `make model-records` | the model's frequency over temperature and supply at each corner after a trim chosen with the model, the share of each term, and its mismatch sigma beside the transistors', on the extracted core |
 | `make flow` | the stock OpenROAD flow on hko_wake for sky130hd, with its slack and routing figures |
 | `make datasheet` | installs matplotlib and draws the datasheet's plots from a whole run and the model records |
 
-`make lint`, `make test`, `make rtl`, `make layout-gds`, `make layout-check` and `make layout-png` run single steps. The sweeps from `make margins` to `make model-records` run outside CI and write their tables under build/sweeps and build/records. CI runs `.ci/run`, which installs what it uses and calls `make check`.
+`make lint`, `make test`, `make rtl`, `make layout-gds`, `make layout-check`, `make lef` and `make layout-png` run single steps. The sweeps from `make margins` to `make model-records` run outside CI and write their tables under build/sweeps and build/records. CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
 The project needs `signoff`, the sign-off command of this design flow, on the PATH, with ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and Python 3 with numpy, scipy and pytest, the SKY130 PDK under $PDK_ROOT and OpenROAD-flow-scripts under $FLOW_HOME. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -243,7 +298,8 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: hko_ref, hko_ramp, hko_comp, the core hko_core that holds them, hko_rtim (typed out by scripts/gen_rtim.py), hko_latch, and the analog top hokwakeosc |
-| layout/ | hko_core.tcl, the Magic script that draws the core |
+| layout/ | the Magic scripts that draw hko_core, hko_rtim, hko_latch and the macro hokwakeosc, and draw.tcl, the drawing helpers that they share |
+| lef/ | hokwakeosc.lef, the macro's abstract as Magic writes it in `make layout`, committed as a view |
 | rtl/ | hko_wake.sv and its self-checking bench |
 | flow/ | the stock flow's configuration for hko_wake, its SDC and hook scripts |
 | benches/ | ngspice decks (osc, ref, sleep, trim, and the schematic-only margins and sleep_cells), the shared oscillator stimulus, the command benches clock, wake, reach, model, noise, logic and flow, and block benches |
@@ -251,5 +307,5 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
 | scripts/ | the extraction writer, the deep n-well check, the layout picture, the sweeps, the model records, the flow script, the datasheet plots and the npn stand-in |
 | sweeps/ | the configuration of the sweeps, with the passive crossings as corners |
 | tests/ | pytest cases, and in tests/cases the inputs that they and the planted faults use |
-| signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| doc/ | the datasheet and its plots, the design review table, the record of design failures and the layout picture |
+| signoff/ | the sign-off configurations (hokwakeosc of kind models, and hko_core, hko_rtim, hko_latch and hokwakeosc_macro of kind analog), the locked limits and the pending list |
+| doc/ | the datasheet and its plots, the design review table, the record of design failures and the layout pictures |

@@ -36,18 +36,18 @@ where V_D is the diode voltage, V_os the comparator's trip offset, V_0 the ramp'
 
 | Cell | Contents | View |
 |---|---|---|
-| hko_ref | two pw2nd diode units in an isolated p-well, NMOS pair M1:M2 of 1:8, lvt PMOS mirror, replica cascode bias, start-up, power-down clamps, 0.5 pF hold and 0.13 pF kick capacitors on vd | in hko_core |
+| hko_ref | two pw2nd diode units in an isolated p-well, NMOS pair M1:M2 of 1:8, lvt PMOS mirror, replica cascode bias, start-up with its 0.2 pF start capacitor, power-down clamps, 0.5 pF hold and 0.13 pF kick capacitors on vd | in hko_core |
 | hko_ramp | both ramps, each an lvt PMOS charging source with its cascode, an NMOS reset switch and two 22.2 µm cap_mim_m3_1 units (2.0 pF) | in hko_core |
 | hko_comp | continuous-time comparator with an lvt PMOS input pair (n-well on its common source), folded mirror and second stage, used twice | in hko_core |
 | hko_core | the analog core, hko_ref, hko_ramp and both hko_comp as one cell | layout, extracted |
-| hko_rtim | res_high_po timing resistor with 31 geometric taps and a 5-level NMOS tap tree to vss | schematic |
-| hko_latch | SR latch forced by core_en, ramp reset drivers, clk_raw buffer | schematic |
-| hokwakeosc | the analog macro, hko_core, hko_rtim and hko_latch | netlist |
+| hko_rtim | res_high_po timing resistor at 1.41 µm with 31 geometric taps and a 5-level NMOS tap tree to vss | layout, extracted |
+| hko_latch | SR latch forced by core_en, ramp reset drivers, clk_raw buffer | layout, extracted |
+| hokwakeosc | the analog macro, hko_core, hko_rtim and hko_latch placed and wired | layout, extracted, LEF |
 | hko_wake | rtl/hko_wake.sv, start-up counter, latch-based clock gate, core_en hand-off | RTL, for the stock OpenROAD flow |
 
 ## Ports
 
-The analog macro hokwakeosc:
+The analog macro hokwakeosc, 405.6 × 238.5 µm, with every pin on its bottom edge (lef/hokwakeosc.lef):
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -254,11 +254,15 @@ Figure 4. Wake-up at tt with a 50 ns en-low pulse at 16 µs (run W, wake bench w
 
 ## Layout
 
-![hko_core layout](hko_core.png)
+![hokwakeosc layout](hokwakeosc.png)
 
-hko_core is 280.7 × 216.4 µm (60,848 µm²), drawn by layout/hko_core.tcl from the kit's device generators with straight metal. The top band is a common-centroid row of lvt PMOS units: the mirror input, the diode-branch mirror and both charging sources, with a dummy at each end. Below it the M1:M2 pair is placed in half units, eight of M2, the two of M1 and eight of M2, with p-taps among them and a dummy at each end, beside the two pw2nd diodes in their deep n-well rings and the hold and kick capacitors. The two comparators are mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them. The four timing capacitor units are placed a b b a along the bottom. A p-tap ring on vss surrounds the core, and every port is labelled on metal in the top cell.
+The macro is 405.6 × 238.5 µm (96,821 µm²), drawn by layout/hokwakeosc.tcl from the three drawn blocks with straight metal. The timing resistor sits to the left of the core, mirrored so that rtop crosses the 2 µm gap between them on one metal3 run, and the latch sits under the core's axis, its top edge facing the core. The set and reset lines leave the core on metal5 lanes outside the capacitor row, each over a metal4 strip on vss that keeps it off the bias lines under it. Every pin is on the bottom edge: t0 to t4 on metal4, core_en, vdd and vss on metal5, and clk_raw on metal2. Magic writes the abstract, lef/hokwakeosc.lef.
 
-In run W the core passed Magic's full rules and KLayout's DRC deck with no violation, and LVS matched 102 devices and 16 ports. `make layout` writes the extraction that every bench simulates, with rs_int=0 on each pw2nd diode and the metal4 over metal3 area term of each MIM unit taken off, since the device model already holds that field. The picture is made by `make layout-png`.
+hko_core is 280.7 × 215.4 µm, drawn by layout/hko_core.tcl. The top band is a common-centroid row of lvt PMOS units: the mirror input, the diode-branch mirror and both charging sources, with a dummy at each end. Below it the M1:M2 pair is placed in half units, eight of M2, the two of M1 and eight of M2, with p-taps among them and a dummy at each end, between the start-up devices with the start capacitor on one side and the two pw2nd diodes in their deep n-well rings with the hold and kick capacitors on the other. The two comparators are mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them. The four timing capacitor units are placed a b b a along the bottom. A p-tap ring on vss surrounds the core.
+
+hko_rtim is 122.3 × 72.2 µm: one serpentine of 60 res_high_po strips at 1.41 µm with a dummy strip at each end, each tap dropping on metal2 onto the first switch of the tap tree below the string, and the trim inverters beside the tree. hko_latch is 17.5 × 13.2 µm: eleven pfet-over-nfet columns with the two reset drivers at the ends as mirror images.
+
+Every block and the macro pass Magic's full rules and KLayout's DRC deck with no violation and match their schematics in LVS. `make layout` writes the extractions that the benches simulate, with rs_int=0 on each pw2nd diode and the metal4 over metal3 area term of each MIM unit taken off, since the device model already holds that field. The pictures are made by `make layout-png`.
 
 ## Design notes
 
@@ -270,7 +274,7 @@ In run W the core passed Magic's full rules and KLayout's DRC deck with no viola
 
 **Jitter as an estimate.** ngspice has no periodic noise analysis and its devices are silent in transient, so no transient run can show jitter. The jitter figures are estimates from .noise at fixed operating points and are labelled as such wherever they appear.
 
-**hko_rtim and hko_latch stay schematic.** Only the analog core is drawn. The timing resistor and the latch are simulated from their schematics with estimated wire loads on the nets that leave the core (20 fF on rtop, 10 fF on rst_a, rst_b and core_en, 5 fF on set_a and set_b, 30 fF on enb). signoff therefore labels every row of the macro "met on the schematic", and the core's own osc_typical row (0.986 MHz at tt on the extracted core in run W) stays open while those two cells have no layout.
+**Start capacitor.** The start-up pull-down of the reference loop (an nfet from vbp to vss) has its gate on a node that a 0.2 pF capacitor from core_en lifts to about 0.7 of vdd on the enable edge, or with vdd while en is high. The node keeps that charge until the loop runs and vg turns on the nfet that discharges it, so the start-up draws no current while the loop runs (under 1 nA of leakage in `make margins`), where a static pull-up had drawn 0.7 to 2.1 µA.
 
 ## Unmet and open
 

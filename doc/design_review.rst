@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by hand calculation from the kit's model files. Each fault below was shown with a failing case, and the plan carries its fix. A second reading of the plan and the specification added cases 10 to 12, a reading after the first whole run added cases 13 to 17, and a reading of the whole run at commit fa07655, before the whole macro was drawn and the 32.768 kHz range added, gave cases 18 to 24. No limit was eased for any of them.
 
-The last column names the test or run that covers the fault, or says that it is still to come. "The whole run" is ``signoff run signoff/hokwakeosc.toml`` as ``make check`` runs it on a clean clone (last at commit fa07655), with the core extracted from its layout and hko_rtim and hko_latch as schematic. Parts still to come stand in signoff/pending.
+The last column names the test or run that covers the fault, or says that it is still to come. "The whole run" is ``signoff run signoff/hokwakeosc.toml`` as ``make check`` runs it on a clean clone (last at commit 9283c56), with every analog block extracted from its layout. Parts still to come stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -103,12 +103,12 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - hko_wake counted every clk_raw edge from core_en while the reference was still settling. The first periods were 124, 498 and 903 ns at ff_hot before settling near 1 µs, so only 5 of the eight counted cycles lay within 5% of the settled period (6 at tt, 7 at ss_cold).
      - A start from core_en counts three more edges (clock_ok on the twelfth), while a restart after an en-low pulse still counts nine, so its return time does not grow.
-     - The wake bench prints wake.clean_cycles (measure.clean_cycles, tests in tests/test_measure.py), held to at least 8 at every corner by the row wake_clean of signoff/hokwakeosc.toml. The RTL bench checks the twelfth edge after core_en and the ninth after a restart.
+     - The wake bench prints wake.clean_cycles (measure.clean_cycles, tests in tests/test_measure.py), held to at least 8 at every corner by the row wake_clean of signoff/hokwakeosc.toml: 9, 10 and 8 at tt, ss_cold and ff_hot in the whole run at commit 9283c56, with clock_ok at 10.68 µs at ss_cold against the design target of 11 µs. The RTL bench checks the twelfth edge after core_en and the ninth after a restart.
    * - 19
      - serious
      - The start-up pull-up xsp stayed on while the core ran and fed xsn, 1.40 µA at tt, 0.72 µA at ss_cold and 2.06 µA at ff_hot.
      - The static pull-up is gone. A 0.2 pF capacitor from core_en lifts su on the enable edge (or with vdd while en is high), and su keeps that charge until xsn pulls it down once vg is up.
-     - ``make margins`` prints the start-up branch's current at tt, ss_cold and ff_hot against a design target of 50 nA. ref_start at every corner in the whole run, and the start-up fault still caught there.
+     - ``make margins`` prints the start-up branch's current at tt, ss_cold and ff_hot against a design target of 50 nA: 0.64, 0.94 and 0.30 nA (README). ref_start at every corner in the whole run (1.43 to 1.70 µs), and the start-up fault still caught there at 7 µs. The active current at tt is 20.7 µA.
    * - 20
      - serious
      - The count holds only once busy is set, so a range change before busy lets core_lf follow at once and clock_ok rise after a mixed period. This concerns the 32.768 kHz range, which is not built yet.
@@ -128,7 +128,7 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - The low-frequency benches and four new analog configurations could take the whole run past its 30 minute aim, above all on two cores. The low-frequency part concerns the 32.768 kHz range, which is not built yet.
      - Every long transient measures only the edges that it needs, and the README gives each configuration's time in the whole run.
-     - The time of each configuration in the whole run on 8 cores (README), against 25 minutes for the whole.
+     - The time of each configuration in the whole run on 8 cores (README): 15.9 minutes for the whole at commit 9283c56, against 25 minutes.
    * - 24
      - serious
      - Magic's res_high_po generator draws only the widths 0.35, 0.69, 1.41, 2.85 and 5.73 µm, and every segment of hko_rtim was w = 1, so the timing resistor could not be drawn.

@@ -25,7 +25,8 @@ POINT_FOLDER = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>-?\d+(?:\.\d+)?)_vdd
 TABLE_HEADER = re.compile(r"^Index\s+freq_mhz\s*$")
 TABLE_RULE = re.compile(r"^-+\s*$")
 TABLE_ROW = re.compile(r"^(\d+)\s+(\S+)\s*$")
-EXTRACTED_CORE = re.compile(r"^\* hko_core, extracted\b")
+CELL_NOTE = re.compile(r"^\* (hko_\w+)(, extracted\b)?")
+BLOCKS = ("hko_core", "hko_rtim", "hko_latch")
 DESIGN_PATHS = ("cells/", "layout/", "scripts/gen_rtim.py")
 
 
@@ -209,28 +210,36 @@ def read_wake(folder):
                 (float(rises[0]), float(falls[0]), float(rises[1])))
 
 
+def _kind(extracted):
+    if all(extracted.get(block) for block in BLOCKS):
+        return "every block extracted"
+    return "extracted core" if extracted.get("hko_core") else "schematic core"
+
+
 def netlist_kind(cells):
-    """Whether the core in a bench's cells.spice is its extraction or its schematic."""
+    """Whether the blocks in a bench's cells.spice are their extractions or their schematics."""
     cells = Path(cells)
     if not cells.is_file():
         raise SimulationError(f"no {cells}")
-    comments = []
+    extracted = {}
     for line in cells.read_text(errors="replace").splitlines():
-        if not line.startswith("*"):
-            break
-        comments.append(line)
-    if not any(line.startswith("* hko_core") for line in comments):
-        raise SimulationError(f"{cells}: no hko_core named in its opening comments")
-    return "extracted core" if any(EXTRACTED_CORE.match(line) for line in comments) else "schematic core"
+        match = CELL_NOTE.match(line)
+        if match:
+            extracted[match[1]] = extracted.get(match[1], False) or bool(match[2])
+    if "hko_core" not in extracted:
+        raise SimulationError(f"{cells}: no hko_core named in its comments")
+    return _kind(extracted)
 
 
 def model_netlist_kind(note):
-    """Extracted or schematic core, from signoff's note of the cells it simulated from schematics."""
+    """Which blocks were extracted, from signoff's note of the netlists it simulated."""
+    if str(note) == "Configured netlists":
+        return _kind({block: True for block in BLOCKS})
     match = re.match(r"^Schematic of (.+)$", str(note))
     if not match:
         raise SimulationError(f"model records: netlist note not understood: {note!r}")
     cells = [cell.strip() for cell in match[1].split(",")]
-    return "schematic core" if "hko_core" in cells else "extracted core"
+    return _kind({block: block not in cells for block in BLOCKS})
 
 
 def run_commit(run):

@@ -210,6 +210,7 @@ def test_wake_without_waveform_fails(tmp_path):
 def test_netlist_kind():
     assert datasheet.netlist_kind(CASES / "datasheet_cells_extracted.spice") == "extracted core"
     assert datasheet.netlist_kind(CASES / "datasheet_cells_schematic.spice") == "schematic core"
+    assert datasheet.netlist_kind(CASES / "datasheet_cells_all_extracted.spice") == "every block extracted"
     with pytest.raises(SimulationError, match="no hko_core"):
         datasheet.netlist_kind(CASES / "datasheet_cells_unnamed.spice")
 
@@ -217,6 +218,10 @@ def test_netlist_kind():
 def test_model_netlist_kind():
     assert datasheet.model_netlist_kind("Schematic of hko_rtim, hko_latch") == "extracted core"
     assert datasheet.model_netlist_kind("Schematic of hko_core, hko_rtim, hko_latch") == "schematic core"
+    assert datasheet.model_netlist_kind("Configured netlists") == "every block extracted"
+    assert datasheet.model_netlist_kind("Schematic of hko_latch") == "extracted core"
+    with pytest.raises(SimulationError):
+        datasheet.model_netlist_kind("Configured netlist of hko_core")
     with pytest.raises(SimulationError):
         datasheet.model_netlist_kind("")
 

@@ -101,18 +101,18 @@ Every block of these runs is extracted: the core with its wiring, the latch driv
 
 ### Records
 
-`make model-records` (scripts/model_records.py) chooses each corner's code with the model at 1.8 V and 27 °C and then runs the block simulations at -40, -10, 27, 65 and 105 °C and 1.6, 1.8 and 1.95 V, on the extracted core of commit fa07655, and was not run again after the start-up and the timing resistor changed. The model's frequency after trim stays within 0.990 and 1.012 MHz at every corner. It picks the transistors' codes at tt (17) and ff_hot (3), and code 29 against their 28 at ss_cold, where the two codes lie either side of 1.000 MHz. Each term's share of the change from 1.8 V and 27 °C, with that term's parameters at the point and the others at the trim point, at tt:
+`make model-records` (scripts/model_records.py) chooses each corner's code with the model at 1.8 V and 27 °C and then runs the block simulations at -40, -10, 27, 65 and 105 °C and 1.6, 1.8 and 1.95 V, on the drawn blocks of commit 9283c56, the circuit of the whole run. The model's frequency after trim stays within 0.998 and 1.014 MHz at every corner. It picks the transistors' code at ff_hot (3), and one code higher at tt (17 against 16) and ss_cold (29 against 28), where the two codes lie either side of 1.000 MHz. Each term's share of the change from 1.8 V and 27 °C, with that term's parameters at the point and the others at the trim point, at tt:
 
 | Point | V_D and V_R | R | C/a | V_0 | V_os | comparator delay | latch delay | cross terms |
 |---|---|---|---|---|---|---|---|---|
-| 1.6 V, -40 °C | -3.22 | +2.71 | -0.38 | +0.32 | +0.01 | +0.80 | -0.03 | -0.15 |
-| 1.95 V, -40 °C | -2.78 | +2.76 | -0.13 | +0.10 | +0.01 | +0.72 | +0.02 | -0.09 |
-| 1.6 V, 105 °C | +6.52 | -4.23 | -0.06 | -0.20 | -0.03 | -1.59 | -0.03 | -0.42 |
-| 1.95 V, 105 °C | +7.03 | -4.17 | +0.24 | -0.44 | -0.03 | -2.05 | +0.01 | -0.57 |
+| 1.6 V, -40 °C | -3.21 | +2.67 | -0.38 | +0.32 | +0.01 | +0.79 | -0.05 | -0.15 |
+| 1.95 V, -40 °C | -2.77 | +2.72 | -0.13 | +0.10 | +0.01 | +0.74 | +0.03 | -0.09 |
+| 1.6 V, 105 °C | +6.49 | -4.17 | -0.07 | -0.21 | -0.03 | -1.64 | -0.04 | -0.42 |
+| 1.95 V, 105 °C | +7.00 | -4.11 | +0.24 | -0.44 | -0.03 | -2.02 | +0.02 | -0.57 |
 
-The shares at ss_cold and ff_hot are within 0.2% of these, except C/a at ff_hot, 1.6 V and 105 °C (-0.51%). K sets the reference's PTAT share against the resistor and the comparator delay, which together take 5.7 to 6.2% off at 105 °C.
+The shares at ss_cold and ff_hot are within 0.2% of these, except C/a at ff_hot, 1.6 V and 105 °C (-0.52%). K sets the reference's PTAT share against the resistor and the comparator delay, which together take 5.7 to 6.2% off at 105 °C.
 
-The same block runs on 30 mismatch samples at ss_cold and code 16 give a model sigma over mean of 1.743%, equal to the transistors' 1.743% in the same runs, and no sample's model is more than 0.45% from its transistors. The osc bench's 1.66% (row lowv_sigma) times other edges of a longer run. One term at a time, the charging mirror's copy ratio C/a gives 1.13% and the comparator delay, with its offset inside it, 1.05%, while the reference and the resistor give 0.07% each. Those two terms set the spread of the trim code.
+The same block runs on 30 mismatch samples at ss_cold and code 16 give a model sigma over mean of 1.587%, equal to the transistors' 1.587% in the same runs, and no sample's model is more than 0.43% from its transistors. The osc bench's 1.53% (row lowv_sigma) times other edges of a longer run. One term at a time, the charging mirror's copy ratio C/a gives 1.17% and the comparator delay, with its offset inside it, 0.95%, while the reference gives 0.09% and the resistor 0.05%. Those two terms set the spread of the trim code.
 
 ## Noise estimate
 
@@ -211,7 +211,7 @@ These sweeps run outside CI. `make trim-margin` ran on the drawn blocks of commi
 
 Every sample can be trimmed with at least 0.64 code to spare, so the design target of 0.5 code is met at all four corners. The three samples nearest each end stay within the clock row's 5% over supply and temperature, and all but one within the stretch limit of 2%: sample 30 at ff_hot, code 2, reads 2.11% at 1.95 V and -40 °C. The samples span about 30.7 codes at the passive crossings.
 
-R(16) was centred by the method used before the blocks were drawn. The same sweep at R(16) = 261.4 kΩ (commit ddee6dc, the core before its set and reset lanes were shielded) gave ideal codes of 0.61 to 4.41 at ss_passive_low and 27.51 to 31.23 at ff_passive_high, 1.11 and 0.27 code to spare. The codes are geometric, so a move of R(16) by 1.0195^-0.42 shifts every ideal code by -0.42 and splits the spare equally, which set 259.3 kΩ. The run above is at that value and reads 0.75 and 0.64. The earlier spread of 31.31 codes (commit fa07655) came down to about 30.7, because the resistor's body mismatch falls at 1.41 µm and the charging mirror's copy ratio and the comparator offset, 1.1% each in sigma, set the rest (make model-records at fa07655).
+R(16) was centred by the method used before the blocks were drawn. The same sweep at R(16) = 261.4 kΩ (commit ddee6dc, the core before its set and reset lanes were shielded) gave ideal codes of 0.61 to 4.41 at ss_passive_low and 27.51 to 31.23 at ff_passive_high, 1.11 and 0.27 code to spare. The codes are geometric, so a move of R(16) by 1.0195^-0.42 shifts every ideal code by -0.42 and splits the spare equally, which set 259.3 kΩ. The run above is at that value and reads 0.75 and 0.64. The earlier spread of 31.31 codes (commit fa07655) came down to about 30.7, because the resistor's body mismatch falls at 1.41 µm and the charging mirror's copy ratio (1.17%) and the comparator delay with its offset (0.95%) set the rest (make model-records, under Records).
 
 `make crossings` ran each block's shortest bench on the schematic at commit 7d75ee8 (the circuit of fa07655). It was not run again after the start-up and the timing resistor changed. The reference starts and loops within its rows, the oscillator starts with a duty cycle of 49.3 to 50.0% and within 0.5 to 2.0 MHz, and the comparator bench's delay stays under 15 ns at every crossing:
 

@@ -86,14 +86,15 @@ Every figure below is given at three corners, the specification's own (signoff/h
 
 ## Runs behind the figures
 
-Each figure in this datasheet names one of these runs. In every run but P the core is the extraction of its layout (build/layout/hko_core.extracted.spice), and hko_rtim and hko_latch are simulated from their schematics with estimated wire loads, at reltol 1e-4 with ngspice 45.
+Each figure in this datasheet names one of these runs. In every run but P and M each analog block is the extraction of its layout (the core from build/layout/hko_core.extracted.spice, hko_rtim and hko_latch from signoff's extraction), at reltol 1e-4 with ngspice 45.
 
 | Run | What was run | Data |
 |---|---|---|
-| W | whole run of `.ci/run` on a clean clone at commit fa07655: both signoff configurations, with the model, noise, logic and flow benches, the Python tests and `make rtl` | extracted core, model, estimate from .noise, RTL and routed logic |
-| R | `make model-records` (scripts/model_records.py) on the circuit of commit fa07655 | model, parameters from the extracted core |
-| T | `make trim-margin` on the circuit of commit fa07655, 30 mismatch samples at each of four crossings | extracted core |
-| P | `make npn` on the circuit of commit fa07655 | schematic |
+| W | whole run of `.ci/run` on a clean clone at commit 9283c56: the five signoff configurations, with the model, noise, logic and flow benches, the Python tests and `make rtl` | every block extracted, model, estimate from .noise, RTL and routed logic |
+| R | `make model-records` (scripts/model_records.py) on the circuit of commit 9283c56 | model, parameters from the extracted blocks |
+| T | `make trim-margin` on the circuit of commit 9283c56, 30 mismatch samples at each of four crossings | every block extracted |
+| M | `make margins` at commit 9283c56 | schematic |
+| P | `make npn` on the circuit of commit fa07655, before the start-up and the timing resistor changed | schematic |
 
 ## Electrical characteristics
 
@@ -101,55 +102,57 @@ Typ is the tt corner, and Min and Max are the least and greatest over the three 
 
 | Parameter | Condition | Min | Typ | Max | Unit | Specification's limit | Run |
 |---|---|---|---|---|---|---|---|
-| frequency, untrimmed | code 16 | 0.784 | 0.986 | 1.276 | MHz | 0.95 to 1.05 at tt, 0.5 to 2.0 at every corner | W, osc |
-| duty cycle | code 16 | 49.36 | 49.94 | 49.94 | % | 40 to 60 | W, osc |
-| active supply current | code 16 | 20.5 | 21.8 | 22.0 | µA | 40 at tt | W, osc |
-| frequency error after trim | worst of 1.6 and 1.95 V at -40, 27 and 105 °C, for each corner | 0.84 | 1.37 | 1.37 | % | 5, stretch 2 | W, clock |
+| frequency, untrimmed | code 16 | 0.785 | 0.991 | 1.286 | MHz | 0.95 to 1.05 at tt, 0.5 to 2.0 at every corner | W, osc |
+| duty cycle | code 16 | 49.40 | 49.92 | 49.92 | % | 40 to 60 | W, osc |
+| active supply current | code 16 | 20.1 | 20.7 | 20.7 | µA | 40 at tt | W, osc |
+| frequency error after trim | worst of 1.6 and 1.95 V at -40, 27 and 105 °C, for each corner | 1.00 | 1.18 | 1.72 | % | 5, stretch 2 | W, clock |
 | start-up of 30 mismatch samples | ss_cold, code 16 | 30 of 30 | | | | every sample | W, osc |
-| duty cycle of 30 mismatch samples | ss_cold, code 16 | 48.96 | | 51.22 | % | 40 to 60 | W, osc |
-| frequency sigma over mean, untrimmed | ss_cold, 30 samples | | | 1.66 | % | 4 | W, osc |
-| reference settling | after en and after a supply ramp | 1.53 | 1.53 | 1.79 | µs | 3 | W, ref |
+| duty cycle of 30 mismatch samples | ss_cold, code 16 | 48.95 | | 51.13 | % | 40 to 60 | W, osc |
+| frequency sigma over mean, untrimmed | ss_cold, 30 samples | | | 1.53 | % | 4 | W, osc |
+| reference settling | after en and after a supply ramp | 1.43 | 1.45 | 1.70 | µs | 3 | W, ref |
 | peak return ratio of the reference loop | | -22.4 | -19.8 | -16.6 | dB | -6 | W, ref |
-| clock_ok after en | trimmed code | 6.66 | 7.20 | 7.53 | µs | 12 | W, wake |
-| clock_ok after an en-low pulse of 50 ns | trimmed code, from the end of the pulse | 10.05 | 10.05 | 10.67 | µs | | W, wake |
+| clock_ok after en | trimmed code | 9.55 | 10.32 | 10.68 | µs | 12 | W, wake |
+| clean clk_raw periods before clock_ok | trimmed code, within 5 % of the settled period | 8 | 9 | 10 | | 8 | W, wake |
+| clock_ok after an en-low pulse of 50 ns | trimmed code, from the end of the pulse | 10.40 | 10.40 | 10.76 | µs | | W, wake |
 | narrowest clk_out pulse over the period | trimmed code | 0.499 | 0.499 | 0.500 | | 0.4 | W, wake |
 | power-down supply current | ff_hot, worst of codes 0, 16 and 31 | | | 4.86 | nA | 100 | W, sleep |
-| trim range above code 16 | tt | | 33.6 | | % | 20 | W, trim |
+| start-up branch current while running | trimmed code | 0.30 | 0.64 | 0.94 | nA | | M |
+| trim range above code 16 | tt | | 33.5 | | % | 20 | W, trim |
 | trim range below code 16 | tt | | 26.5 | | % | 20 | W, trim |
-| largest step between adjacent codes | tt | | 1.952 | | % | 2 | W, trim |
-| model against transistors | code 16 | 0.09 | 0.25 | 0.43 | % | 2 | W, model |
-| rms period jitter, estimate from .noise | code 16 | 0.0321 | 0.0432 | 0.0630 | % | 0.05, stretch | W, noise |
+| largest step between adjacent codes | tt | | 1.950 | | % | 2 | W, trim |
+| model against transistors | code 16 | 0.08 | 0.23 | 0.41 | % | 2 | W, model |
+| rms period jitter, estimate from .noise | code 16 | 0.0346 | 0.0493 | 0.0665 | % | 0.05, stretch | W, noise |
 
 The wake-up logic is held to limits of its own (run W):
 
 | Logic figure | Value | Specification's limit |
 |---|---|---|
-| self-checking bench failures, of 22815 checks | 0 | 0 |
+| self-checking bench failures, of 21367 checks | 0 | 0 |
 | outputs unknown after reset, in Icarus | 0 | 0 |
-| worst setup slack, slow and fast corners, 5 % derate | 16.49 ns (17.24 ns at the fast corner) | 0 ns or more |
-| worst hold slack, slow and fast corners, 5 % derate | 0.078 ns at the fast corner (0.249 ns at the slow) | 0 ns or more |
+| worst setup slack, slow and fast corners, 5 % derate | 16.63 ns (17.26 ns at the fast corner) | 0 ns or more |
+| worst hold slack, slow and fast corners, 5 % derate | 0.111 ns at the fast corner (0.448 ns at the slow) | 0 ns or more |
 | routing violations after detailed route | 0 | 0 |
-| standard cells after the flow | 79, with fill besides | |
+| standard cells after the flow | 85, with fill besides | |
 | die | 60 × 60 µm (3600 µm²) | |
 
 The flow is the stock OpenROAD flow of OpenROAD-flow-scripts for sky130hd, with ss_n40C_1v60 as the slow and ff_n40C_1v95 as the fast corner.
 
 ### Frequency after trim
 
-Each corner is trimmed at 1.8 V and 27 °C and then run at every supply and temperature point of the clock row (run W, clock bench, extracted core). Frequencies are in MHz with their error from 1.000 MHz.
+Each corner is trimmed at 1.8 V and 27 °C and then run at every supply and temperature point of the clock row (run W, clock bench, every block extracted). Frequencies are in MHz with their error from 1.000 MHz.
 
-| Point | tt, code 17 | ss_cold, code 28 | ff_hot, code 3 |
+| Point | tt, code 16 | ss_cold, code 28 | ff_hot, code 3 |
 |---|---|---|---|
-| 1.6 V, -40 °C | 1.0081 (+0.81 %) | 0.9902 (-0.98 %) | 1.0037 (+0.37 %) |
-| 1.95 V, -40 °C | 1.0137 (+1.37 %) | 0.9968 (-0.32 %) | 1.0084 (+0.84 %) |
-| 1.6 V, 27 °C | 1.0038 (+0.38 %) | 0.9887 (-1.13 %) | 0.9959 (-0.41 %) |
-| 1.95 V, 27 °C | 1.0065 (+0.65 %) | 0.9921 (-0.79 %) | 0.9979 (-0.21 %) |
-| 1.6 V, 105 °C | 1.0025 (+0.25 %) | 0.9908 (-0.92 %) | 0.9939 (-0.61 %) |
-| 1.95 V, 105 °C | 1.0033 (+0.33 %) | 0.9917 (-0.83 %) | 0.9977 (-0.23 %) |
+| 1.6 V, -40 °C | 0.9931 (-0.69 %) | 0.9912 (-0.88 %) | 1.0115 (+1.15 %) |
+| 1.95 V, -40 °C | 0.9994 (-0.06 %) | 0.9987 (-0.13 %) | 1.0172 (+1.72 %) |
+| 1.6 V, 27 °C | 0.9890 (-1.10 %) | 0.9900 (-1.00 %) | 1.0036 (+0.36 %) |
+| 1.95 V, 27 °C | 0.9928 (-0.72 %) | 0.9944 (-0.56 %) | 1.0068 (+0.68 %) |
+| 1.6 V, 105 °C | 0.9882 (-1.18 %) | 0.9925 (-0.75 %) | 1.0016 (+0.16 %) |
+| 1.95 V, 105 °C | 0.9902 (-0.98 %) | 0.9947 (-0.53 %) | 1.0063 (+0.63 %) |
 
-Most of each column is the half step that the trim leaves at 27 °C. The frequency moves by at most 1.04 % over temperature and 0.67 % over supply at any corner, so the stretch limit of ±2 % holds at all 18 points. With K = 3, before the comparator's extracted delay was accounted for, the frequency fell 3.7 to 4.7 % from -40 to 105 °C and the stretch limit was missed at 6 points (doc/failures.md).
+Most of each column is the half step that the trim leaves at 27 °C. The frequency moves by at most 1.09 % over temperature and 0.76 % over supply at any corner, so the stretch limit of ±2 % holds at all 18 points. With K = 3, before the comparator's extracted delay was accounted for, the frequency fell 3.7 to 4.7 % from -40 to 105 °C and the stretch limit was missed at 6 points (doc/failures.md).
 
-Figures 1 and 2 set the model (run R) beside the clock bench of run W. The model chose each corner's code with its own frequencies at 1.8 V and 27 °C, the same codes as the transistors except at ss_cold, where it chose code 29 against their 28, because it runs 0.43 % slow there and the two codes lie either side of 1.000 MHz. Over -40 to 105 °C and 1.6 to 1.95 V the model's frequency after trim stays within 0.990 and 1.012 MHz at every corner.
+Figures 1 and 2 set the model (run R) beside the clock bench of run W. The model chose each corner's code with its own frequencies at 1.8 V and 27 °C, the same code as the transistors at ff_hot, and one code higher at tt (17 against 16) and ss_cold (29 against 28), because it runs 0.23 and 0.41 % slow there and the two codes lie either side of 1.000 MHz. Over -40 to 105 °C and 1.6 to 1.95 V the model's frequency after trim stays within 0.998 and 1.014 MHz at every corner.
 
 ![Frequency over temperature after trim](datasheet_temperature.png)
 
@@ -159,7 +162,7 @@ Figure 1. Frequency after trim over temperature, model lines at 1.6, 1.8 and 1.9
 
 Figure 2. Frequency after trim over supply at -40, 27 and 105 °C, model (run R) and clock bench (run W).
 
-In the model, the change from 27 to 105 °C at 1.6 V is made up of +6.5 to +6.6 % from the reference (V_R over V_D), -4.2 to -4.3 % from the resistor, -1.4 to -1.6 % from the comparator delay and a few tenths from the rest, at each corner (run R). K sets the first of these against the other two.
+In the model, the change from 27 to 105 °C at 1.6 V is made up of +6.5 to +6.6 % from the reference (V_R over V_D), -4.1 to -4.2 % from the resistor, -1.5 to -1.6 % from the comparator delay and a few tenths from the rest, at each corner (run R). K sets the first of these against the other two.
 
 ### Model
 
@@ -167,21 +170,21 @@ hokwakeosc/model.py evaluates the half-period equation for each ramp. Its parame
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| V_D | 0.6022 | 0.7193 | 0.4291 | V |
-| V_R | 0.6865 | 0.7907 | 0.5271 | V |
-| R, code 16 | 261.96 | 286.64 | 236.39 | kΩ |
-| I | 2.621 | 2.758 | 2.230 | µA |
-| C/a, ramp a and b | 2.076, 2.073 | 2.338, 2.336 | 1.839, 1.836 | pF |
-| slope a·I/C, ramp a | 1.262 | 1.180 | 1.213 | V/µs |
+| V_D | 0.6025 | 0.7194 | 0.4296 | V |
+| V_R | 0.6869 | 0.7908 | 0.5277 | V |
+| R, code 16 | 259.87 | 285.30 | 233.70 | kΩ |
+| I | 2.643 | 2.772 | 2.258 | µA |
+| C/a, ramp a and b | 2.076, 2.072 | 2.338, 2.336 | 1.839, 1.836 | pF |
+| slope a·I/C, ramp a | 1.273 | 1.185 | 1.228 | V/µs |
 | V_0, ramp a and b | -3.4, -3.2 | -0.9, -0.8 | -8.0, -7.9 | mV |
-| V_os, ramp a and b | +0.06, +0.10 | -0.02, -0.00 | +0.35, +0.42 | mV |
-| comparator delay, ramp a and b | 28.7, 28.1 | 29.4, 28.8 | 32.5, 31.7 | ns |
-| latch delay, ramp a and b | 0.51, 0.52 | 0.80, 0.72 | 0.39, 0.43 | ns |
-| model frequency | 0.9837 | 0.7813 | 1.2726 | MHz |
-| transistor frequency | 0.9862 | 0.7847 | 1.2737 | MHz |
-| difference | 0.25 | 0.43 | 0.09 | % |
+| V_os, ramp a and b | +0.06, +0.11 | -0.02, +0.00 | +0.36, +0.43 | mV |
+| comparator delay, ramp a and b | 29.7, 28.9 | 30.7, 30.0 | 33.0, 32.1 | ns |
+| latch delay, ramp a and b | 0.87, 0.76 | 1.40, 1.09 | 0.66, 0.62 | ns |
+| model frequency | 0.9889 | 0.7827 | 1.2837 | MHz |
+| transistor frequency | 0.9912 | 0.7859 | 1.2847 | MHz |
+| difference | 0.23 | 0.41 | 0.08 | % |
 
-Over 30 mismatch samples at ss_cold and code 16, the model's frequency has a sigma over mean of 1.743 %, equal to the transistors' 1.743 % in the same runs, and no sample's model is more than 0.45 % from its transistors (run R). Taken one term at a time, the charging mirror's copy ratio (C/a) gives 1.13 % and the comparator delay, with the comparator's offset inside it, 1.05 %, while the reference, the resistor and the rest give under 0.1 % each. The comparator and latch delays take about 6 % of the period at tt. Every block deck instantiates the core, the resistor and the latch in the top cell's order, so that under mismatch each block sees the same draw as the whole oscillator.
+Over 30 mismatch samples at ss_cold and code 16, the model's frequency has a sigma over mean of 1.587 %, equal to the transistors' 1.587 % in the same runs, and no sample's model is more than 0.43 % from its transistors (run R). Taken one term at a time, the charging mirror's copy ratio (C/a) gives 1.17 % and the comparator delay, with the comparator's offset inside it, 0.95 %, while the reference, the resistor and the rest give under 0.1 % each. The comparator and latch delays take about 6 % of the period at tt. Every block deck instantiates the core, the resistor and the latch in the top cell's order, so that under mismatch each block sees the same draw as the whole oscillator.
 
 ### Jitter
 
@@ -189,68 +192,70 @@ The period jitter is an estimate from .noise, not a measurement (run W, noise be
 
 | Part (rms, at code 16) | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| comparator threshold | 336 | 304 | 399 | ps |
-| charging current | 278 | 273 | 284 | ps |
-| reset kT/C on the ramp capacitor | 50 | 45 | 62 | ps |
-| period jitter, estimate | 0.0432 | 0.0321 | 0.0630 | % |
+| comparator threshold | 329 | 301 | 392 | ps |
+| charging current | 371 | 320 | 333 | ps |
+| reset kT/C on the ramp capacitor | 50 | 44 | 61 | ps |
+| period jitter, estimate | 0.0493 | 0.0346 | 0.0665 | % |
+
+The charging-current part includes the coupling of the set and reset lines into vbp (0.51 fF), with the comparator held at its trip point for the whole half period, so it overstates that path.
 
 At every corner the timing resistor's noise in .noise matched 4kTR (ratio 1.0000), so the kit's res_high_po model is not silent in this analysis.
 
 ## Trim
 
-The trim code selects one of 32 taps of the timing resistor, R(k) = R(16) · 1.0195^(16 - k), so a higher code runs faster. R(16) is 261.4 kΩ of res_high_po at typical, centred on the trim spread of 30 mismatch samples at the passive crossings on the extracted core, so tt runs at 0.986 MHz at code 16 and trims to code 17. The code on t[4:0] is binary, code = 16·t4 + 8·t3 + 4·t2 + 2·t1 + t0, and must not change while core_en is high. A change while running is not guaranteed.
+The trim code selects one of 32 taps of the timing resistor, R(k) = R(16) · 1.0195^(16 - k), so a higher code runs faster. R(16) is 259.3 kΩ of res_high_po at typical (1.41 µm strips), centred on the trim spread of 30 mismatch samples at the passive crossings on the drawn blocks, so tt runs at 0.991 MHz at code 16. The code on t[4:0] is binary, code = 16·t4 + 8·t3 + 4·t2 + 2·t1 + t0, and must not change while core_en is high. A change while running is not guaranteed.
 
-The code is chosen once for each part, at 1.8 V and 27 °C, as the code whose clock frequency is nearest 1.000 MHz. The benches measure code 16, predict the code from the 1.95 % step with 3 % of the period taken as fixed delay, measure that code, and then step to its neighbours towards 1.000 MHz for as long as the frequency stays on the same side, at most four steps. The nearest measured code is kept, which leaves at most half a step (about 1 %) of error at 27 °C. The codes chosen in run W are 17 at tt, 28 at ss_cold and 3 at ff_hot.
+The code is chosen once for each part, at 1.8 V and 27 °C, as the code whose clock frequency is nearest 1.000 MHz. The benches measure code 16, predict the code from the 1.95 % step with 3 % of the period taken as fixed delay, measure that code, and then step to its neighbours towards 1.000 MHz for as long as the frequency stays on the same side, at most four steps. The nearest measured code is kept, which leaves at most half a step (about 1 %) of error at 27 °C. The codes chosen in run W are 16 at tt, 28 at ss_cold and 3 at ff_hot.
 
-Frequency of every code at tt, 1.8 V and 27 °C (run W, trim bench, extracted core):
+Frequency of every code at tt, 1.8 V and 27 °C (run W, trim bench, every block extracted):
 
 | Code | t[4:0] | MHz | Code | t[4:0] | MHz |
 |---|---|---|---|---|---|
-| 0 | 00000 | 0.7249 | 16 | 10000 | 0.9868 |
-| 1 | 00001 | 0.7390 | 17 | 10001 | 1.0060 |
-| 2 | 00010 | 0.7534 | 18 | 10010 | 1.0256 |
-| 3 | 00011 | 0.7680 | 19 | 10011 | 1.0456 |
-| 4 | 00100 | 0.7830 | 20 | 10100 | 1.0660 |
-| 5 | 00101 | 0.7982 | 21 | 10101 | 1.0868 |
-| 6 | 00110 | 0.8137 | 22 | 10110 | 1.1080 |
-| 7 | 00111 | 0.8296 | 23 | 10111 | 1.1296 |
-| 8 | 01000 | 0.8457 | 24 | 11000 | 1.1516 |
-| 9 | 01001 | 0.8622 | 25 | 11001 | 1.1741 |
-| 10 | 01010 | 0.8790 | 26 | 11010 | 1.1970 |
-| 11 | 01011 | 0.8961 | 27 | 11011 | 1.2203 |
-| 12 | 01100 | 0.9135 | 28 | 11100 | 1.2441 |
-| 13 | 01101 | 0.9313 | 29 | 11101 | 1.2684 |
-| 14 | 01110 | 0.9495 | 30 | 11110 | 1.2932 |
-| 15 | 01111 | 0.9679 | 31 | 11111 | 1.3184 |
+| 0 | 00000 | 0.7288 | 16 | 10000 | 0.9917 |
+| 1 | 00001 | 0.7430 | 17 | 10001 | 1.0110 |
+| 2 | 00010 | 0.7574 | 18 | 10010 | 1.0306 |
+| 3 | 00011 | 0.7721 | 19 | 10011 | 1.0507 |
+| 4 | 00100 | 0.7871 | 20 | 10100 | 1.0711 |
+| 5 | 00101 | 0.8024 | 21 | 10101 | 1.0920 |
+| 6 | 00110 | 0.8180 | 22 | 10110 | 1.1132 |
+| 7 | 00111 | 0.8339 | 23 | 10111 | 1.1349 |
+| 8 | 01000 | 0.8501 | 24 | 11000 | 1.1570 |
+| 9 | 01001 | 0.8666 | 25 | 11001 | 1.1795 |
+| 10 | 01010 | 0.8835 | 26 | 11010 | 1.2025 |
+| 11 | 01011 | 0.9006 | 27 | 11011 | 1.2259 |
+| 12 | 01100 | 0.9182 | 28 | 11100 | 1.2498 |
+| 13 | 01101 | 0.9360 | 29 | 11101 | 1.2741 |
+| 14 | 01110 | 0.9542 | 30 | 11110 | 1.2990 |
+| 15 | 01111 | 0.9728 | 31 | 11111 | 1.3243 |
 
-The trim bench times rising edges 3 to 6 of a run cut short for each code and reads 0.9868 MHz at code 16, where the osc bench, timing edges 4 to 9, reads 0.9862 MHz.
+The trim bench times rising edges 3 to 6 of a run cut short for each code and reads 0.9917 MHz at code 16, where the osc bench, timing edges 4 to 9, reads 0.9912 MHz. At ss_cold and ff_hot the trim bench, run once at each (`signoff sim`, every block extracted, the circuit of run W), reads a range of +33.7 and -26.6 % with a largest step of 1.954 %, and +32.3 and -25.5 % with 1.896 %.
 
 ![Frequency against trim code](datasheet_trim.png)
 
-Figure 3. Frequency against trim code at tt, and the step between adjacent codes against the specification's 2 % (run W, trim bench, extracted core).
+Figure 3. Frequency against trim code at tt, and the step between adjacent codes against the specification's 2 % (run W, trim bench, every block extracted).
 
-A part is trimmable while its ideal code, the fractional code that gives 1.000 MHz at 1.8 V and 27 °C, lies within -0.5 to 31.5. Over 30 mismatch samples at each of four crossings (run T) every sample is trimmable, and the three nearest each end meet the clock row within 1.73 %, with these spare codes at the near end of the range:
+A part is trimmable while its ideal code, the fractional code that gives 1.000 MHz at 1.8 V and 27 °C, lies within -0.5 to 31.5. Over 30 mismatch samples at each of four crossings (run T) every sample is trimmable with at least 0.64 code to spare, and the three nearest each end meet the clock row within 2.11 % (all but one within 1.74 %), with these spare codes at the near end of the range:
 
 | Corner | Codes chosen | Ideal codes | Spare codes |
 |---|---|---|---|
-| ss_cold | 26 to 30 | 26.21 to 30.17 | 1.33 |
-| ff_hot | 1 to 5 | 0.81 to 4.92 | 1.31 |
-| ss, res and cap low | 0 to 4 | -0.15 to 3.99 | 0.35 |
-| ff, res and cap high | 27 to 31 | 27.22 to 31.16 | 0.34 |
+| ss_cold | 27 to 30 | 26.52 to 30.22 | 1.28 |
+| ff_hot | 1 to 5 | 0.81 to 4.63 | 1.31 |
+| ss, res and cap low | 0 to 4 | 0.25 to 4.04 | 0.75 |
+| ff, res and cap high | 27 to 31 | 27.13 to 30.86 | 0.64 |
 
 ## Power-down and wake-up
 
 While en is low the core is off. core_en is low, every branch of the core is switched off by a standard-Vt header or footer, both ramps are held in reset and the latch is forced, so clk_raw is low. The macro then draws 4.86 nA at ff_hot (run W, sleep bench).
 
-When en rises, core_en rises with it, the kick capacitor and the start capacitor start the reference, and the ramps leave reset at once, so the first half period overlaps the reference's settling. The start capacitor lifts the gate of the start-up pull-down, which then holds its charge until the loop runs, so the start-up draws no current afterwards. The reference settles over the first three clk_raw periods, so hko_wake counts rising edges of clk_raw and raises clock_ok at the twelfth rising edge after core_en rose, after eight clean cycles. clk_raw itself is not fit for use before then: while the reference settles its first pulses are short, 52 ns high and then 173 ns low at tt in run W (Figure 4), and only clk_out, which stays low until clock_ok, may clock the system. The clock gate is a latch that is transparent only while clk_raw is low, so clk_out starts with the next whole high phase of clk_raw. clock_ok came 7.20 µs after en at tt and 7.53 µs at ss_cold (run W), against the specification's 12 µs and a design target of 11 µs.
+When en rises, core_en rises with it, the kick capacitor and the start capacitor start the reference, and the ramps leave reset at once, so the first half period overlaps the reference's settling. The start capacitor lifts the gate of the start-up pull-down, which then holds its charge until the loop runs, so the start-up draws no current afterwards. The reference settles over the first three clk_raw periods, so hko_wake counts rising edges of clk_raw and raises clock_ok at the twelfth rising edge after core_en rose, after eight clean cycles. clk_raw itself is not fit for use before then: while the reference settles its first pulses are short, 56 ns high and then 184 ns low at tt in run W (Figure 4), and only clk_out, which stays low until clock_ok, may clock the system. The clock gate is a latch that is transparent only while clk_raw is low, so clk_out starts with the next whole high phase of clk_raw. clock_ok came 10.32 µs after en at tt and 10.68 µs at ss_cold (run W), against the specification's 12 µs and a design target of 11 µs, and the eight periods before it were within 5 % of the settled period at every corner.
 
-When en falls while the clock runs, clock_ok falls at the next rising edge of clk_raw, the gate closes in the low phase that follows, and the last clk_out pulse is whole. At the second rising edge after the fall busy clears, and core_en then follows en. If en is still low the core powers down. If en has returned, core_en stays high, the core keeps running and the count of eight starts again, so clock_ok returns after eight full cycles (10.05 µs after a 50 ns en-low pulse at tt in run W). en is synchronised on clk_raw by two flops, and the logic's asynchronous reset acts only while core_en is low, so an en pulse cannot glitch core_en or release the logic out of step with clk_raw. The RTL bench checks this with en-low pulses of 10 ns to 3 µs at 64 phases of clk_raw, both while running and while counting.
+When en falls while the clock runs, clock_ok falls at the next rising edge of clk_raw, the gate closes in the low phase that follows, and the last clk_out pulse is whole. At the second rising edge after the fall busy clears, and core_en then follows en. If en is still low the core powers down. If en has returned, core_en stays high, the core keeps running and the count of eight starts again, so clock_ok returns after eight full cycles (10.40 µs after a 50 ns en-low pulse at tt in run W). en is synchronised on clk_raw by two flops, and the logic's asynchronous reset acts only while core_en is low, so an en pulse cannot glitch core_en or release the logic out of step with clk_raw. The RTL bench checks this with en-low pulses of 10 ns to 3 µs at 64 phases of clk_raw, both while running and while counting.
 
 rst_n low clears every flop and the gate latch and holds core_en low whatever en is. The system must hold rst_n low while vdd ramps.
 
 ![Wake-up waveform](datasheet_wake.png)
 
-Figure 4. Wake-up at tt with a 50 ns en-low pulse at 16 µs (run W, wake bench with hko_wake in d_cosim, extracted core). The dotted lines mark clock_ok rising after en and after en returns.
+Figure 4. Wake-up at tt with a 50 ns en-low pulse at 16 µs (run W, wake bench with hko_wake in d_cosim, every block extracted). The dotted lines mark clock_ok rising after en and after en returns.
 
 ## Layout
 
@@ -278,9 +283,8 @@ Every block and the macro pass Magic's full rules and KLayout's DRC deck with no
 
 ## Unmet and open
 
-- The stretch jitter estimate of 0.05 % rms is missed at ff_hot with 0.0630 %, and met at tt (0.0432 %) and ss_cold (0.0321 %) (run W). V_D falls to 0.43 V when hot, so the same threshold noise is a larger share of a smaller swing. The comparator's fold devices carry most of its noise, and no change to them has been tried. The estimate is made at code 16 only, where ff_hot runs at 1.27 MHz, and not at the trimmed code.
-- The design target of 0.5 spare code at each end of the trim range is missed at the passive crossings, 0.35 and 0.34 code (run T). The samples span 31.31 codes, so the centring of R(16) already splits the spare equally, and a smaller mismatch sigma in the charging mirror and the comparator is the remaining means.
-- hko_core's osc_typical row stays open while hko_rtim and hko_latch have no layout.
+- The stretch jitter estimate of 0.05 % rms is missed at ff_hot with 0.0665 %, and met at tt (0.0493 %) and ss_cold (0.0346 %) (run W). V_D falls to 0.43 V when hot, so the same threshold noise is a larger share of a smaller swing. The comparator's fold devices carry most of its threshold noise, and no change to them has been tried. The estimate is made at code 16 only, where ff_hot runs at 1.29 MHz, and not at the trimmed code.
+- The 32.768 kHz range is not built yet.
 
 ## Plots
 

@@ -1,4 +1,4 @@
-.subckt hko_comp vdd vss enb vbp inp inn out
+.subckt hko_comp vdd vss enb hfb vbp inp inn out
 
 * local enable
 xen_p en enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -7,22 +7,25 @@ xen_n en enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.12
 * minimum width, its edge only paces the enable
 
 * tail source
-xtail_switch tail_supply enb vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
-* w/l=25 drops a few mV at 4 uA and blocks the lvt leakage in power-down
+xtail_switch tail_supply enb vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* w/l=15 drops a few mV at 2 uA and blocks the lvt leakage in power-down
+xtail_switch_hf tail_supply_hf hfb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* turns two units of five off in the 32.768 khz range, where the ramp is 30 times slower
 xtail1 tail vbp tail_supply vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xtail2 tail vbp tail_supply vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xtail3 tail vbp tail_supply vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xtail4 tail vbp tail_supply vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xtail5 tail vbp tail_supply vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xtail4 tail vbp tail_supply_hf vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xtail5 tail vbp tail_supply_hf vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * five units of the mirror input's own size, about 3.1 uA
 * At l=1 the tail current rose 11% from 1.6 to 1.95 V and the comparator got faster at the high
 * supply, which raised the frequency.
 
 * input pair
-xinput_p fold_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=16.5 l=1 nf=1 ad=4.785 as=4.785 pd=33.58 ps=33.58
-xinput_n fold_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=16.5 l=1 nf=1 ad=4.785 as=4.785 pd=33.58 ps=33.58
-* l=1 raises the common source, so the pair keeps over 0.1 V of saturation margin at ff 105 C
-* and the lowest trim code. The area stays 16.5 um2, about 4 mV offset sigma.
+xinput_p fold_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=8.25 l=2 nf=1 ad=2.3925 as=2.3925 pd=17.08 ps=17.08
+xinput_n fold_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=8.25 l=2 nf=1 ad=2.3925 as=2.3925 pd=17.08 ps=17.08
+* w/l=4 raises the common source, so the pair keeps its saturation margin at ff 105 c and the
+* lowest code also in the 32.768 khz range, where vd is about 90 mv lower. The area stays
+* 16.5 um2, about 4 mv offset sigma.
 
 * folded mirrors
 xfold_p_diode fold_p fold_p vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

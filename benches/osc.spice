@@ -2,11 +2,12 @@ hokwakeosc oscillator at the reset code
 
 .include ../cells/hokwakeosc.spice
 .include oscillator.spice
-.param t_on=1u t_stop=18u code=16
+.param t_on=1u t_stop=18u code=16 code_lf=16
 
 * enable edge through the driver's resistance
 ven en_drive 0 pwl(0 0 {t_on} 0 {t_on+2n} {vdd})
 ren en_drive core_en 1k
+vlf core_lf 0 0
 
 .save v(vdd) v(clk_raw) i(vsupply) v(xosc.vd) v(xosc.rtop)
 .tran 2n {t_stop}

@@ -4,8 +4,8 @@ hokwakeosc reference start-up and loop gain
 
 * the core with its loads: timing resistor at code 16, both ramps held in reset
 .subckt ref_loaded vdd vss core_en vbp vbpm vd rtop
-xcore vdd vss core_en enb rtop vdd vdd set_a set_b vd vg vbp vbpm vcas ramp_a ramp_b hko_core
-xrtim vdd vss rtop vss vss vss vss vdd hko_rtim
+xcore vdd vss core_en vss enb rtop vdd vdd set_a set_b vd vg vbp vbpm vcas ramp_a ramp_b hko_core
+xrtim vdd vss rtop vss vss vss vss vss vdd vss vss vss vss vdd hko_rtim
 cset_a set_a vss 20f
 cset_b set_b vss 20f
 cw_rtop rtop vss 20f

@@ -8,7 +8,7 @@ hokwakeosc sleep current of each cell, schematic only
 ven en 0 0
 ren en core_en 1k
 vsupply vdd 0 {vdd}
-xosc vdd 0 core_en 0 0 0 0 vdd clk_raw hokwakeosc
+xosc vdd 0 core_en 0 0 0 0 0 vdd 0 0 0 0 vdd clk_raw hokwakeosc
 cclk clk_raw 0 20f
 
 .save i(vsupply)

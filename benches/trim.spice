@@ -2,10 +2,11 @@ hokwakeosc trim range, all 32 codes
 
 .include ../cells/hokwakeosc.spice
 .include oscillator.spice
-.param t_on=0.5u code=0
+.param t_on=0.5u code=0 code_lf=16
 
 ven en_drive 0 pwl(0 0 {t_on} 0 {t_on+2n} {vdd})
 ren en_drive core_en 1k
+vlf core_lf 0 0
 
 .save v(vdd) v(clk_raw)
 

@@ -7,13 +7,14 @@ xen_n en enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.12
 * minimum width, its edge only paces the enable
 
 * tail source
-xtail_switch tail_supply enb vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-* w/l=15 drops a few mV at 2 uA and blocks the lvt leakage in power-down
-xtail_switch_hf tail_supply_hf hfb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* turns two units of five off in the 32.768 khz range, where the ramp is 30 times slower
+xtail_switch tail_supply enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xtail_switch_hf tail_supply_hf hfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* the two switches keep w/l=5 a unit, a few mV at 0.7 uA, and block the lvt leakage in power-down
+* One unit of five runs in the 32.768 khz range, where it copies the one mirror input unit on
+* and so carries the whole reference current.
 xtail1 tail vbp tail_supply vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xtail2 tail vbp tail_supply vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xtail3 tail vbp tail_supply vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xtail2 tail vbp tail_supply_hf vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xtail3 tail vbp tail_supply_hf vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xtail4 tail vbp tail_supply_hf vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xtail5 tail vbp tail_supply_hf vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * five units of the mirror input's own size, about 3.1 uA

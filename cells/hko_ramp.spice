@@ -1,25 +1,40 @@
-.subckt hko_ramp vdd vss enb hfb vbp vcas rst_a rst_b ramp_a ramp_b
+.subckt hko_ramp vdd vss enb hf hfb lfenb vbp vcas rst_a rst_b ramp_a ramp_b
 
 * ramp a source
-* The 32.768 khz range runs one unit of four (a = 1/4) by turning off the header of the other
-* three, so their gates stay on vbp and no switch lies in the current path. Gate switches would
-* leave lvt units at v_gs = 0, which leak about as much as the ramp current at ff 105 c.
-xhead_a src_a enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ the reference branches' header density, so all drop alike
-xhead_a_hf src_a_hf hfb vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* the four units run in the 1 mhz range only
+xhead_a src_a hfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same header as the reference branches, so both drop alike
 xsrc_a1 cas_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ four mirror units, one for one with the resistor branch
-xsrc_a2 cas_a vbp src_a_hf vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xsrc_a3 cas_a vbp src_a_hf vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xsrc_a4 cas_a vbp src_a_hf vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcas_a ramp_a vcas cas_a vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ eight times the replica cascode in hko_ref
+xsrc_a2 cas_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xsrc_a3 cas_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xsrc_a4 cas_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* The 32.768 khz source is a quarter of one mirror unit's w/l at twice its area, so that with
+* one mirror input unit on (a = 1/4) it runs at four times the current density of the big
+* units. At that density the mirror input keeps over 3 u_t of v_sd at ff 105 c.
+xhead_a_lf src_a_lf lfenb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrc_a_lf cas_a vbp src_a_lf vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xcas_a1 ramp_a vcas cas_a vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ both halves, eight times the replica cascode in hko_ref
+xcas_a2 ramp_a vcash cas_a vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ramp b source
-xhead_b src_b enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xhead_b_hf src_b_hf hfb vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xhead_b src_b hfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsrc_b1 cas_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xsrc_b2 cas_b vbp src_b_hf vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xsrc_b3 cas_b vbp src_b_hf vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xsrc_b4 cas_b vbp src_b_hf vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcas_b ramp_b vcas cas_b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsrc_b2 cas_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xsrc_b3 cas_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xsrc_b4 cas_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xhead_b_lf src_b_lf lfenb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrc_b_lf cas_b vbp src_b_lf vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xcas_b1 ramp_b vcas cas_b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcas_b2 ramp_b vcash cas_b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* cascode halves
+* In the 32.768 khz range the mirror runs so deep in weak inversion that the diode-connected
+* input has under 4 u_t of v_sd at ff 105 c, and a source unit at a larger v_sd copies about
+* 25% more. One cascode half is turned off there, so the cascode runs at the replica's density
+* and holds each source at the mirror input's own v_sd. A leaking off half still passes its
+* current from cas to the ramp, so it costs no accuracy.
+xch_n vcas hf vcash vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch_p vcas hfb vcash vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch_u vcash hf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reset switches
 xrst_a ramp_a rst_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm, so the shunted 2.5 uA leaves a few mV at the ramp start

@@ -1,4 +1,4 @@
-.subckt hko_ref vdd vss core_en core_lf enb hfb vbp vbpm vcas vd vg rtop
+.subckt hko_ref vdd vss core_en core_lf enb hf hfb lfenb vbp vbpm vcas vd vg rtop
 
 * enable inverter
 xie_p enb core_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -13,14 +13,22 @@ xhf_n1 hfb core_en hf_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=
 xhf_n2 hf_mid lfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhi_p hf hfb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhi_n hf hfb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* lfenb low only while running in the 32.768 khz range
+xle_p1 lfenb core_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xle_p2 lfenb core_lf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xle_n1 lfenb core_en lf_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xle_n2 lf_mid core_lf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * resistor branch, pmos diode-connected over m2 and the timing resistor
-xh2 s2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The 32.768 khz range keeps one unit of each mirror on, so that the mirror runs at four times
+* the current density it would have with all four and stays out of deep weak inversion.
+xh2 s2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xh2_hf s2_hf hfb vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * w/l 100 at l=2 keeps v_sg near 0.7 v at ss cold with low clm
 xp2a vbp vbp s2 vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xp2b vbp vbp s2 vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xp2c vbp vbp s2 vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xp2d vbp vbp s2 vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xp2b vbp vbp s2_hf vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xp2c vbp vbp s2_hf vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xp2d vbp vbp s2_hf vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * k = 8 units, whose ptat share of v_r offsets the resistor tempco and the comparator delay's
 * rise with temperature. At k = 3 the extracted oscillator fell 3.7 to 4.7% from -40 to 105 C.
 * m1 and m2 at l=4, because the drain of m2 follows vdd through vbp and at l=2 its
@@ -29,8 +37,9 @@ xm2a vbp vg rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=
 xm2b vbp vg rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2c vbp vg rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2d vbp vg rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* In the 32.768 khz range four m2 units are turned off at their gates, so that no switch
-* lies in series with the pair and k = 4 nulls that range's drift with its smaller delay share.
+* In the 32.768 khz range four m2 units are turned off at their gates, so that no switch lies
+* in series with the pair. With k = 2, 3 and 4 that range's schematic ran 4.3, 3.7 and 3.3% fast
+* at -40 c against 27 c and -1.4, +0.1 and +1.1% at 105 c, so k = 4 keeps the worst end lowest.
 xm2e vbp vgh rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2f vbp vgh rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2g vbp vgh rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -41,11 +50,12 @@ xgh_p vg hfb vgh vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4
 xgh_d vgh hfb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * diode branch, m1 diode-connected over the diode
-xh1 s1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xh1 s1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xh1_hf s1_hf hfb vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xp1a vg vbpm s1 vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-xp1b vg vbpm s1 vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-xp1c vg vbpm s1 vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-xp1d vg vbpm s1 vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xp1b vg vbpm s1_hf vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xp1c vg vbpm s1_hf vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xp1d vg vbpm s1_hf vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 * the w/l of xp2 at twice its length, so that the current moves less as v_sd (vdd - vg)
 * follows the supply
 * one unit of the pair

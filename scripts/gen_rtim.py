@@ -5,7 +5,7 @@ import argparse
 import pathlib
 
 R16 = 259.3e3
-R16_LF = 2.0e6
+R16_LF = 2.33e6
 RATIO = 1.0195
 CODES = 32
 
@@ -15,7 +15,7 @@ CODES = 32
 WIDTH = 1.41
 DEVICE = "sky130_fd_pr__res_high_po_1p41"
 
-# The low-frequency string is 7.7 times longer, so it takes 0.69 um at a quarter of the
+# The low-frequency string is nine times longer, so it takes 0.69 um at a quarter of the
 # strip area. Its body mismatch doubles, still far under the mirror's share.
 WIDTH_LF = 0.69
 DEVICE_LF = "sky130_fd_pr__res_high_po_0p69"

@@ -1,0 +1,46 @@
+hokwakeosc oscillator in the 32.768 khz range at the reset code
+
+.include ../cells/hokwakeosc.spice
+.include oscillator.spice
+.param t_on=1u t_stop=300u code=16 code_lf=16
+
+* enable edge through the driver's resistance, range pin high from the start
+ven en_drive 0 pwl(0 0 {t_on} 0 {t_on+2n} {vdd})
+ren en_drive core_en 1k
+vlf lf_drive 0 {vdd}
+rlf lf_drive core_lf 1k
+
+.save v(vdd) v(clk_raw) i(vsupply) v(xosc.vd) v(xosc.rtop)
+.tran 20n {t_stop}
+
+.control
+run
+let vdd_level = v(vdd)[0]
+let half = vdd_level / 2
+
+* started when clk_raw has six rail-to-rail rising edges
+let high = v(clk_raw) gt half
+let last = length(time) - 1
+let edges = (high[1,last] - high[0,last - 1]) gt 0.5
+let rises = mean(edges) * length(edges)
+meas tran clk_min min v(clk_raw) from=20e-6
+meas tran clk_max max v(clk_raw) from=20e-6
+let swing = (clk_max - clk_min) / vdd_level
+let started = (rises ge 6) * (swing gt 0.9)
+print started rises swing
+
+if started
+  meas tran t_rise2 when v(clk_raw)=$&half rise=2
+  meas tran t_rise6 when v(clk_raw)=$&half rise=6
+  meas tran t_fall2 when v(clk_raw)=$&half fall=1 td=$&t_rise2
+  meas tran idd avg i(vsupply) from=$&t_rise2 to=$&t_rise6
+  meas tran v_d avg v(xosc.vd) from=$&t_rise2 to=$&t_rise6
+  meas tran v_r avg v(xosc.rtop) from=$&t_rise2 to=$&t_rise6
+  let period = (t_rise6 - t_rise2) / 4
+  let freq_khz = 1e-3 / period
+  let duty_pct = 100 * (t_fall2 - t_rise2) / period
+  let idd_ua = -1e6 * idd
+  print freq_khz duty_pct idd_ua v_d v_r
+end
+.endc
+.end

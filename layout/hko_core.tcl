@@ -13,7 +13,10 @@ set size(mirror_long) {w 50 l 4}
 # ramp cascodes, drawn as half units of the schematic's w=40
 set size(cascode_half) {w 20 l 2}
 set size(header)      {w 10 l 0.5}
+set size(source_header)    {w 2.5 l 0.5}
+set size(source_header_hf) {w 7.5 l 0.5}
 set size(bias_header) {w 2 l 0.5}
+set size(pass_p)      {w 2 l 0.5}
 set size(replica)     {w 25 l 2}
 set size(replica_cas) {w 10 l 2}
 set size(bias_nmos)   {w 16 l 4}
@@ -34,11 +37,12 @@ set size(cap_start)   {w 10 l 10}
 # comparator (hko_comp), used twice
 set size(c_en_p)      {w 0.42 l 0.5}
 set size(c_en_n)      {w 0.42 l 0.5}
-set size(c_tail_sw)   {w 12.5 l 0.5}
+set size(c_tail_sw)   {w 7.5 l 0.5}
+set size(c_tail_sw_hf) {w 5 l 0.5}
 # tail, the five w=50 units of the schematic drawn as twenty of a quarter width
 set size(c_tail)      {w 12.5 l 2}
-# input pair, each side drawn as two halves of the schematic's w=16.5
-set size(c_input)     {w 8.25 l 1}
+# input pair, each side drawn as two halves of the schematic's w=8.25
+set size(c_input)     {w 4.125 l 2}
 set size(c_fold)      {w 6 l 0.7}
 set size(c_foot)      {w 10 l 0.5}
 set size(c_mirror)    {w 4 l 0.5}
@@ -101,7 +105,7 @@ proc mirror {items} {
 # comparator rows, side a as written, side b mirrored about the vertical axis
 proc comp_net {side net} {
     switch -- $net {
-        vdd - vss - enb - vbp - vd {return $net}
+        vdd - vss - enb - hfb - vbp - vd {return $net}
         inp {return ramp_$side}
         out {return set_$side}
         default {return ${side}_$net}
@@ -146,13 +150,17 @@ set comp_nmos [list \
 # the fold devices; the small devices keep to the top of the row, so their drains reach
 # the channel above on short stubs
 # the pair sits in its own n-well on the common source, ABBA between dummies
+# two units of each five run from the switch that the 32.768 khz range turns off
+set tail_hf_places {2 4}
 set comp_pmos [list [tap n vdd]]
 for {set unit 1} {$unit <= 20} {incr unit} {
-    lappend comp_pmos [mos pl c_tail tail vbp tail_supply]
+    set supply [expr {($unit - 1) % 5 + 1 in $tail_hf_places ? "tail_supply_hf" : "tail_supply"}]
+    lappend comp_pmos [mos pl c_tail tail vbp $supply]
     if {$unit % 5 == 0} {lappend comp_pmos [tap n vdd]}
 }
 lappend comp_pmos \
     [mos p c_tail_sw tail_supply enb vdd] \
+    [mos p c_tail_sw_hf tail_supply_hf hfb vdd] \
     [mos p c_en_p en enb vdd "" top] \
     [mos p c_park mirror en vdd right top] \
     [mos p c_mirror mirror mirror vdd right top] \
@@ -179,9 +187,13 @@ set mirror_items [list [tap n vdd] [mos pl mirror vdd vdd vdd]]
 # each xp1 is two l=4 units side by side, which keeps the 50 um width of xp2 and the
 # sources, the centroid of every group on the axis and each half of the row symmetric
 # an n-tap after every fifth unit keeps each p-diffusion within 15 um of a tap (LU.3)
+# the unit of each ramp that runs in both ranges is the one nearest the axis on the left,
+# so the two stay side by side; the other three of each turn off with hfb
+set both_ranges {6 7}
 set unit 0
 foreach group {1 2 2 3 4 4 3 2 2 1 1 2 2 3 4 4 3 2 2 1} {
     lassign $mirror_group($group) drain gate source
+    if {$group in {3 4} && [expr {$unit + 1}] ni $both_ranges} {set source ${source}_hf}
     set unit_size [expr {$group == 2 ? "mirror_long" : "mirror"}]
     lappend mirror_items [mos pl $unit_size $drain $gate $source]
     if {[incr unit] % 5 == 0 && $unit < 20} {lappend mirror_items [tap n vdd]}
@@ -215,12 +227,48 @@ lappend rows [concat \
     [comp_items a $comp_pmos] [ramp_items a] [list [tap n vdd]] \
     [ramp_items b] [comp_items b $comp_pmos]]
 # the gap sets each comparator's nmos under its own pair and small pmos devices
-lappend rows [concat [comp_items a $comp_nmos] [list [gap 36]] [comp_items b $comp_nmos]]
+lappend rows [concat [comp_items a $comp_nmos] [list [gap 44]] [comp_items b $comp_nmos]]
+
+# m2 halves in row order, eight each side of m1; the halves in switched_halves take their
+# gate from vgh, which the 32.768 khz range pulls to vss. The list must stay symmetric about
+# m1, so that both gate groups keep their centroid on the axis.
+set switched_halves {0 1 6 7 8 9 14 15}
+foreach index $switched_halves {
+    if {15 - $index ni $switched_halves} {error "switched m2 halves are not symmetric about m1"}
+}
+proc m2_halves {first last} {
+    global switched_halves
+    set items {}
+    for {set index $first} {$index <= $last} {incr index} {
+        set gate [expr {$index in $switched_halves ? "vgh" : "vg"}]
+        if {($index % 2 == 0) == ($index < 8)} {
+            lappend items [mos nl pair_half vbp $gate rtop]
+        } else {
+            lappend items [mos nl pair_half rtop $gate vbp]
+        }
+    }
+    return $items
+}
 
 # the m1:m2 row, m2 x8 m1 x2 m2 x8 in half units, has a shorted dummy at each end and taps
 # among the units, which keeps every n-diffusion within 15 um of a p-tap (LU.2); the deep
 # n-well of the diodes keeps 7.5 um from every other device
 lappend rows [list \
+    [tap n vdd] \
+    [mos p clamp lfb core_lf vdd] \
+    [mos p clamp hfb core_en vdd] \
+    [mos p clamp hfb lfb vdd right] \
+    [mos p clamp hf hfb vdd right] \
+    [mos p pass_p vg hfb vgh right] \
+    [tap n vdd] \
+    [gap 1] \
+    [tap p vss] \
+    [mos n small_n lfb core_lf vss] \
+    [mos n clamp hfb core_en hf_mid] \
+    [mos n clamp hf_mid lfb vss right] \
+    [mos n small_n hf hfb vss right] \
+    [mos n clamp vg hf vgh right] \
+    [mos n small_n vgh hfb vss left] \
     [tap p vss] \
     [mos n small_n enb core_en vss] \
     [mos n clamp vg enb vss] \
@@ -235,27 +283,15 @@ lappend rows [list \
     [mos n bias_nmos vcas vbn vss] \
     [tap p vss] \
     [mos nl pair_half vss vss vss] \
-    [mos nl pair_half vbp vg rtop] \
-    [mos nl pair_half rtop vg vbp] \
-    [mos nl pair_half vbp vg rtop] \
-    [mos nl pair_half rtop vg vbp] \
+    {*}[m2_halves 0 3] \
     [tap p vss] \
-    [mos nl pair_half vbp vg rtop] \
-    [mos nl pair_half rtop vg vbp] \
-    [mos nl pair_half vbp vg rtop] \
-    [mos nl pair_half rtop vg vbp] \
+    {*}[m2_halves 4 7] \
     [mos nl pair_half vg vg vd] \
     [tap p vss] \
     [mos nl pair_half vd vg vg] \
-    [mos nl pair_half rtop vg vbp] \
-    [mos nl pair_half vbp vg rtop] \
-    [mos nl pair_half rtop vg vbp] \
-    [mos nl pair_half vbp vg rtop] \
+    {*}[m2_halves 8 11] \
     [tap p vss] \
-    [mos nl pair_half rtop vg vbp] \
-    [mos nl pair_half vbp vg rtop] \
-    [mos nl pair_half rtop vg vbp] \
-    [mos nl pair_half vbp vg rtop] \
+    {*}[m2_halves 12 15] \
     [mos nl pair_half vss vss vss] \
     [tap p vss] \
     [gap 8] \
@@ -278,8 +314,10 @@ lappend rows [concat [list \
     [tap n vdd] \
     [mos p header s2 enb vdd] \
     [mos p header s1 enb vdd] \
-    [mos p header src_a enb vdd] \
-    [mos p header src_b enb vdd]] \
+    [mos p source_header src_a enb vdd] \
+    [mos p source_header_hf src_a_hf hfb vdd] \
+    [mos p source_header src_b enb vdd] \
+    [mos p source_header_hf src_b_hf hfb vdd]] \
     $mirror_items]
 
 # item sizes, then x positions with every row centred on the axis
@@ -560,6 +598,36 @@ proc riser_free {x y1 y2 clearance} {
     return 1
 }
 
+# the latch's nets, the enables and the supplies leave on metal5 lanes to the bottom edge,
+# clear of the capacitors and the ramps, listed from the capacitors outwards
+set lane_pitch 3.4
+set switching_lanes {rst_a set_a rst_b set_b}
+set lane_base [expr {$row_width(0) / 2 + $quiet_clearance + 0.8}]
+set ring_bottom -4
+set bottom_exits {
+    left  {{rst_a {1 lo}} {set_a {1 lo}} {vss {1 lo}} {vdd {1 lo}} {core_en {2 hi}} {core_lf {2 hi}}}
+    right {{rst_b {1 lo}} {set_b {1 lo}} {enb {0 hi}}}
+}
+set lanes {}
+dict for {side exits} $bottom_exits {
+    set sign [expr {$side eq "left" ? -1 : 1}]
+    set lane 0
+    foreach exit $exits {
+        lassign $exit net half
+        set x [expr {$sign * ($lane_base + $lane * $lane_pitch)}]
+        incr lane
+        set ty [dict get $track_y $half $net]
+        if {![riser_free $x $ty $ty 0]} {error "the lane of $net meets metal4 at y = $ty"}
+        lappend lanes [list $net $half $x $ty]
+    }
+}
+# the risers are placed after the lanes and keep clear of their drops and shields
+foreach lane $lanes {
+    lassign $lane net half x ty
+    lappend occupied [list $x $ty $ty 0]
+    if {$net in $switching_lanes} {lappend occupied [list $x $ring_bottom $ty 0.9]}
+}
+
 set risers [lsort [dict keys $net_halves]]
 set risers [concat $quiet_risers [lmap net $risers {expr {$net in $quiet_risers ? [continue] : $net}}]]
 foreach net $risers {
@@ -582,7 +650,6 @@ foreach net $risers {
 }
 set ring_left [expr {$left_edge - 4}]
 set ring_right [expr {$right_edge + 4}]
-set ring_bottom -4
 set ring_top [expr {$top_y + 2}]
 
 # devices, with one n-well over each p-type group between gaps
@@ -758,44 +825,26 @@ foreach exit $side_exits {
     }
 }
 
-# the latch's nets, core_en and the supplies leave on metal5 lanes to the bottom edge,
-# clear of the capacitors and the ramps; each lane drops onto its track, which is
-# carried out to it on metal3, and the lanes are listed from the capacitors outwards
-set lane_pitch 3.4
-set switching_lanes {rst_a set_a rst_b set_b}
-set lane_base [expr {$row_width(0) / 2 + $quiet_clearance + 0.8}]
-set bottom_exits {
-    left  {{rst_a {1 lo}} {set_a {1 lo}} {vss {1 lo}} {vdd {1 lo}} {core_en {2 hi}}}
-    right {{rst_b {1 lo}} {set_b {1 lo}} {enb {0 hi}}}
-}
-dict for {side exits} $bottom_exits {
-    set sign [expr {$side eq "left" ? -1 : 1}]
-    set lane 0
-    foreach exit $exits {
-        lassign $exit net half
-        set x [expr {$sign * ($lane_base + $lane * $lane_pitch)}]
-        incr lane
-        set ty [dict get $track_y $half $net]
-        if {![riser_free $x $ty $ty 0]} {error "the lane of $net meets metal4 at y = $ty"}
-        lassign $span([list $half $net]) x1 x2
-        rect m3 [expr {min($x, $x1) - 0.3}] [expr {$ty - 0.2}] [expr {max($x, $x2) + 0.3}] [expr {$ty + 0.2}]
-        via3 $x $ty
-        via4 $x $ty
-        rect m5 [expr {$x - 0.8}] $ring_bottom [expr {$x + 0.8}] [expr {$ty + 0.71}]
-        lappend exit_labels [list $net metal5 [expr {$x - 0.8}] $ring_bottom [expr {$x + 0.8}] [expr {$ring_bottom + 0.4}]]
-        # a switching lane passes over the bias tracks of the comparator rows, and a
-        # fraction of a femtofarad into vbp kicks the charging current at every edge, so a
-        # metal4 strip on vss runs under it up to its own drop
-        if {$net in $switching_lanes} {
-            set top [expr {$ty - 1.2}]
-            rect m4 [expr {$x - 1.5}] [expr {$ring_bottom + 0.1}] [expr {$x + 1.5}] $top
-            set tie_y [expr {$ring_bottom + 0.5}]
-            via1 $x $tie_y
-            via2 $x $tie_y
-            via3 $x $tie_y
-            rect m2 [expr {$x - 0.4}] [expr {$tie_y - 0.4}] [expr {$x + 0.4}] [expr {$tie_y + 0.4}]
-            rect m3 [expr {$x - 0.4}] [expr {$tie_y - 0.4}] [expr {$x + 0.4}] [expr {$tie_y + 0.4}]
-        }
+# lanes, each dropping onto its own track, which is carried out to it on metal3
+foreach lane $lanes {
+    lassign $lane net half x ty
+    lassign $span([list $half $net]) x1 x2
+    rect m3 [expr {min($x, $x1) - 0.3}] [expr {$ty - 0.2}] [expr {max($x, $x2) + 0.3}] [expr {$ty + 0.2}]
+    via3 $x $ty
+    via4 $x $ty
+    rect m5 [expr {$x - 0.8}] $ring_bottom [expr {$x + 0.8}] [expr {$ty + 0.71}]
+    lappend exit_labels [list $net metal5 [expr {$x - 0.8}] $ring_bottom [expr {$x + 0.8}] [expr {$ring_bottom + 0.4}]]
+    # a switching lane passes over the bias tracks of the comparator rows, and a
+    # fraction of a femtofarad into vbp kicks the charging current at every edge, so a
+    # metal4 strip on vss runs under it up to its own drop
+    if {$net in $switching_lanes} {
+        rect m4 [expr {$x - 1.5}] [expr {$ring_bottom + 0.1}] [expr {$x + 1.5}] [expr {$ty - 1.2}]
+        set tie_y [expr {$ring_bottom + 0.5}]
+        via1 $x $tie_y
+        via2 $x $tie_y
+        via3 $x $tie_y
+        rect m2 [expr {$x - 0.4}] [expr {$tie_y - 0.4}] [expr {$x + 0.4}] [expr {$tie_y + 0.4}]
+        rect m3 [expr {$x - 0.4}] [expr {$tie_y - 0.4}] [expr {$x + 0.4}] [expr {$tie_y + 0.4}]
     }
 }
 
@@ -806,7 +855,7 @@ tap_paint p $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 1}]
 tap_paint p $ring_left [expr {$ring_top - 1}] $ring_right $ring_top
 
 # port labels on metal in the top cell
-set ports {vdd vss core_en enb rtop rst_a rst_b set_a set_b vd vg vbp vbpm vcas ramp_a ramp_b}
+set ports {vdd vss core_en core_lf enb rtop rst_a rst_b set_a set_b vd vg vbp vbpm vcas ramp_a ramp_b}
 set port_index 0
 foreach net $ports {
     lassign $label_at($net) layer x y

@@ -150,7 +150,8 @@ set comp_nmos [list \
 # the fold devices; the small devices keep to the top of the row, so their drains reach
 # the channel above on short stubs
 # the pair sits in its own n-well on the common source, ABBA between dummies
-# two units of each five run from the switch that the 32.768 khz range turns off
+# the second and fourth unit of every five run from the switch on hfb, so the units that
+# the 32.768 khz range turns off are spread alike in both comparators
 set tail_hf_places {2 4}
 set comp_pmos [list [tap n vdd]]
 for {set unit 1} {$unit <= 20} {incr unit} {
@@ -193,7 +194,7 @@ set both_ranges {6 7}
 set unit 0
 foreach group {1 2 2 3 4 4 3 2 2 1 1 2 2 3 4 4 3 2 2 1} {
     lassign $mirror_group($group) drain gate source
-    if {$group in {3 4} && [expr {$unit + 1}] ni $both_ranges} {set source ${source}_hf}
+    if {$group in {3 4} && $unit + 1 ni $both_ranges} {set source ${source}_hf}
     set unit_size [expr {$group == 2 ? "mirror_long" : "mirror"}]
     lappend mirror_items [mos pl $unit_size $drain $gate $source]
     if {[incr unit] % 5 == 0 && $unit < 20} {lappend mirror_items [tap n vdd]}
@@ -253,6 +254,9 @@ proc m2_halves {first last} {
 # the m1:m2 row, m2 x8 m1 x2 m2 x8 in half units, has a shorted dummy at each end and taps
 # among the units, which keeps every n-diffusion within 15 um of a p-tap (LU.2); the deep
 # n-well of the diodes keeps 7.5 um from every other device
+# the range gates lead the row, their pmos in an n-well of their own. Where a gate drives
+# another, its source or vgh leaves below the row, which lifts the gate contact to the
+# channel above, so lfb, hfb and hf keep to one track there and vgh joins the m2 gates.
 lappend rows [list \
     [tap n vdd] \
     [mos p clamp lfb core_lf vdd] \

@@ -25,8 +25,8 @@ ESTIMATE_NOTE = (
 # timing resistor at code 16, and the latch as the comparators' load with its reset outputs
 # left open, so that the bench drives rst_a and rst_b
 CORE = """\
-xcore vdd 0 core_en enb rtop rst_a rst_b set_a set_b vd vg vbp vbp vcas ramp_a ramp_b hko_core
-xrtim vdd 0 rtop 0 0 0 0 vdd hko_rtim
+xcore vdd 0 core_en 0 enb rtop rst_a rst_b set_a set_b vd vg vbp vbp vcas ramp_a ramp_b hko_core
+xrtim vdd 0 rtop 0 0 0 0 0 vdd 0 0 0 0 0 hko_rtim
 xlatch vdd 0 core_en enb set_a set_b rst_a_open rst_b_open clk_raw hko_latch
 cclk clk_raw 0 20f
 """

@@ -70,8 +70,8 @@ def ramp_deck(header, netlist, vdd, code):
     release_a, release_b, stop = release_times(code)
     span = window(code)
     return f"""{_head("hokwakeosc core with its ramps held and released in turn", header, netlist, vdd, code)}
-xcore vdd 0 core_en enb rtop_core rst_a rst_b set_a set_b vd vg vbp vbp vcas ramp_a ramp_b hko_core
-xrtim vdd 0 rtop t0 t1 t2 t3 t4 hko_rtim
+xcore vdd 0 core_en 0 enb rtop_core rst_a rst_b set_a set_b vd vg vbp vbp vcas ramp_a ramp_b hko_core
+xrtim vdd 0 rtop 0 t0 t1 t2 t3 t4 0 0 0 0 0 hko_rtim
 vbranch rtop_core rtop 0
 
 * the latch loads the comparators, its outputs drive nothing
@@ -106,8 +106,8 @@ def _set_pulses(vdd, starts):
 def latch_deck(header, netlist, vdd, code):
     """Latch driving the core's reset switches, set from sources with real edges."""
     return f"""{_head("hokwakeosc latch set to release", header, netlist, vdd, code)}
-xcore vdd 0 core_en enb rtop rst_a rst_b free_a free_b vd vg vbp vbp vcas ramp_a ramp_b hko_core
-xrtim vdd 0 rtop t0 t1 t2 t3 t4 hko_rtim
+xcore vdd 0 core_en 0 enb rtop rst_a rst_b free_a free_b vd vg vbp vbp vcas ramp_a ramp_b hko_core
+xrtim vdd 0 rtop 0 t0 t1 t2 t3 t4 0 0 0 0 0 hko_rtim
 xlatch vdd 0 core_en enb set_a set_b rst_a rst_b clk_raw hko_latch
 cclk clk_raw 0 20f
 
@@ -127,8 +127,8 @@ def resistor_deck(header, netlist, vdd, code, v_r):
     """Trim resistor alone at the code, held at V_R."""
     return f"""{_head("hokwakeosc trim resistor at its code", header, netlist, vdd, code)}
 * the core and the latch stay in power-down and take their places in the draw
-xcore vdd 0 0 free_enb 0 vdd vdd free_a free_b free_vd free_vg free_vbp free_vbp free_vcas 0 0 hko_core
-xrtim vdd 0 rtop t0 t1 t2 t3 t4 hko_rtim
+xcore vdd 0 0 0 free_enb 0 vdd vdd free_a free_b free_vd free_vg free_vbp free_vbp free_vcas 0 0 hko_core
+xrtim vdd 0 rtop 0 t0 t1 t2 t3 t4 0 0 0 0 0 hko_rtim
 xlatch vdd 0 0 free_enb free_a free_b free_rst_a free_rst_b free_clock hko_latch
 vr rtop 0 {v_r:.9g}
 .end

@@ -109,7 +109,7 @@ def worst(values):
     return float(np.max(np.abs(values)))
 
 
-def clock_frequency(t, v, vdd):
+def clock_frequency(t, v, vdd, skip=SKIP, periods=PERIODS):
     """Frequency of clk_raw from its rising edges after start-up.
 
     Raises SimulationError when clk_raw does not swing rail to rail, has too few edges
@@ -118,7 +118,7 @@ def clock_frequency(t, v, vdd):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     try:
-        rises = rises_after_skip(t, v, vdd / 2, SKIP, PERIODS)
+        rises = rises_after_skip(t, v, vdd / 2, skip, periods)
     except ValueError as error:
         raise SimulationError(f"clk_raw does not run: {error}") from None
 

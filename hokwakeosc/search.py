@@ -49,33 +49,35 @@ def prepare(bench):
     return path
 
 
-def run_code(session, folder, code, vdd, label):
-    """Run the loaded oscillator at code and return the clk_raw frequency."""
+def run_code(session, folder, code, vdd, label, span=stimulus.FAST):
+    """Run the loaded oscillator at code of the range and return the clk_raw frequency."""
     data = folder / f"{label}_{code}.dat"
     data.unlink(missing_ok=True)
-    session.step(*stimulus.trim_commands(code, vdd), "tran 2n 14u", f"wrdata {data.name} v(clk_raw)")
+    session.step(*stimulus.trim_commands(code, vdd, span), f"tran {span.step} {span.span:g}",
+                 f"wrdata {data.name} v(clk_raw)")
     t, columns = read_wrdata(data, ["clk_raw"])
     try:
-        return measure.clock_frequency(t, columns["clk_raw"], vdd)
+        return measure.clock_frequency(t, columns["clk_raw"], vdd, span.skip, span.periods)
     except SimulationError as error:
         raise SimulationError(f"code {code} at {vdd:g} V: {error}") from None
 
 
-def search(session, bench, log):
-    """Load the oscillator at the search point and return the code nearest 1.000 MHz."""
-    code, _ = search_measured(session, bench, log)
+def search(session, bench, log, span=stimulus.FAST):
+    """Load the oscillator at the search point and return the code nearest the range's target."""
+    code, _ = search_measured(session, bench, log, span)
     return code
 
 
-def search_measured(session, bench, log):
+def search_measured(session, bench, log, span=stimulus.FAST):
     """As search, and return (code, frequencies) with every code that it measured."""
     header = prepare(bench)
     deck = bench.folder / "search.cir"
-    deck.write_text(stimulus.oscillator_deck(header, bench.netlist, SEARCH_VDD))
+    deck.write_text(stimulus.oscillator_deck(header, bench.netlist, SEARCH_VDD, span))
     session.step("set numdgt=12", f"source {deck.name}")
 
-    code, measured = find_code(lambda code: run_code(session, bench.folder, code, SEARCH_VDD, "search"))
+    code, measured = find_code(
+        lambda code: run_code(session, bench.folder, code, SEARCH_VDD, "search", span), span.target)
     for each, freq in sorted(measured.items()):
-        log.write(f"search code {each}: {freq / 1e6:.5f} MHz\n")
+        log.write(f"search code {each}: {freq / 1e3:.4f} kHz\n")
     log.write(f"chosen code {code}\n")
     return code, measured

@@ -43,7 +43,7 @@ xreset inp reset 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4
 vvd vd_drive 0 {vd}
 rvd vd_drive inn 13k
 
-xcomp vdd 0 enb vbp inp inn out hko_comp
+xcomp vdd 0 enb enb vbp inp inn out hko_comp
 
 * output load, 20 fF and one latch input
 cout out 0 20f

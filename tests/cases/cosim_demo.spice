@@ -12,6 +12,7 @@ vrst_n rst_n_drive 0 pwl(0 0 {t_reset} 0 {t_reset+1n} {vdd})
 rrst_n rst_n_drive rst_n 1k
 ven en_drive 0 pwl(0 0 {t_on} 0 {t_on+1n} {vdd} {t_off} {vdd} {t_off+1n} 0)
 ren en_drive en 1k
+vlf lf 0 0
 
 * raw clock
 * The source runs whether or not core_en is high. The logic is held in reset while core_en is low.
@@ -19,10 +20,11 @@ vclk clk_drive 0 pulse(0 {vdd} {t_on+t_start} 100p 100p {0.5u-100p} 1u)
 rclk clk_drive clk_raw 1k
 cclk clk_raw 0 5f
 
-xwake vdd 0 rst_n en clk_raw core_en clk_out clock_ok hko_wake_cosim
+xwake vdd 0 rst_n en lf clk_raw core_en core_lf clk_out clock_ok hko_wake_cosim
 
 * loads
 ccore_en core_en 0 5f
+ccore_lf core_lf 0 5f
 cclk_out clk_out 0 5f
 cclock_ok clock_ok 0 5f
 

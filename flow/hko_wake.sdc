@@ -12,6 +12,11 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
 }
 
+# latches that borrow
+# A change of lf seen at a falling edge closes the gate and moves core_lf in the same low phase,
+# so the paths into the gate and moved latches start on the edge that opens them. OpenSTA reports
+# them as time borrowed with zero slack and charges the borrow to the paths leaving each latch.
+
 # derates
 set_timing_derate -early 0.95 -cell_delay
 set_timing_derate -late 1.05 -cell_delay
@@ -38,20 +43,30 @@ set_disable_timing -from RESET_B -to Q $busy_flop
 # is false from busy.
 set_false_path -hold -from $busy_flop -fall_to [get_clocks clk_raw]
 
+# range at the last start
+# start_lf is a latch open while the core is stopped, when clk_raw does not run and every register
+# that reads it is held clear, so its paths into the clk_raw registers are false.
+set start_latch [get_cells {start_lf$*}]
+if {[llength $start_latch] != 1} {
+    error "no single latch for start_lf"
+}
+set_false_path -from $start_latch
+
 # asynchronous inputs
 # rst_n and en reach the registers only through asynchronous clears. rst_n is released with the
 # oscillator stopped, and en is released into the first stage of the synchroniser, so neither has
 # a recovery or removal check against clk_raw. Their paths keep a 20 ns bound instead, which also
-# covers core_en, the enable of the analog core.
-set async_inputs [get_ports {rst_n en}]
+# covers core_en, the enable of the analog core. lf is sampled by one flop on each edge of clk_raw
+# and passes to core_lf while the core is stopped, so it takes the same bound.
+set async_inputs [get_ports {rst_n en lf}]
 set_max_delay 20 -from $async_inputs
 set_false_path -hold -from $async_inputs
 
 # outputs
 # clock_ok is sampled in the clk_out domain, with a fifth of the period left outside. core_en
-# has no clock, so busy's path to it gets the same bound as the inputs. clk_out is the gated
-# clock itself and has no output delay.
+# and core_lf have no clock, so their paths get the same bound as the inputs. clk_out is the
+# gated clock itself and has no output delay.
 set outside [at_mean_arrival clk_raw]
 set_output_delay {*}$outside 200 [get_ports clock_ok]
-set_max_delay 20 -to [get_ports core_en]
-set_false_path -hold -to [get_ports core_en]
+set_max_delay 20 -to [get_ports {core_en core_lf}]
+set_false_path -hold -to [get_ports {core_en core_lf}]

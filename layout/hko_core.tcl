@@ -10,11 +10,13 @@ file mkdir $out_dir
 set size(mirror)      {w 50 l 2}
 # xp1, each w=100 l=4 drawn as two units of the row's width
 set size(mirror_long) {w 50 l 4}
+set size(source_lf)   {w 25 l 4}
 # ramp cascodes, drawn as half units of the schematic's w=40
 set size(cascode_half) {w 20 l 2}
 set size(header)      {w 10 l 0.5}
-set size(source_header)    {w 2.5 l 0.5}
-set size(source_header_hf) {w 7.5 l 0.5}
+set size(branch_header)    {w 2.5 l 0.5}
+set size(branch_header_hf) {w 7.5 l 0.5}
+set size(source_header_lf) {w 1 l 0.5}
 set size(bias_header) {w 2 l 0.5}
 set size(pass_p)      {w 2 l 0.5}
 set size(replica)     {w 25 l 2}
@@ -37,8 +39,8 @@ set size(cap_start)   {w 10 l 10}
 # comparator (hko_comp), used twice
 set size(c_en_p)      {w 0.42 l 0.5}
 set size(c_en_n)      {w 0.42 l 0.5}
-set size(c_tail_sw)   {w 7.5 l 0.5}
-set size(c_tail_sw_hf) {w 5 l 0.5}
+set size(c_tail_sw)   {w 2.5 l 0.5}
+set size(c_tail_sw_hf) {w 10 l 0.5}
 # tail, the five w=50 units of the schematic drawn as twenty of a quarter width
 set size(c_tail)      {w 12.5 l 2}
 # input pair, each side drawn as two halves of the schematic's w=8.25
@@ -150,12 +152,12 @@ set comp_nmos [list \
 # the fold devices; the small devices keep to the top of the row, so their drains reach
 # the channel above on short stubs
 # the pair sits in its own n-well on the common source, ABBA between dummies
-# the second and fourth unit of every five run from the switch on hfb, so the units that
-# the 32.768 khz range turns off are spread alike in both comparators
-set tail_hf_places {2 4}
+# the middle unit of every five runs in both ranges and the rest from the switch on hfb,
+# so the four that stay on are spread alike in both comparators
+set tail_both_places {3}
 set comp_pmos [list [tap n vdd]]
 for {set unit 1} {$unit <= 20} {incr unit} {
-    set supply [expr {($unit - 1) % 5 + 1 in $tail_hf_places ? "tail_supply_hf" : "tail_supply"}]
+    set supply [expr {($unit - 1) % 5 + 1 in $tail_both_places ? "tail_supply" : "tail_supply_hf"}]
     lappend comp_pmos [mos pl c_tail tail vbp $supply]
     if {$unit % 5 == 0} {lappend comp_pmos [tap n vdd]}
 }
@@ -188,16 +190,24 @@ set mirror_items [list [tap n vdd] [mos pl mirror vdd vdd vdd]]
 # each xp1 is two l=4 units side by side, which keeps the 50 um width of xp2 and the
 # sources, the centroid of every group on the axis and each half of the row symmetric
 # an n-tap after every fifth unit keeps each p-diffusion within 15 um of a tap (LU.3)
-# the unit of each ramp that runs in both ranges is the one nearest the axis on the left,
-# so the two stay side by side; the other three of each turn off with hfb
-set both_ranges {6 7}
+# The 32.768 khz range keeps the xp2 unit left of the axis and the xp1 halves at 9 and 12,
+# so xp1 keeps its centroid on the axis. Each ramp's own source for that range stands
+# beside that xp2 unit, a left of the centre tap and b right of it.
+set both_ranges {9 10 12}
 set unit 0
 foreach group {1 2 2 3 4 4 3 2 2 1 1 2 2 3 4 4 3 2 2 1} {
     lassign $mirror_group($group) drain gate source
-    if {$group in {3 4} && $unit + 1 ni $both_ranges} {set source ${source}_hf}
+    incr unit
+    if {$group in {1 2} && $unit ni $both_ranges} {set source ${source}_hf}
     set unit_size [expr {$group == 2 ? "mirror_long" : "mirror"}]
+    if {$unit == 11} {
+        lappend mirror_items [mos pl source_lf cas_b vbp src_b_lf]
+    }
     lappend mirror_items [mos pl $unit_size $drain $gate $source]
-    if {[incr unit] % 5 == 0 && $unit < 20} {lappend mirror_items [tap n vdd]}
+    if {$unit == 10} {
+        lappend mirror_items [mos pl source_lf cas_a vbp src_a_lf]
+    }
+    if {$unit % 5 == 0 && $unit < 20} {lappend mirror_items [tap n vdd]}
 }
 lappend mirror_items [mos pl mirror vdd vdd vdd] [tap n vdd]
 
@@ -210,7 +220,7 @@ proc ramp_items {side} {
         [mos n reset ramp_$side rst_$side vss both] \
         [gap 1] \
         [mos pl cascode_half ramp_$side vcas cas_$side left] \
-        [mos pl cascode_half cas_$side vcas ramp_$side right]]
+        [mos pl cascode_half cas_$side vcash ramp_$side right]]
     if {$side eq "b"} {set items [mirror $items]}
     return $items
 }
@@ -262,17 +272,24 @@ lappend rows [list \
     [mos p clamp lfb core_lf vdd] \
     [mos p clamp hfb core_en vdd] \
     [mos p clamp hfb lfb vdd right] \
+    [mos p clamp lfenb core_en vdd] \
+    [mos p clamp lfenb core_lf vdd] \
     [mos p clamp hf hfb vdd right] \
     [mos p pass_p vg hfb vgh right] \
+    [mos p clamp vcas hfb vcash right] \
+    [mos p small_n vcash hf vdd left] \
     [tap n vdd] \
     [gap 1] \
     [tap p vss] \
     [mos n small_n lfb core_lf vss] \
     [mos n clamp hfb core_en hf_mid] \
     [mos n clamp hf_mid lfb vss right] \
+    [mos n clamp lfenb core_en lf_mid] \
+    [mos n clamp lf_mid core_lf vss] \
     [mos n small_n hf hfb vss right] \
     [mos n clamp vg hf vgh right] \
     [mos n small_n vgh hfb vss left] \
+    [mos n clamp vcas hf vcash right] \
     [tap p vss] \
     [mos n small_n enb core_en vss] \
     [mos n clamp vg enb vss] \
@@ -316,12 +333,14 @@ lappend rows [concat [list \
     [mos pl replica replica replica bias_supply] \
     [mos pl replica_cas vcas vcas replica] \
     [tap n vdd] \
-    [mos p header s2 enb vdd] \
-    [mos p header s1 enb vdd] \
-    [mos p source_header src_a enb vdd] \
-    [mos p source_header_hf src_a_hf hfb vdd] \
-    [mos p source_header src_b enb vdd] \
-    [mos p source_header_hf src_b_hf hfb vdd]] \
+    [mos p branch_header s2 enb vdd] \
+    [mos p branch_header_hf s2_hf hfb vdd] \
+    [mos p branch_header s1 enb vdd] \
+    [mos p branch_header_hf s1_hf hfb vdd] \
+    [mos p header src_a hfb vdd] \
+    [mos p header src_b hfb vdd] \
+    [mos p source_header_lf src_a_lf lfenb vdd] \
+    [mos p source_header_lf src_b_lf lfenb vdd]] \
     $mirror_items]
 
 # item sizes, then x positions with every row centred on the axis
@@ -506,13 +525,14 @@ for {set r 0} {$r < $row_count} {incr r} {
         }
     }
     # a comparator net on both halves takes one track between them, which keeps its
-    # stubs apart from those of every other net
+    # stubs apart from those of every other net; so does lfenb, which runs from the
+    # range gates to the headers right above them
     set lower {}
     set shared {}
     set upper {}
     foreach entry $order {
         lassign $entry net half
-        if {[regexp {^[ab]_} $net] && [dict exists $stub_count "$r lo $net"] && [dict exists $stub_count "$r hi $net"]} {
+        if {([regexp {^[ab]_} $net] || $net eq "lfenb") && [dict exists $stub_count "$r lo $net"] && [dict exists $stub_count "$r hi $net"]} {
             if {[string match *lo $half]} {lappend shared [list $net both]}
         } elseif {[string match *lo $half]} {
             lappend lower $entry
@@ -520,9 +540,9 @@ for {set r 0} {$r < $row_count} {incr r} {
             lappend upper $entry
         }
     }
-    set side_a [lmap entry $shared {expr {[string match a_* [lindex $entry 0]] ? [lindex $entry 0] : [continue]}}]
-    set side_a [shared_order $r {} $side_a]
-    if {$side_a eq {} && $shared ne {}} {error "no order for the shared tracks of channel $r"}
+    set candidates [lmap entry $shared {expr {[string match a_* [lindex $entry 0]] ? [lindex $entry 0] : [continue]}}]
+    set side_a [shared_order $r {} $candidates]
+    if {$side_a eq {} && $candidates ne {}} {error "no order for the shared tracks of channel $r"}
     set shared [concat [lmap net $side_a {list $net both}] \
         [lmap entry $shared {expr {[string match a_* [lindex $entry 0]] ? [continue] : $entry}}]]
     set order [concat $lower $shared $upper]

@@ -76,9 +76,13 @@ layout: layout-gds
 	  --cell hokwakeosc --diodes 2
 	$(MAKE) layout-check
 
+# a cell passes the antenna check only on its own pass line, so a crash, a missing cell or
+# a cell that Magic could not read leaves it failed
 layout-check:
 	$(MAGIC) scripts/check_dnw_tie.tcl < /dev/null 2>&1 | grep '^dnw tie' | tee build/layout/dnw_tie.log
 	grep -q '^dnw tie: pass' build/layout/dnw_tie.log
+	$(MAGIC) scripts/check_antenna.tcl < /dev/null 2>&1 | grep '^antenna:' | tee build/layout/antenna.log
+	for cell in $(LAYOUT_CELLS); do grep -q "^antenna: $$cell pass," build/layout/antenna.log || exit 1; done
 
 # lef/hokwakeosc.lef is a committed copy of the built abstract, which the rebuilt check of
 # signoff/hokwakeosc_macro.toml compares with the build; copy it after a layout change

@@ -166,7 +166,7 @@ Each block is drawn by its own script from the kit's device generators, and layo
 | Cell | Size (µm) | Script |
 |---|---|---|
 | hko_core | 280.7 × 215.4 | layout/hko_core.tcl |
-| hko_rtim | 122.3 × 72.2 | layout/hko_rtim.tcl |
+| hko_rtim | 122.3 × 195.6 | layout/hko_rtim.tcl |
 | hko_latch | 17.5 × 13.2 | layout/hko_latch.tcl |
 | hokwakeosc | 405.6 × 238.5 | layout/hokwakeosc.tcl |
 
@@ -176,13 +176,33 @@ The core, from the top: the lvt PMOS row of the mirror input, the diode-branch m
 
 ![hko_rtim layout](doc/hko_rtim.png)
 
-The resistor is one serpentine of 60 res_high_po strips at 1.41 µm, the 29 equal head units and the 31 segments between taps, at the generator's pitch with a dummy strip on vss at each end. Each tap drops on metal2 straight onto its first switch of the 5-level tap tree below the string, each level with its true and complement gate rails, and the five trim inverters stand in one n-well column beside the tree. The script draws a string with its tree from its list of segment lengths, read from cells/hko_rtim.spice, in one call. The extracted body lengths equal the schematic's, since the generator types every length on the 10 nm grid, and the resistance from rtop to vss through the tree at tt is 356.469, 261.967 and 196.288 kΩ at codes 0, 16 and 31 on both.
+The resistor holds two serpentines of res_high_po strips, the 1 MHz string at 1.41 µm on top and the 32.768 kHz string at 0.69 µm under it, turned by 180°. Each is the string's 29 equal head units and 31 segments between taps at the generator's pitch, with a dummy strip on vss at each end. Each tap drops on metal2 straight onto its first switch of the string's 5-level tap tree, each level with its true and complement gate rails, and the trim inverters of levels 0 to 3 stand in one n-well column beside the tree. The turned string puts its tree into the corner under the upper string's head units, so the two trees share one band and the cell grows only by the lower string's height. Under each tree's last level a gating row holds the inverter of its top bit and the two NOR gates that drive its last level's rails (t4_on and t4b_on, t_lf4_on and t_lf4b_on) from the range signal, which is core_lf for the 1 MHz tree and lfb, from an inverter of core_lf in the same row, for the 32.768 kHz tree. core_lf crosses the band on metal2 between the two inverter columns, and the lower string's rtop rises to the upper one's on metal3.
+
+The script draws each string with its tree from its list of segment lengths, read from cells/hko_rtim.spice, in one call, so the cell follows R_lf(16) when scripts/gen_rtim.py types the string again. It stays 122.3 µm wide and passes DRC and LVS at every value tried:
+
+| R_lf(16) | Height of hko_rtim |
+|---|---|
+| 1.6 MΩ | 173.5 µm |
+| 2.0 MΩ | 195.6 µm |
+| 2.6 MΩ | 228.8 µm |
+
+The extracted body lengths equal the schematic's, 1458.87 µm at 1.41 µm and 5708.24 µm at 0.69 µm in 60 segments each, since the generator types every length on the 10 nm grid. The resistance from rtop to vss, with rtop at 0.687 V at tt, is the same on the schematic and on signoff's extraction:
+
+| Code | Through the 1 MHz tree, core_lf low (kΩ) | Through the 32.768 kHz tree, core_lf high (kΩ) |
+|---|---|---|
+| 0 | 353.918 | 2720.28 |
+| 16 | 260.183 | 1997.74 |
+| 31 | 195.069 | 1495.71 |
+
+The idle tree leaks into the running branch when hot. At ff, 1.95 V and 105 °C with core_lf high, the idle 1 MHz tree passes 0.53% of the 32.768 kHz branch current, nearly all of it through its drain and source junctions, against a design target of 0.1% (doc/failures.md).
 
 ![hko_latch layout](doc/hko_latch.png)
 
 The latch is eleven columns, each a pfet over the nfet that shares its gate, with the rst_a driver at the left end and the rst_b driver as its mirror image at the right end. set_a, set_b, rst_a and rst_b leave on metal2 at its top edge, which faces the core, and clk_raw at its bottom edge.
 
 `make layout` extracts the core and the macro with `signoff extract` and writes the project's own netlists with two corrections, each checked. Every pw2nd line gets rs_int=0, since Magic writes only area and perimeter, and their count must be 2. The metal4 over metal3 area term that Magic adds inside each MIM unit (39.9 fF for a 22.2 µm unit) is taken off the capacitor between its plates. The kit's tech file orders the capm plane after metal5, so the capm plate, on the metal4 net between the two metals, shields nothing in the extraction, while the device model's 2.0 fF/µm² already holds that field. The ramps carry 35.8 and 34.4 fF of wiring besides their MIM devices (1.8% of 2.0 pF), which every extracted frequency, and so the centring of R(16), includes. LVS cannot show where the deep n-well is tied, because Magic extracts no device for it, so `make layout-check` asks Magic for the node of each deep n-well's n-tap ring and fails unless there are exactly two and both are on vd.
+
+Because signoff runs no antenna rules, `make layout-check` also runs Magic's antenna check (scripts/check_antenna.tcl) on hko_core, hko_rtim, hko_latch and hokwakeosc. Each cell is loaded from its build, extracted with the kit's antenna rules and checked with antennacheck. A cell passes only on its own pass line, which needs a clean read of its .mag, at least one extracted device, antennacheck's own report that it finished, and no violation. The run first checks a probe, an nfet whose gate carries a 200 µm strip of metal1, and stops unless the probe's violation is found. A violation is mended in the layout, with a jumper to a higher metal or a diode.
 
 The top cell cells/hokwakeosc.spice had seven estimated wire loads while the blocks were not drawn. They are gone, because LVS refuses ideal elements and the macro's extraction now holds that wiring. The wiring capacitance of those nets in the macro's extraction (build/layout/hokwakeosc.extracted.spice, commit 9283c56), against the estimates and against the core's own extraction, in fF:
 
@@ -267,7 +287,7 @@ With the collector on vdd the current budget is broken several times over. On th
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the core, the latch, the resistor and the macro in Magic (layout/*.tcl), writes the macro's LEF, extracts the core and the macro, writes the project's extractions (build/layout/hko_core.extracted.spice and hokwakeosc.extracted.spice) and checks the deep n-well tie |
+| `make layout` | draws the core, the latch, the resistor and the macro in Magic (layout/*.tcl), writes the macro's LEF, extracts the core and the macro, writes the project's extractions (build/layout/hko_core.extracted.spice and hokwakeosc.extracted.spice), checks the deep n-well tie and runs Magic's antenna check on every drawn cell |
 | `make sim` | builds the layout and runs the oscillator at tt and code 16, printing frequency, duty cycle and supply current |
 | `make check` | builds the layout, runs the netlist lint, the Python tests and the wake-up logic's bench, then `signoff run` on signoff/hko_core.toml, hko_rtim.toml, hko_latch.toml, hokwakeosc_macro.toml and hokwakeosc.toml, and prints signoff/pending |
 | `make margins` | saturation margins, branch currents and the start-up branch's current at the code each corner is trimmed to, and each cell's power-down current, on the schematic |
@@ -304,7 +324,7 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
 | flow/ | the stock flow's configuration for hko_wake, its SDC and hook scripts |
 | benches/ | ngspice decks (osc, ref, sleep, trim, and the schematic-only margins and sleep_cells), the shared oscillator stimulus, the command benches clock, wake, reach, model, noise, logic and flow, and block benches |
 | hokwakeosc/ | runner.py (ngspice in batch and in a session, log reading, the command benches' environment), measure.py (waveform readers), stimulus.py (trim sources and the oscillator deck), search.py (trim search), trim.py (code arithmetic), model.py (the period model), blocks.py (the model's block simulations), noise.py (the jitter estimate), logic_report.py (logic and flow report readers) and lint.py |
-| scripts/ | the extraction writer, the deep n-well check, the layout picture, the sweeps, the model records, the flow script, the datasheet plots and the npn stand-in |
+| scripts/ | the extraction writer, the deep n-well check, the antenna check, the layout picture, the sweeps, the model records, the flow script, the datasheet plots and the npn stand-in |
 | sweeps/ | the configuration of the sweeps, with the passive crossings as corners |
 | tests/ | pytest cases, and in tests/cases the inputs that they and the planted faults use |
 | signoff/ | the sign-off configurations (hokwakeosc of kind models, and hko_core, hko_rtim, hko_latch and hokwakeosc_macro of kind analog), the locked limits and the pending list |

@@ -149,3 +149,7 @@ After R(16) moved to 259.3 kΩ the resistor became 0.24 µm shorter, and its vdd
 ## Set and reset lanes coupled into vbp
 
 The first cut of the core's exits ran the set and reset lines on metal5 lanes over the comparator rows and carried rst_a's metal3 track under the vbp riser. The core's extraction then held 1.39 fF between those four lines and vbp, against 0.04 fF before. The noise bench, which holds the comparator at its trip point with set_a at mid-rail, read a charging-current term of 732 ps at ff_hot against 284 ps before, and a jitter estimate of 0.106% against 0.063% (extracted core, the same bench with these couplings taken out of the netlist read 0.0626%). In the running circuit every set and reset edge kicks the mirror gate by about 2 mV. Fix: a 3 µm metal4 strip on vss under each switching lane, up to its own drop. The coupling fell to 0.51 fF and the estimate to 0.0666% (charging current 336 ps). The rest comes from the rst_a track crossing under the vbp riser and from the ends of the lanes, and was not chased further.
+
+## Idle tap tree leaking into the 32.768 kHz branch
+
+With core_lf high the idle 1 MHz string drew 1.253 nA at ff, 1.95 V and 105 °C, 0.53% of the 235.3 nA in the 32.768 kHz branch, where the design target is 0.1% (schematic, rtop held at 0.5 V, code 16 on both trees, `.option gmin=1e-15`, a short op deck that is not committed). The idle tree's two last-level switches, standard-Vt at w=4 l=0.5 with their gates low, pass 31 pA each. The other 1.19 nA is the reverse current of the tree's remaining 122 drain and source junctions (ad = 1.16 µm², 9.8 pA each), because no current flows in the idle string and every node of its tree sits near rtop's voltage. Gating the last level cannot reach these junctions. The share falls to 1.1 pA at tt and 27 °C, so it acts as a tempco of the resistor in the 32.768 kHz range only. With core_lf low the idle 32.768 kHz tree draws the same current, 0.069% of the 1 MHz branch. Less junction area on the 1 MHz tree (narrower switches, or drains shared between neighbours) would cut it in proportion, and a switch between rtop and the idle string, which the range's design avoids, would remove it. Neither was tried.

@@ -100,10 +100,6 @@ proc stub {x y1 y2} {
     rect m2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2
 }
 
-proc box_at {x y {half 0.2}} {
-    return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
-}
-
 # the gating row: columns of a pmos over the nmos that shares its gate, with the gate
 # bracket in the gap on one side; a column is {gate pmos-left pmos-right nmos-left
 # nmos-right side pmos-size}, and the range track under the nmos row joins the brackets
@@ -112,10 +108,10 @@ proc box_at {x y {half 0.2}} {
 # bracket of its own net is joined to the bracket, and every drain of an output net
 # gets a stub up to its rail; returns the bracket boxes by net and the stubs by net
 proc gating_row {x0 y0 columns outputs track_nets} {
-    global gate_pitch range_track_y n_pad_y p_pad_y
+    global gate_pitch range_track_y n_pad_y p_pad_y gate_tap_y
     set nkey [mos_cell sky130_fd_pr__nfet_01v8 nor_n top]
     set vss_y [expr {$y0 + 0.5}]
-    set vdd_y [expr {$y0 + 6.17}]
+    set vdd_y [expr {$y0 + $gate_tap_y + 0.3}]
     set result {}
     set count [llength $columns]
     for {set k 0} {$k < $count} {incr k} {
@@ -127,7 +123,7 @@ proc gating_row {x0 y0 columns outputs track_nets} {
         lassign [place_mos $nkey $x [expr {$y0 + $n_pad_y}]] left right bottom top
         set stripe(n,$k,left) [list $nleft $left $bottom $top]
         set stripe(n,$k,right) [list $nright $right $bottom $top]
-        set bracket_x [expr {$x + ($side eq "left" ? -0.5 : 0.5) * $gate_pitch}]
+        set bracket_x [fmt [expr {$x + ($side eq "left" ? -0.5 : 0.5) * $gate_pitch}]]
         rect m1 $bracket_x [expr {$y0 + $p_pad_y - 0.115}] $x [expr {$y0 + $p_pad_y + 0.115}]
         rect m1 $bracket_x [expr {$y0 + $n_pad_y - 0.115}] $x [expr {$y0 + $n_pad_y + 0.115}]
         lappend brackets($gate) $bracket_x
@@ -155,10 +151,10 @@ proc gating_row {x0 y0 columns outputs track_nets} {
             rect m1 [expr {$bracket_x - 0.13}] $low [expr {$bracket_x + 0.13}] [expr {$y0 + $p_pad_y + 0.55}]
             dict lappend result $gate [list [expr {$bracket_x - 0.13}] [expr {$y0 + $n_pad_y + 0.2}] \
                 [expr {$bracket_x + 0.13}] [expr {$y0 + $p_pad_y - 0.2}]]
-            foreach {row k end} [list p [expr {round(($bracket_x - $x0) / $gate_pitch - 0.5)}] right \
-                                      p [expr {round(($bracket_x - $x0) / $gate_pitch + 0.5)}] left \
-                                      n [expr {round(($bracket_x - $x0) / $gate_pitch - 0.5)}] right \
-                                      n [expr {round(($bracket_x - $x0) / $gate_pitch + 0.5)}] left] {
+            set left_column [expr {round(($bracket_x - $x0) / $gate_pitch - 0.5)}]
+            set right_column [expr {$left_column + 1}]
+            foreach {row k end} [list p $left_column right p $right_column left \
+                                      n $left_column right n $right_column left] {
                 if {![info exists stripe($row,$k,$end)]} continue
                 lassign $stripe($row,$k,$end) net x bottom top
                 if {$net ne $gate} continue
@@ -226,10 +222,10 @@ proc timing_string {cell lengths spec} {
     foreach length [lsort -unique $lengths] {
         set strip($length) [device_cell $resistor [list l $length guard 0]]
     }
-    set probe $strip([lindex $lengths 0])
-    lassign [dict get $geometry($probe) bbox] strip_half
+    set first_strip $strip([lindex $lengths 0])
+    lassign [dict get $geometry($first_strip) bbox] strip_half
     set strip_half [expr {-$strip_half}]
-    load [dict get $geometry($probe) cell] -silent
+    load [dict get $geometry($first_strip) cell] -silent
     set head_half [lindex [layer_bbox m1] 2]
     set strip_pitch [expr {2 * $strip_half + $strip_space}]
     set switch(top) [mos_cell sky130_fd_pr__nfet_01v8 switch top]

@@ -183,12 +183,19 @@ def clean_cycles(t, clk_raw, clock_ok, vdd, end):
     consecutive clean periods that end at or before the clock_ok rise, from the last one back.
     """
     level = vdd / 2
-    rises = _crossings(t, clk_raw, level, "rise", "clk_raw")
     ok_rises = _crossings(t, clock_ok, level, "rise", "clock_ok")
     if len(ok_rises) == 0:
         raise SimulationError("clock_ok never rises")
-    ready = ok_rises[0]
+    return clean_cycles_before(t, clk_raw, vdd, ok_rises[0], end)
 
+
+def clean_cycles_before(t, clk_raw, vdd, ready, end, start=None):
+    """Clean clk_raw periods that end at or before ready, as in clean_cycles.
+
+    Only periods that start after start count, so that a range change can be judged on the
+    new range's periods alone.
+    """
+    rises = _crossings(t, clk_raw, vdd / 2, "rise", "clk_raw")
     after = rises[(rises >= ready) & (rises <= end)]
     if len(after) < 3:
         raise SimulationError(f"{len(after)} clk_raw edges between clock_ok and {end:g} s, need 3")
@@ -197,13 +204,22 @@ def clean_cycles(t, clk_raw, clock_ok, vdd, end):
     if np.any(np.abs(periods / settled - 1) > CLEAN_SHARE):
         raise SimulationError("clk_raw has not settled after clock_ok")
 
-    before = np.diff(rises[rises <= ready])
+    edges = rises[rises <= ready]
+    if start is not None:
+        edges = edges[edges > start]
+    before = np.diff(edges)
     count = 0
     for period in before[::-1]:
         if abs(period / settled - 1) > CLEAN_SHARE:
             break
         count += 1
     return count, settled
+
+
+def delay_after(t, cause, effect, level, edge, after):
+    """Time from the first edge of cause after the time after to the first edge of effect after it."""
+    start = first_crossing(t, cause, level, edge, after)
+    return start, first_crossing(t, effect, level, edge, start) - start
 
 
 def first_crossing(t, v, level, edge, after):

@@ -23,18 +23,19 @@ PULSE_WIDTH = 50e-9
 T_STOP = 30e-6
 
 # wakes after a range flip: 1 MHz start, en low, lf high, en high, and back
+# lf flips only once core_en has fallen, two clk_raw edges after en in either range
 T_FLIP_OFF = 13e-6
-T_FLIP_LF = 14e-6
-T_FLIP_ON = 15e-6
+T_FLIP_LF = 17e-6
+T_FLIP_ON = 18e-6
 T_BACK_OFF = 460e-6
-T_BACK_LF = 461e-6
-T_BACK_ON = 462e-6
-T_FLIP_STOP = 478e-6
+T_BACK_LF = 545e-6
+T_BACK_ON = 547e-6
+T_FLIP_STOP = 563e-6
 
 # range changes while running, each lf edge passed on at a clk_raw rise
 T_INTO_SLOW = 14e-6
-T_INTO_FAST = 330e-6
-T_SWITCH_STOP = 392e-6
+T_INTO_FAST = 400e-6
+T_SWITCH_STOP = 462e-6
 
 
 def build_logic(folder):

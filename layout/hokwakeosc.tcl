@@ -13,11 +13,17 @@ set pins {
     {vdd core}
     {vss core}
     {core_en core}
+    {core_lf core}
     {t0 rtim}
     {t1 rtim}
     {t2 rtim}
     {t3 rtim}
     {t4 rtim}
+    {t_lf0 rtim}
+    {t_lf1 rtim}
+    {t_lf2 rtim}
+    {t_lf3 rtim}
+    {t_lf4 rtim}
     {clk_raw latch}
 }
 set pin_use(vdd) power
@@ -105,27 +111,31 @@ foreach block {core rtim latch} cell {hko_core hko_rtim hko_latch} {
 }
 
 # placement
-# the core keeps its own coordinates; the latch sits under the core's axis with its top
-# edge facing the core, between the lanes of the comparator outputs, and the channel
-# between them takes one track for the set nets and one for the reset nets
-set place(core) {0 0 0}
+# The latch sits under the core's axis with its top edge facing the core, between the
+# lanes of the comparator outputs. The channel between them takes one track for the set
+# nets and one for the reset nets. Everything is shifted so that the macro's lower-left
+# corner, at the resistor's bottom edge, is the origin that the abstract is written from.
 lassign $bbox(core) core_x1 core_y1 core_x2 core_y2
 lassign $bbox(latch) latch_x1 latch_y1 latch_x2 latch_y2
+lassign $bbox(rtim) rtim_x1 rtim_y1 rtim_x2 rtim_y2
+set channel_height [expr {2 * $channel_margin + $channel_pitch + $latch_y2 - $latch_y1 + $bottom_margin}]
+set shift_x [expr {$rtim_x2 - $rtim_x1 + $resistor_gap - $core_x1}]
+set shift_y [expr {$channel_height - $core_y1}]
+set place(core) [list $shift_x $shift_y 0]
+lassign [lmap v $bbox(core) offset {0 1 0 1} {expr {$v + ($offset ? $shift_y : $shift_x)}}] \
+    core_x1 core_y1 core_x2 core_y2
+
 set track(rst) [expr {$core_y1 - $channel_margin}]
 set track(set) [expr {$track(rst) - $channel_pitch}]
 set latch_top [expr {$track(set) - $channel_margin}]
-set place(latch) [list [expr {-($latch_x1 + $latch_x2) / 2}] [expr {$latch_top - $latch_y2}] 0]
+set place(latch) [list [expr {$shift_x - ($latch_x1 + $latch_x2) / 2}] [expr {$latch_top - $latch_y2}] 0]
 set latch_bottom [expr {$latch_top - ($latch_y2 - $latch_y1)}]
 set bottom_y [expr {$latch_bottom - $bottom_margin}]
 
-# the resistor is mirrored, so that rtop, at the start of the string, lies next to the
-# core's rtop exit on the left edge, level with it, and the trim inputs leave through
-# the free corner under the string
-lassign $bbox(rtim) rtim_x1 rtim_y1 rtim_x2 rtim_y2
-set place(rtim) [list [expr {$core_x1 - $resistor_gap + $rtim_x1}] 0 1]
-lassign [centre [block_label rtim rtop]] x rtop_y
-lassign [centre [block_label core rtop metal3]] x core_rtop_y
-set place(rtim) [list [lindex $place(rtim) 0] [expr {$core_rtop_y - $rtop_y}] 1]
+# the resistor is mirrored, so that rtop at the start of its upper string faces the
+# core's rtop exit across the gap, and it stands on the bottom edge
+set place(rtim) [list [expr {$core_x1 - $resistor_gap + $rtim_x1}] [expr {$bottom_y - $rtim_y1}] 1]
+set gap_x [expr {$core_x1 - $resistor_gap / 2}]
 
 load hokwakeosc_parts -silent
 foreach block {core rtim latch} {
@@ -138,40 +148,25 @@ foreach block {core rtim latch} {
     }
 }
 
-# rtop straight across the gap on metal3
-lassign [block_label rtim rtop] layer
-lassign [centre [block_label rtim rtop]] x y
-via_stack $x $y [level $layer] m3
-lassign [block_label core rtop metal3] layer x1 y1 x2 y2
-rect m3 $x [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-
-# the resistor's vdd from its n-tap column to the core's vdd exit, on metal2 under the
-# trim inputs' metal3, at the height nearest the exit that keeps clear of their rails,
-# with a metal2 jog in the gap between the blocks where the two heights differ
-lassign [block_label core vdd metal3] layer x1 y1 x2 vdd_y2
-set exit_y [expr {$vdd_y2 - 0.2}]
-lassign [block_label rtim vdd] layer strip_x1 strip_y1 strip_x2 strip_y2
-set rails {}
-foreach entry $pins {
-    lassign $entry pin block
-    if {$block eq "rtim"} {lappend rails [lindex [centre [block_label rtim $pin]] 1]}
+# rtop and the resistor's vdd each cross the gap on metal3, with a jog in the gap down
+# to the core's exit
+set gap_spans {}
+foreach net {rtop vdd} {
+    lassign [block_label rtim $net] layer
+    lassign [centre [block_label rtim $net]] x y
+    via_stack $x $y [level $layer] m3
+    lassign [block_label core $net metal3] layer x1 y1 x2 y2
+    set exit_y [expr {($y1 + $y2) / 2}]
+    rect m3 $x [expr {$y - 0.2}] $gap_x [expr {$y + 0.2}]
+    rect m3 [expr {$gap_x - 0.2}] [expr {min($y, $exit_y) - 0.2}] [expr {$gap_x + 0.2}] [expr {max($y, $exit_y) + 0.2}]
+    rect m3 $gap_x [expr {$exit_y - 0.2}] $x2 [expr {$exit_y + 0.2}]
+    foreach span $gap_spans {
+        if {min($y, $exit_y) < [lindex $span 1] + 1 && max($y, $exit_y) > [lindex $span 0] - 1} {
+            error "the jogs of rtop and vdd overlap in the gap"
+        }
+    }
+    lappend gap_spans [list [expr {min($y, $exit_y)}] [expr {max($y, $exit_y)}]]
 }
-proc clear_of {y rails} {
-    foreach rail $rails {if {abs($rail - $y) < 0.6} {return 0}}
-    return 1
-}
-for {set step 0} {$step < 40} {incr step} {
-    set vdd_y [expr {$exit_y + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.1}]
-    if {[clear_of $vdd_y $rails]} break
-}
-if {$step == 40 || $vdd_y < $strip_y1 + 0.4 || $vdd_y > $strip_y2 - 0.4} {error "no clear height for the resistor's vdd"}
-set strip_x [expr {($strip_x1 + $strip_x2) / 2}]
-via_stack $strip_x $vdd_y [level $layer] m2
-set join_x [expr {$core_x1 - $resistor_gap / 2}]
-rect m2 $strip_x [expr {$vdd_y - 0.14}] $join_x [expr {$vdd_y + 0.14}]
-rect m2 [expr {$join_x - 0.14}] [expr {min($vdd_y, $exit_y) - 0.14}] [expr {$join_x + 0.14}] [expr {max($vdd_y, $exit_y) + 0.14}]
-via2 $join_x $exit_y
-rect m3 $join_x [expr {$exit_y - 0.2}] $x2 [expr {$exit_y + 0.2}]
 
 # the resistor's vss ring joins the core's substrate ring, which is vss, on metal1
 lassign [centre [block_label rtim vss]] x y
@@ -196,12 +191,47 @@ foreach net {rst_a rst_b set_a set_b} {
     rect m2 $x1 $y2 $x2 $ty
 }
 
+# supply pins
+# core_lf and core_en step outwards on metal5 under the core, so that vdd widens into a
+# pin over their former lanes; vss widens the other way under the set and reset tracks
+set m5_half 0.8
+set m5_space 1.8
+set m5_pitch [expr {2 * $m5_half + $m5_space}]
+set pin_width 6.0
+foreach net {core_lf core_en vdd vss} {
+    lassign [centre [block_label core $net metal5]] lane_at($net)
+}
+if {!($lane_at(core_lf) < $lane_at(core_en) && $lane_at(core_en) < $lane_at(vdd) && $lane_at(vdd) < $lane_at(vss))} {
+    error "the core's lanes are not in the order core_lf core_en vdd vss"
+}
+set step_y(core_lf) [expr {$core_y1 - $m5_space - $m5_half}]
+set step_y(core_en) [expr {$step_y(core_lf) - $m5_pitch}]
+set drop_x(core_en) [expr {$lane_at(core_lf) - $m5_pitch}]
+set drop_x(core_lf) [expr {$drop_x(core_en) - $m5_pitch}]
+foreach net {core_lf core_en} {
+    rect m5 [expr {$lane_at($net) - $m5_half}] [expr {$step_y($net) - $m5_half}] [expr {$lane_at($net) + $m5_half}] $core_y1
+    rect m5 [expr {$drop_x($net) - $m5_half}] [expr {$step_y($net) - $m5_half}] [expr {$lane_at($net) + $m5_half}] [expr {$step_y($net) + $m5_half}]
+    rect m5 [expr {$drop_x($net) - $m5_half}] $bottom_y [expr {$drop_x($net) + $m5_half}] [expr {$step_y($net) + $m5_half}]
+}
+set pin_box(vdd) [list [expr {$drop_x(core_en) + $m5_half + $m5_space}] $bottom_y \
+    [expr {$lane_at(vdd) + $m5_half}] [expr {$step_y(core_en) - $m5_half - $m5_space}]]
+set pin_box(vss) [list [expr {$lane_at(vss) - $m5_half}] $bottom_y \
+    [expr {$lane_at(vss) - $m5_half + $pin_width}] [expr {$track(set) - 0.71 - $m5_space}]]
+foreach net {vdd vss} {
+    rect m5 [expr {$lane_at($net) - $m5_half}] $bottom_y [expr {$lane_at($net) + $m5_half}] $core_y1
+    rect m5 {*}$pin_box($net)
+    lassign $pin_box($net) x1 y1 x2 y2
+    if {$x2 - $x1 < 5.0} {error "the $net pin is [format %.2f [expr {$x2 - $x1}]] um wide"}
+}
+set drop_x(vdd) $lane_at(vdd)
+set drop_x(vss) $lane_at(vss)
+
 # latch enable and supplies: its en and enb tracks and its rails carried out sideways
 # to the lanes, core_en and the supplies on the left, enb on the right; the rails'
 # metal1 starts a little inside the latch's edge
+lassign [centre [block_label core enb metal5]] drop_x(enb)
 lassign $place(latch) latch_ox
 foreach {net latch_net side} {core_en en left enb enb right vdd vdd left vss vss left} {
-    lassign [centre [block_label core $net metal5]] lane_x
     lassign [block_label latch $latch_net] layer
     lassign [centre [block_label latch $latch_net]] x y
     set half [expr {$layer eq "metal1" ? 0.25 : 0.2}]
@@ -210,49 +240,88 @@ foreach {net latch_net side} {core_en en left enb enb right vdd vdd left vss vss
     } else {
         set edge [expr {$latch_ox + $latch_x2 - 0.5}]
     }
-    rect [level $layer] $edge [expr {$y - $half}] $lane_x [expr {$y + $half}]
-    via_stack $lane_x $y [level $layer] m5
+    rect [level $layer] $edge [expr {$y - $half}] $drop_x($net) [expr {$y + $half}]
+    via_stack $drop_x($net) $y [level $layer] m5
     set lane_end($net) $y
 }
 lassign [centre [block_label core enb metal5]] lane_x
 rect m5 [expr {$lane_x - 0.8}] [expr {$lane_end(enb) - 0.71}] [expr {$lane_x + 0.8}] $core_y1
 
-# pins to the bottom edge: core lanes on metal5, trim inputs on metal3 from their rails
-# into the resistor's free corner and on metal4 down, clk_raw on metal2
-set drop_x $strip_x
-set drop_step [expr {[lindex $place(rtim) 2] ? $drop_pitch : -$drop_pitch}]
+# core_lf of the resistor drops on metal4 from its label between the inverter columns
+# and runs on metal3 over the lower string to the core's stepped lane
+set link_y [expr {$bottom_y + $bottom_margin}]
+lassign [block_label rtim core_lf] layer
+lassign [centre [block_label rtim core_lf]] lf_x lf_y
+via_stack $lf_x $lf_y [level $layer] m4
+rect m4 [expr {$lf_x - 0.3}] [expr {$link_y - 0.3}] [expr {$lf_x + 0.3}] $lf_y
+via3 $lf_x $link_y
+rect m3 $lf_x [expr {$link_y - 0.2}] $drop_x(core_lf) [expr {$link_y + 0.2}]
+via_stack $drop_x(core_lf) $link_y m3 m5
+
+# trim inputs: a label alone in its column drops straight on metal4; labels that share a
+# column jog on metal3 outwards, away from core_lf's drop between the columns
+set drops [list $lf_x]
+foreach entry $pins {
+    lassign $entry pin block
+    if {$block ne "rtim"} continue
+    lassign [centre [block_label rtim $pin]] x
+    lappend column([format %.2f $x]) [list $pin $x]
+}
+foreach {key members} [array get column] {
+    set step [expr {$key > $lf_x ? $drop_pitch : -$drop_pitch}]
+    set x $key
+    foreach member $members {
+        lassign $member pin label_x
+        set x [expr {[llength $members] > 1 ? $x + $step : $label_x}]
+        set drop_x($pin) $x
+        foreach other $drops {
+            if {abs($other - $x) < $drop_pitch - 0.01} {error "the drop of $pin meets another at x = $x"}
+        }
+        lappend drops $x
+    }
+}
+
+# pins to the bottom edge: supplies and enables on metal5, trim inputs on metal4,
+# clk_raw on metal2
 set port_index 0
 foreach entry $pins {
     lassign $entry pin block
     switch -- $block {
         core {
-            lassign [centre [block_label core $pin metal5]] x
-            rect m5 [expr {$x - 0.8}] $bottom_y [expr {$x + 0.8}] $core_y1
-            set pin_box [list metal5 [expr {$x - 0.8}] $bottom_y [expr {$x + 0.8}] [expr {$bottom_y + 0.4}]]
+            if {$pin in {vdd vss}} {
+                set pin_box($pin) [concat metal5 $pin_box($pin)]
+            } else {
+                set x $drop_x($pin)
+                set pin_box($pin) [list metal5 [expr {$x - $m5_half}] $bottom_y [expr {$x + $m5_half}] [expr {$bottom_y + 0.4}]]
+            }
         }
         rtim {
             lassign [block_label rtim $pin] layer
             lassign [centre [block_label rtim $pin]] x y
-            set drop_x [expr {$drop_x + $drop_step}]
-            via_stack $x $y [level $layer] m3
-            rect m3 $x [expr {$y - 0.2}] $drop_x [expr {$y + 0.2}]
-            via3 $drop_x $y
-            rect m4 [expr {$drop_x - 0.3}] $bottom_y [expr {$drop_x + 0.3}] $y
-            set pin_box [list metal4 [expr {$drop_x - 0.3}] $bottom_y [expr {$drop_x + 0.3}] [expr {$bottom_y + 0.4}]]
+            set x2 $drop_x($pin)
+            if {$x2 != $x} {
+                via_stack $x $y [level $layer] m3
+                rect m3 $x [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+                via3 $x2 $y
+            } else {
+                via_stack $x $y [level $layer] m4
+            }
+            rect m4 [expr {$x2 - 0.3}] $bottom_y [expr {$x2 + 0.3}] $y
+            set pin_box($pin) [list metal4 [expr {$x2 - 0.3}] $bottom_y [expr {$x2 + 0.3}] [expr {$bottom_y + 0.4}]]
         }
         latch {
             lassign [block_label latch $pin] layer x1 y1 x2 y2
             rect m2 $x1 $bottom_y $x2 $y1
-            set pin_box [list metal2 $x1 $bottom_y $x2 [expr {$bottom_y + 0.4}]]
+            set pin_box($pin) [list metal2 $x1 $bottom_y $x2 [expr {$bottom_y + 0.4}]]
         }
     }
-    lassign $pin_box layer x1 y1 x2 y2
+    lassign $pin_box($pin) layer x1 y1 x2 y2
     bx $x1 $y1 $x2 $y2
     label $pin c $layer
     port make [incr port_index]
     port use [expr {[info exists pin_use($pin)] ? $pin_use($pin) : "signal"}]
     port class [expr {[info exists pin_class($pin)] ? $pin_class($pin) : "input"}]
-    puts "pin $pin: $layer at x [format %.2f [expr {($x1 + $x2) / 2}]] um"
+    puts "pin $pin: $layer [format %.2f [expr {$x2 - $x1}]] um wide at x [format %.2f [expr {($x1 + $x2) / 2}]] um"
 }
 
 # plain labels on the core's inner nets, so that the extraction keeps their names
@@ -267,6 +336,7 @@ load hokwakeosc
 select top cell
 lassign [lmap v [select bbox] {i2um $v}] x1 y1 x2 y2
 select clear
+if {abs($x1) > 0.001 || abs($y1) > 0.001} {error "the lower-left corner is at $x1 $y1, not at the origin"}
 gds write $out_dir/hokwakeosc.gds
 # the abstract hides everything but the pins, and is written before the save, which
 # would rename the cell after its path

@@ -159,16 +159,30 @@ On the extracted core the supply term is at most 0.67% at any corner and tempera
 
 ![hokwakeosc layout](doc/hokwakeosc.png)
 
-The macro hokwakeosc is 405.6 × 238.5 µm (96,821 µm²). It holds the core, the timing resistor to its left and the latch under the core's axis, and layout/hokwakeosc.tcl places them from the labels of their built cells and wires them with straight metal. The resistor is mirrored, so that rtop at the start of its string lies level with the core's rtop exit, and rtop crosses the 2 µm gap between them on one metal3 run. The set and reset lines leave the core on metal5 lanes outside the capacitor row, clear of the ramps, and reach the latch over two tracks above its top edge. Every pin is on the bottom edge (t0 to t4 on metal4, core_en, vdd and vss on metal5, clk_raw on metal2), and Magic writes the abstract, which is committed as lef/hokwakeosc.lef and compared with the build by the rebuilt check of signoff/hokwakeosc_macro.toml (`make lef` copies it after a layout change).
+The macro hokwakeosc is 422.0 × 257.5 µm (108,690 µm²), the core's height and the pin channel under it. Its GDS is 0.125 µm larger at the left, bottom and top edges (signoff's area figure is 108,830 µm²), because the p implant that Magic writes around the substrate rings of the core and the resistor reaches past the abstract's outline, so a halo of at least that much is needed around the macro. It holds the core, the timing resistor to its left and the latch under the core's axis, and layout/hokwakeosc.tcl places them from the labels of their built cells and wires them with straight metal. Its lower-left corner is the origin of its layout, so Magic writes the abstract with ORIGIN 0 0. The resistor is mirrored, so that rtop at the start of its upper string faces the core's rtop exit, and stands on the bottom edge, where its lower string fills the height beside the channel. rtop and the resistor's vdd each cross the 2 µm gap between the two on metal3, with a jog in the gap down to the core's exit. The set and reset lines leave the core on metal5 lanes outside the capacitor row, clear of the ramps, and reach the latch over two tracks above its top edge. The resistor's core_lf drops on metal4 from between its inverter columns and runs on metal3 over the lower string to the core's core_lf lane. Under the core, core_lf and core_en step outwards on metal5, so that vdd widens into a pin over their former lanes, while vss widens the other way under the set and reset tracks. The supply pins must be at least 5 µm wide on metal4 or metal5, so that a chip's power grid can strap them, and the script stops otherwise. Magic writes the abstract, which is committed as lef/hokwakeosc.lef and compared with the build by the rebuilt check of signoff/hokwakeosc_macro.toml (`make lef` copies it after a layout change). OpenROAD reads it after the sky130hd technology LEF without an error.
+
+Every pin is on the bottom edge (x from the macro's lower-left corner):
+
+| Pin | Layer | Width (µm) | x (µm) |
+|---|---|---|---|
+| vdd | metal5 | 8.40 | 203.45 |
+| vss | metal5 | 6.00 | 212.45 |
+| core_en | metal5 | 1.60 | 196.65 |
+| core_lf | metal5 | 1.60 | 193.25 |
+| t0, t1, t2, t3 | metal4 | 0.60 | 65.04, 63.04, 61.04, 59.04 |
+| t4 | metal4 | 0.60 | 30.49 |
+| t_lf0, t_lf1, t_lf2, t_lf3 | metal4 | 0.60 | 80.30, 82.30, 84.30, 86.30 |
+| t_lf4 | metal4 | 0.60 | 104.79 |
+| clk_raw | metal2 | 0.28 | 273.09 |
 
 Each block is drawn by its own script from the kit's device generators, and layout/draw.tcl holds the drawing helpers that they share. `make layout` builds the core, the latch, the resistor and then the macro, and writes the project's extractions of the core and of the macro.
 
 | Cell | Size (µm) | Script |
 |---|---|---|
-| hko_core | 280.7 × 215.4 | layout/hko_core.tcl |
-| hko_rtim | 122.3 × 195.6 | layout/hko_rtim.tcl |
+| hko_core | 297.1 × 234.4 | layout/hko_core.tcl |
+| hko_rtim | 122.3 × 213.8 | layout/hko_rtim.tcl |
 | hko_latch | 17.5 × 13.2 | layout/hko_latch.tcl |
-| hokwakeosc | 405.6 × 238.5 | layout/hokwakeosc.tcl |
+| hokwakeosc | 422.0 × 257.5 | layout/hokwakeosc.tcl |
 
 ![hko_core layout](doc/hko_core.png)
 

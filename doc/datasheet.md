@@ -47,7 +47,7 @@ where V_D is the diode voltage, V_os the comparator's trip offset, V_0 the ramp'
 
 ## Ports
 
-The analog macro hokwakeosc, 405.6 × 238.5 µm, with every pin on its bottom edge (lef/hokwakeosc.lef):
+The analog macro hokwakeosc, 422.0 × 257.5 µm, with every pin on its bottom edge (lef/hokwakeosc.lef):
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -55,6 +55,8 @@ The analog macro hokwakeosc, 405.6 × 238.5 µm, with every pin on its bottom ed
 | vss | supply | ground |
 | core_en | input | high runs the core and low powers it down, with both ramps held in reset and the latch forced. Driven by hko_wake. |
 | t0 to t4 | input | trim code, t4 the most significant bit, at full-swing levels and static while core_en is high |
+| core_lf | input | high selects the 32.768 kHz range. Driven by hko_wake. |
+| t_lf0 to t_lf4 | input | trim code of the 32.768 kHz range, t_lf4 the most significant bit, static while core_en is high |
 | clk_raw | output | oscillator clock, about 50 % duty cycle, to hko_wake only |
 
 The wake-up logic hko_wake:
@@ -261,7 +263,7 @@ Figure 4. Wake-up at tt with a 50 ns en-low pulse at 16 µs (run W, wake bench w
 
 ![hokwakeosc layout](hokwakeosc.png)
 
-The macro is 405.6 × 238.5 µm (96,821 µm²), drawn by layout/hokwakeosc.tcl from the three drawn blocks with straight metal. The timing resistor sits to the left of the core, mirrored so that rtop crosses the 2 µm gap between them on one metal3 run, and the latch sits under the core's axis, its top edge facing the core. The set and reset lines leave the core on metal5 lanes outside the capacitor row, each over a metal4 strip on vss that keeps it off the bias lines under it. Every pin is on the bottom edge: t0 to t4 on metal4, core_en, vdd and vss on metal5, and clk_raw on metal2. Magic writes the abstract, lef/hokwakeosc.lef.
+The macro is 422.0 × 257.5 µm (108,690 µm²), drawn by layout/hokwakeosc.tcl from the three drawn blocks with straight metal, with its lower-left corner at the origin of the layout and of the abstract. The timing resistor stands on the bottom edge to the left of the core, mirrored so that rtop faces the core's rtop exit across the 2 µm gap between them, and the latch sits under the core's axis, its top edge facing the core. The set and reset lines leave the core on metal5 lanes outside the capacitor row, each over a metal4 strip on vss that keeps it off the bias lines under it. Every pin is on the bottom edge: t0 to t4 and t_lf0 to t_lf4 on metal4, core_en and core_lf on metal5, vdd (8.4 µm wide) and vss (6.0 µm wide) on metal5, and clk_raw on metal2. Magic writes the abstract, lef/hokwakeosc.lef.
 
 hko_core is 280.7 × 215.4 µm, drawn by layout/hko_core.tcl. The top band is a common-centroid row of lvt PMOS units: the mirror input, the diode-branch mirror and both charging sources, with a dummy at each end. Below it the M1:M2 pair is placed in half units, eight of M2, the two of M1 and eight of M2, with p-taps among them and a dummy at each end, between the start-up devices with the start capacitor on one side and the two pw2nd diodes in their deep n-well rings with the hold and kick capacitors on the other. The two comparators are mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them. The four timing capacitor units are placed a b b a along the bottom. A p-tap ring on vss surrounds the core.
 

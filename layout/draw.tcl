@@ -9,10 +9,18 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via1 {x y} {bx [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]; sky130::via1_draw}
-proc via2 {x y} {bx [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]; sky130::via2_draw}
-proc via3 {x y} {bx [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]; sky130::via3_draw}
-proc via4 {x y} {bx [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]; sky130::via4_draw}
+# a via is centred on the 5 nm grid first, so that its cut keeps its full size wherever
+# the centre falls
+proc grid_point {v} {return [expr {round($v * 200.0) / 200.0}]}
+proc via_box {x y half} {
+    set x [grid_point $x]
+    set y [grid_point $y]
+    bx [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+proc via1 {x y} {via_box $x $y 0.13; sky130::via1_draw}
+proc via2 {x y} {via_box $x $y 0.14; sky130::via2_draw}
+proc via3 {x y} {via_box $x $y 0.16; sky130::via3_draw}
+proc via4 {x y} {via_box $x $y 0.59; sky130::via4_draw}
 
 proc i2um {v} {return [expr {$v * [magic::i2u 1]}]}
 

@@ -4,8 +4,8 @@
 import argparse
 import pathlib
 
-R16 = 259.3e3
-R16_LF = 2.33e6
+R16 = 262.6e3
+R16_LF = 2.342e6
 RATIO = 1.0195
 CODES = 32
 

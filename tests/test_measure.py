@@ -283,6 +283,102 @@ def test_clean_cycles_fail_on_missing_or_garbled_input():
         measure.clean_cycles(t, clk_raw, clock_ok, HIGH, 16e-6)
 
 
+# clean cycles of a new range before clock_ok, and the delay from one edge to another
+
+def range_change_record(old, new, old_count, first_new, new_count, ok_after, ok_shift=20e-9):
+    """clk_raw of old_count periods old, one period first_new, then new_count periods new.
+
+    clock_ok rises ok_shift after the rise that ends new period ok_after; the change is at
+    the end of the old periods.
+    """
+    rises = [0.5e-6]
+    for period in [old] * old_count + [first_new] + [new] * new_count:
+        rises.append(rises[-1] + period)
+    edges = []
+    for rise, next_rise in zip(rises, rises[1:]):
+        edges += [rise, (rise + next_rise) / 2]
+    t = np.arange(0, rises[-1] + 0.2e-6, 10e-9)
+    change = rises[old_count]
+    ready = rises[old_count + 1 + ok_after] + ok_shift
+    return t, levels(t, edges), ready, change
+
+
+def test_clean_cycles_before_known_answer_into_a_slower_range():
+    t, clk_raw, ready, change = range_change_record(1e-6, 2e-6, 6, 1.5e-6, 14, 9)
+    count, settled = measure.clean_cycles_before(t, clk_raw, HIGH, ready, t[-1], change)
+    assert count == 9
+    assert settled == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_clean_cycles_before_known_answer_into_a_faster_range():
+    t, clk_raw, ready, change = range_change_record(2e-6, 1e-6, 4, 1.5e-6, 16, 11)
+    count, settled = measure.clean_cycles_before(t, clk_raw, HIGH, ready, t[-1], change)
+    assert count == 11
+    assert settled == pytest.approx(1e-6, rel=1e-3)
+
+
+def test_clean_cycles_before_count_only_after_the_start():
+    # old and new periods alike: without a start the old range's periods count too
+    t, clk_raw, ready, change = range_change_record(1e-6, 1e-6, 6, 1e-6, 14, 9)
+    assert measure.clean_cycles_before(t, clk_raw, HIGH, ready, t[-1], change)[0] == 9
+    assert measure.clean_cycles_before(t, clk_raw, HIGH, ready, t[-1])[0] == 16
+
+
+def test_clean_cycles_before_stop_at_ready():
+    t, clk_raw, ready, change = range_change_record(1e-6, 2e-6, 6, 1.5e-6, 14, 9)
+    early = ready - 40e-9
+    assert measure.clean_cycles_before(t, clk_raw, HIGH, early, t[-1], change)[0] == 8
+
+
+def test_clean_cycles_before_fail_on_missing_or_garbled_input():
+    t, clk_raw, ready, change = range_change_record(1e-6, 2e-6, 6, 1.5e-6, 14, 9)
+    with pytest.raises(SimulationError, match="edges between"):
+        measure.clean_cycles_before(t, clk_raw, HIGH, ready, ready + 3e-6, change)
+    with pytest.raises(SimulationError, match="samples"):
+        measure.clean_cycles_before(t[:-1], clk_raw, HIGH, ready, t[-1], change)
+    with pytest.raises(SimulationError):
+        measure.clean_cycles_before(t, np.zeros_like(t), HIGH, ready, t[-1], change)
+    clk_raw[500] = np.nan
+    with pytest.raises(SimulationError):
+        measure.clean_cycles_before(t, clk_raw, HIGH, ready, t[-1], change)
+
+
+def test_clean_cycles_before_fail_when_not_settled_after_ready():
+    t, clk_raw, ready, change = range_change_record(1e-6, 2e-6, 6, 1.5e-6, 14, 9)
+    rises = measure.crossings(t, clk_raw, LEVEL, "rise")
+    late = rises[-3]
+    stretched = np.where(t > late, levels(t - late, [0.4e-6, 1.9e-6, 3.4e-6]), clk_raw)
+    with pytest.raises(SimulationError, match="not settled"):
+        measure.clean_cycles_before(t, stretched, HIGH, ready, t[-1], change)
+
+
+def test_delay_after_known_answer_each_edge():
+    t = np.arange(0, 20e-6, 1e-9)
+    cause = levels(t, [2e-6, 5e-6, 9e-6, 13e-6])
+    effect = levels(t, [2.3e-6, 6.2e-6, 10.1e-6, 13.9e-6])
+    start, delay = measure.delay_after(t, cause, effect, LEVEL, "rise", 8e-6)
+    assert start == pytest.approx(9e-6, abs=2e-9)
+    assert delay == pytest.approx(1.1e-6, abs=2e-9)
+    start, delay = measure.delay_after(t, cause, effect, LEVEL, "fall", 8e-6)
+    assert start == pytest.approx(13e-6, abs=2e-9)
+    assert delay == pytest.approx(0.9e-6, abs=2e-9)
+    start, delay = measure.delay_after(t, cause, effect, LEVEL, "fall", 3e-6)
+    assert start == pytest.approx(5e-6, abs=2e-9)
+    assert delay == pytest.approx(1.2e-6, abs=2e-9)
+
+
+def test_delay_after_fails_without_an_effect():
+    t = np.arange(0, 20e-6, 1e-9)
+    cause = levels(t, [2e-6, 5e-6, 9e-6, 13e-6])
+    effect = levels(t, [2.3e-6, 6.2e-6, 10.1e-6])
+    with pytest.raises(ValueError, match="no fall"):
+        measure.delay_after(t, cause, effect, LEVEL, "fall", 12e-6)
+    with pytest.raises(ValueError, match="no rise"):
+        measure.delay_after(t, cause, effect, LEVEL, "rise", 14e-6)
+    with pytest.raises(ValueError):
+        measure.delay_after(t, cause, effect, LEVEL, "rise", float("nan"))
+
+
 # ramp readers
 
 def test_first_crossing_after_a_time():

@@ -37,3 +37,13 @@ def test_find_code_passes_failures_on():
         raise SimulationError("no oscillation")
     with pytest.raises(SimulationError):
         search.find_code(broken)
+
+
+@pytest.mark.parametrize("freq_at_16", [27e3, 32.768e3, 41e3])
+def test_find_code_in_the_32khz_range(freq_at_16):
+    def frequency_at(code):
+        return trim.predicted_frequency(code, freq_at_16) * (1 + 0.002 * (code % 3))
+    best = min(range(32), key=lambda code: (abs(frequency_at(code) / 32768 - 1), code))
+    code, measured = search.find_code(frequency_at, 32768.0)
+    assert code == best
+    assert 16 in measured and len(measured) <= 6

@@ -153,3 +153,11 @@ The first cut of the core's exits ran the set and reset lines on metal5 lanes ov
 ## Idle tap tree leaking into the 32.768 kHz branch
 
 With core_lf high the idle 1 MHz string drew 1.253 nA at ff, 1.95 V and 105 °C, 0.53% of the 235.3 nA in the 32.768 kHz branch, where the design target is 0.1% (schematic, rtop held at 0.5 V, code 16 on both trees, `.option gmin=1e-15`, a short op deck that is not committed). The idle tree's two last-level switches, standard-Vt at w=4 l=0.5 with their gates low, pass 31 pA each. The other 1.19 nA is the reverse current of the tree's remaining 122 drain and source junctions (ad = 1.16 µm², 9.8 pA each), because no current flows in the idle string and every node of its tree sits near rtop's voltage. Gating the last level cannot reach these junctions. The share falls to 1.1 pA at tt and 27 °C, so it acts as a tempco of the resistor in the 32.768 kHz range only. With core_lf low the idle 32.768 kHz tree draws the same current, 0.069% of the 1 MHz branch. Less junction area on the 1 MHz tree (narrower switches, or drains shared between neighbours) would cut it in proportion, and a switch between rtop and the idle string, which the range's design avoids, would remove it. Neither was tried.
+
+## 32.768 kHz range running fast when hot
+
+The first cut of the range ran one of the four source units of each ramp and the whole mirror, K = 4 (four of the eight M2 units off at their gates). On the schematic at ff it ran at 42.7 kHz at 27 °C and 58.5 kHz at 105 °C, 28% apart, while the 1 MHz range moves by about 1%. At that density the mirror input's V_SG fell to about 52 mV at ff and 105 °C, under two thermal voltages, and there the copies no longer follow their W/L: a probe of the running core read the source unit at 1.27 times its share of the M2 branch and M1 at 1.67 times M2. Turning off half of each ramp's cascode alone gained 2.7%. Fix: the range runs one mirror unit of each branch as well (the reference's P1 and P2 on their own 2.5 µm headers), and each ramp gets a quarter-size source unit (w = 25, l = 4) of its own, so the mirror's current density stays near that of the 1 MHz range. ff then moved by 2.4% from 27 to 105 °C. A sweep of K on the schematic at tt in this range gave a drift from 27 °C of +4.3% at -40 °C and -1.4% at 105 °C for K = 2, +3.7% and +0.1% for K = 3, and +3.3% and +1.1% for K = 4; K = 4 stands.
+
+## A via cut short in the macro after the strings moved
+
+After R(16) and R_lf(16) were centred again on the redrawn core, the resistor grew by 1.04 µm, the centre of its core_lf port fell on a half step of Magic's 5 nm grid, and the via2 under it was rounded at both edges to 0.275 µm. Magic refused it ("Via2 height must be at least 0.28um"), the drop from core_lf reached nothing, and the macro's LVS found the resistor's six core_lf gates on a net of their own. Fix: layout/draw.tcl puts each via's centre on the grid before its box is drawn.

@@ -161,3 +161,9 @@ The first cut of the range ran one of the four source units of each ramp and the
 ## A via cut short in the macro after the strings moved
 
 After R(16) and R_lf(16) were centred again on the redrawn core, the resistor grew by 1.04 µm, the centre of its core_lf port fell on a half step of Magic's 5 nm grid, and the via2 under it was rounded at both edges to 0.275 µm. Magic refused it ("Via2 height must be at least 0.28um"), the drop from core_lf reached nothing, and the macro's LVS found the resistor's six core_lf gates on a net of their own. Fix: layout/draw.tcl puts each via's centre on the grid before its box is drawn.
+
+## 32.768 kHz range 8% fast at ff 105 °C
+
+With one mirror unit of each branch and the w = 25, l = 4 source units, clock_lf on the extraction at ff_hot read 2.97 and 3.10% at -40 °C and 7.82 and 8.08% at 105 °C after the trim at 27 °C (1.6 and 1.95 V, code 4), against the row's 5%. A probe of the extracted core with both ramps held, at ff and 1.95 V, split it into the copy ratio of the source (0.2938, 0.2858 and 0.2952 of the branch current at -40, 27 and 105 °C), V_R/V_D (1.069, 1.099 and 1.197) and the resistor (1.969, 2.026 and 2.106 MΩ at code 16). At 105 °C the mirror input's V_SG is 105 mV, about three thermal voltages, and V_D is 0.33 V. There a diode-connected input loses about 4% of its current to its own low V_DS, which a source at a larger V_DS does not, and the PTAT share of V_R grows as 1/V_D.
+
+A schematic estimate of the frequency from the held core (ramp current over V_D) compared the choices at ff, tt and ss at -40, 27 and 105 °C. K = 3 or 2 with the l = 4 source left +7.6 or +6.3% at ff 105 °C and raised the cold end at tt to +3.2 or +3.8%. A source at the mirror's length (w = 12.5, l = 2) removed the cold error but left +10 to +11% hot. Holding the source's drain at vbp with an ideal controlled source left +5.6% at K = 4, and a real cascode of w = 0.5, l = 2 on vcas, with both cascode halves turned off in the range, did the same (cas within 2 mV of vbp at ff 105 °C). Fix: that cascode, the l = 2 source and K = 2, which the estimate put within +1.2% at -40 °C and +2.9% at 105 °C at ff, +1.1 and +1.7% at tt and +1.1 and +2.3% at ss. clock_lf on the schematic at ff_hot then read at most 2.10% (1.95 V, 105 °C).

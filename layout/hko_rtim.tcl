@@ -8,26 +8,31 @@ file mkdir $out_dir
 set cell_name hko_rtim
 source layout/draw.tcl
 
-# device sizes
-set size(switch)      {w 4 l 0.15}
-set size(last_switch) {w 4 l 0.5}
-set size(invert_p)    {w 1 l 0.5}
-set size(invert_n)    {w 0.5 l 0.5}
-set size(nor_p)       {w 2 l 0.5}
-set size(nor_n)       {w 0.5 l 0.5}
+# device sizes, the tree switches by string prefix
+set size(switch)         {w 4 l 0.15}
+set size(last_switch)    {w 4 l 0.5}
+set size(lf_switch)      {w 1 l 0.15}
+set size(lf_last_switch) {w 1 l 0.5}
+set size(invert_p)       {w 1 l 0.5}
+set size(invert_n)       {w 0.5 l 0.5}
+set size(nor_p)          {w 2 l 0.5}
+set size(nor_n)          {w 0.5 l 0.5}
 
 # the two strings: the 1 MHz one on top as drawn, the 32.768 kHz one turned by 180
 # degrees under it, so that its tree fills the corner under the upper string's head
 # and both trees share one band
+# The 1 MHz strips stand at the generator's own spacing. The 0.35 um strips stand wider
+# apart, at a pitch of 1.17 um, so that the lower string's rtop, which rises through the
+# band on metal3, stays clear of the metal3 jogs of t0 to t3 in the macro. At a pitch of
+# 0.95 um it crossed them.
 set strings {
-    {prefix ""    resistor sky130_fd_pr__res_high_po_1p41 bus t    rtop_end top    range core_lf}
-    {prefix lf_   resistor sky130_fd_pr__res_high_po_0p69 bus t_lf rtop_end bottom range lfb}
+    {prefix ""    resistor sky130_fd_pr__res_high_po_1p41 bus t    rtop_end top    range core_lf strip_space 0.48}
+    {prefix lf_   resistor sky130_fd_pr__res_high_po_0p35 bus t_lf rtop_end bottom range lfb     strip_space 0.82}
 }
 
 # drawing rules
-# strips stand at the generator's own spacing; the dummies stand a little further out,
-# so that the pad of the end tap in the last gap keeps its spacing to the dummy's head
-set strip_space 0.48
+# the dummies stand a little further out than the strips, so that the pad of the end
+# tap in the last gap keeps its spacing to the dummy's head
 set dummy_gap 0.6
 set ring_width 1.0
 set ring_clearance 1.2
@@ -207,9 +212,11 @@ proc gating_row {x0 y0 columns outputs track_nets} {
 # last 2^levels nodes are the taps, and the result holds a box on metal for every port,
 # the range input's entry, the size and the height of the tree band
 proc timing_string {cell lengths spec} {
-    global geometry strip_space dummy_gap ring_width ring_clearance
+    global geometry dummy_gap ring_width ring_clearance
     global level_pitch rail_y bar_y tie_y gate_pitch gate_well_y gate_tap_y gate_row_height
     set resistor [dict get $spec resistor]
+    set prefix [dict get $spec prefix]
+    set strip_space [dict get $spec strip_space]
     set bus [dict get $spec bus]
     set range [dict get $spec range]
     set levels 5
@@ -228,10 +235,10 @@ proc timing_string {cell lengths spec} {
     load [dict get $geometry($first_strip) cell] -silent
     set head_half [lindex [layer_bbox m1] 2]
     set strip_pitch [expr {2 * $strip_half + $strip_space}]
-    set switch(top) [mos_cell sky130_fd_pr__nfet_01v8 switch top]
-    set switch(bottom) [mos_cell sky130_fd_pr__nfet_01v8 switch bottom]
-    set last(top) [mos_cell sky130_fd_pr__nfet_01v8 last_switch top]
-    set last(bottom) [mos_cell sky130_fd_pr__nfet_01v8 last_switch bottom]
+    set switch(top) [mos_cell sky130_fd_pr__nfet_01v8 ${prefix}switch top]
+    set switch(bottom) [mos_cell sky130_fd_pr__nfet_01v8 ${prefix}switch bottom]
+    set last(top) [mos_cell sky130_fd_pr__nfet_01v8 ${prefix}last_switch top]
+    set last(bottom) [mos_cell sky130_fd_pr__nfet_01v8 ${prefix}last_switch bottom]
     set invert_p [mos_cell sky130_fd_pr__pfet_01v8 invert_p top]
     set invert_n [mos_cell sky130_fd_pr__nfet_01v8 invert_n top]
     mos_cell sky130_fd_pr__pfet_01v8 nor_p bottom

@@ -5,7 +5,7 @@ import argparse
 import pathlib
 
 R16 = 262.6e3
-R16_LF = 2.342e6
+R16_LF = 2.339e6
 RATIO = 1.0195
 CODES = 32
 
@@ -15,10 +15,17 @@ CODES = 32
 WIDTH = 1.41
 DEVICE = "sky130_fd_pr__res_high_po_1p41"
 
-# The low-frequency string is nine times longer, so it takes 0.69 um at a quarter of the
-# strip area. Its body mismatch doubles, still far under the mirror's share.
-WIDTH_LF = 0.69
-DEVICE_LF = "sky130_fd_pr__res_high_po_0p69"
+# The idle low-frequency string is charged from rtop at every wake of the 1 MHz range,
+# so it takes the narrowest width to keep its body capacitance small. Its body mismatch
+# stays near 0.07% for the whole string.
+WIDTH_LF = 0.35
+DEVICE_LF = "sky130_fd_pr__res_high_po_0p35"
+
+# tree switches: w=4 keeps the 1 MHz path near 1 kohm. The idle 32.768 kHz tree is
+# charged with its string at a wake, and its branch is 8.7 times smaller, so w=1 keeps
+# the path's share of it like the 1 MHz tree's.
+SWITCH_WIDTH = 4
+SWITCH_WIDTH_LF = 1
 
 # res_high_po at typical and at the model's tnom, as the kit's model computes it
 SHEET = 325.0
@@ -26,19 +33,26 @@ HEAD_SHEET = 345.8312
 HEAD_WIDTH_BIAS = 0.1558
 LENGTH_BIAS = 0.247
 WIDTH_BIAS = -0.001
+# the kit's model narrows the body below 0.69 um
+NARROW_WIDTH = 0.69
+NARROW_SLOPE = 0.0672
 
 # Magic draws the body on a 10 nm grid, so every length is rounded to it here and the
 # extraction gives back the schematic's l
 GRID = 0.01
 
 
+def effective_width(width):
+    return width + WIDTH_BIAS - NARROW_SLOPE * max(NARROW_WIDTH - width, 0)
+
+
 def resistance(length, width=WIDTH):
-    weff = width + WIDTH_BIAS
+    weff = effective_width(width)
     return HEAD_SHEET / (weff + HEAD_WIDTH_BIAS) + SHEET * (length + LENGTH_BIAS) / weff
 
 
 def length_for(ohms, width=WIDTH):
-    weff = width + WIDTH_BIAS
+    weff = effective_width(width)
     return (ohms - HEAD_SHEET / (weff + HEAD_WIDTH_BIAS)) * weff / SHEET - LENGTH_BIAS
 
 
@@ -100,7 +114,7 @@ def nor(name, out, first, second, lines):
     lines.append(mosfet(f"{name}_n2", out, second, "vss", "vss", "nfet_01v8", 0.5, 0.5))
 
 
-def tree(bus, prefix, lines):
+def tree(bus, prefix, width, lines):
     nodes = [f"{prefix}tap{code}" for code in range(CODES)]
     for bit in range(5):
         last = bit == 4
@@ -110,7 +124,7 @@ def tree(bus, prefix, lines):
             if last:
                 gate += "_on"
             length = 0.5 if last else 0.15
-            lines.append(mosfet(f"x{prefix}s{bit}_{index}", upper, gate, below[index // 2], "vss", "nfet_01v8", 4, length))
+            lines.append(mosfet(f"x{prefix}s{bit}_{index}", upper, gate, below[index // 2], "vss", "nfet_01v8", width, length))
         nodes = below
     lines.append("")
 
@@ -141,9 +155,9 @@ def netlist(r16, r16_lf):
     nor("xgl4b", "t_lf4b_on", "t_lf4", "lfb", lines)
     lines.append("")
 
-    lines.append("* tap trees to vss, five switches in series on any path; w=4 keeps the path near 1 kohm")
-    tree("t", "", lines)
-    tree("t_lf", "lf_", lines)
+    lines.append("* tap trees to vss, five switches in series on any path, w=4 in the 1 mhz tree and w=1 in the 32.768 khz tree")
+    tree("t", "", SWITCH_WIDTH, lines)
+    tree("t_lf", "lf_", SWITCH_WIDTH_LF, lines)
     while lines[-1] == "":
         lines.pop()
     lines.append(".ends hko_rtim")

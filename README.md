@@ -171,8 +171,8 @@ Every pin is on the bottom edge (x from the macro's lower-left corner):
 | core_lf | metal5 | 1.60 | 193.25 |
 | t0, t1, t2, t3 | metal4 | 0.60 | 65.04, 63.04, 61.04, 59.04 |
 | t4 | metal4 | 0.60 | 30.49 |
-| t_lf0, t_lf1, t_lf2, t_lf3 | metal4 | 0.60 | 80.30, 82.30, 84.30, 86.30 |
-| t_lf4 | metal4 | 0.60 | 104.79 |
+| t_lf0, t_lf1, t_lf2, t_lf3 | metal4 | 0.60 | 80.47, 82.47, 84.47, 86.47 |
+| t_lf4 | metal4 | 0.60 | 104.96 |
 | clk_raw | metal2 | 0.28 | 273.09 |
 
 Each block is drawn by its own script from the kit's device generators, and layout/draw.tcl holds the drawing helpers that they share. `make layout` builds the core, the latch, the resistor and then the macro, and writes the project's extractions of the core and of the macro.
@@ -180,7 +180,7 @@ Each block is drawn by its own script from the kit's device generators, and layo
 | Cell | Size (µm) | Script |
 |---|---|---|
 | hko_core | 297.1 × 234.4 | layout/hko_core.tcl |
-| hko_rtim | 122.3 × 213.8 | layout/hko_rtim.tcl |
+| hko_rtim | 122.3 × 146.8 | layout/hko_rtim.tcl |
 | hko_latch | 17.5 × 13.2 | layout/hko_latch.tcl |
 | hokwakeosc | 422.0 × 257.5 | layout/hokwakeosc.tcl |
 
@@ -190,23 +190,34 @@ The core, from the top: the lvt PMOS row of the mirror input, the diode-branch m
 
 ![hko_rtim layout](doc/hko_rtim.png)
 
-The resistor holds two serpentines of res_high_po strips, the 1 MHz string at 1.41 µm on top and the 32.768 kHz string at 0.69 µm under it, turned by 180°. Each is the string's 29 equal head units and 31 segments between taps at the generator's pitch, with a dummy strip on vss at each end. Each tap drops on metal2 straight onto its first switch of the string's 5-level tap tree, each level with its true and complement gate rails, and the trim inverters of levels 0 to 3 stand in one n-well column beside the tree. The turned string puts its tree into the corner under the upper string's head units, so the two trees share one band and the cell grows only by the lower string's height. Under each tree's last level a gating row holds the inverter of its top bit and the two NOR gates that drive its last level's rails (t4_on and t4b_on, t_lf4_on and t_lf4b_on) from the range signal, which is core_lf for the 1 MHz tree and lfb, from an inverter of core_lf in the same row, for the 32.768 kHz tree. core_lf crosses the band on metal2 between the two inverter columns, and the lower string's rtop rises to the upper one's on metal3.
+The resistor holds two serpentines of res_high_po strips, the 1 MHz string at 1.41 µm on top and the 32.768 kHz string at 0.35 µm under it, turned by 180°. Each is the string's 29 equal head units and 31 segments between taps, with a dummy strip on vss at each end. The 1.41 µm strips stand at the generator's pitch. The 0.35 µm strips stand at a pitch of 1.17 µm, so that the lower string's rtop, which rises through the tree band on metal3, stays clear of the macro's metal3 jogs of t0 to t3. Each tap drops on metal2 straight onto its first switch of the string's 5-level tap tree, each level with its true and complement gate rails, and the trim inverters of levels 0 to 3 stand in one n-well column beside the tree. The switches are w = 4 in the 1 MHz tree and w = 1 in the 32.768 kHz tree, at l = 0.15 and l = 0.5 in the last level. The turned string puts its tree into the corner under the upper string's head units, so the two trees share one band and the cell grows only by the lower string's height. Under each tree's last level a gating row holds the inverter of its top bit and the two NOR gates that drive its last level's rails (t4_on and t4b_on, t_lf4_on and t_lf4b_on) from the range signal, which is core_lf for the 1 MHz tree and lfb, from an inverter of core_lf in the same row, for the 32.768 kHz tree. core_lf crosses the band on metal2 between the two inverter columns, and the lower string's rtop rises to the upper one's on metal3.
 
 The script draws each string with its tree from its list of segment lengths, read from cells/hko_rtim.spice, in one call, so the cell follows R_lf(16) when scripts/gen_rtim.py types the string again. It stays 122.3 µm wide and passes DRC and LVS at every value tried:
 
 | R_lf(16) | Height of hko_rtim |
 |---|---|
-| 1.6 MΩ | 173.5 µm |
-| 2.0 MΩ | 195.6 µm |
-| 2.6 MΩ | 228.8 µm |
+| 1.6 MΩ | 127.5 µm |
+| 2.0 MΩ | 138.0 µm |
+| 2.6 MΩ | 153.7 µm |
 
-The extracted body lengths equal the schematic's, 1458.87 µm at 1.41 µm and 5708.24 µm at 0.69 µm in 60 segments each, since the generator types every length on the 10 nm grid. The resistance from rtop to vss, with rtop at 0.687 V at tt, is the same on the schematic and on signoff's extraction:
+The extracted body lengths equal the schematic's, 1478.36 µm at 1.41 µm and 3139.12 µm at 0.35 µm in 60 segments each, since the generator types every length on the 10 nm grid. scripts/gen_rtim.py computes each length with the kit model's narrow-width term, which takes 0.0672 · (0.69 - w) off the body's effective width below 0.69 µm. With R(16) at 262.6 kΩ and R_lf(16) at 2.339 MΩ, the resistance from rtop to vss, with rtop at 0.687 V at tt, is the same on the schematic and on signoff's extraction:
 
 | Code | Through the 1 MHz tree, core_lf low (kΩ) | Through the 32.768 kHz tree, core_lf high (kΩ) |
 |---|---|---|
-| 0 | 353.918 | 2720.28 |
-| 16 | 260.183 | 1997.74 |
-| 31 | 195.069 | 1495.71 |
+| 0 | 358.406 | 3185.14 |
+| 16 | 263.479 | 2340.23 |
+| 31 | 197.540 | 1753.23 |
+
+In the 1 MHz range the idle 32.768 kHz string and its tree are charged from rtop at every wake, since rtop is at 0 V in power-down, and that charge adds to the branch current over the first microseconds. The 32.768 kHz string is therefore drawn at the narrowest width, and its tree's switches at w = 1, since its branch current is 8.7 times smaller and w = 1 keeps the tree's share of the path like the 1 MHz tree's. With rtop stepped from 0 to 0.69 V in 10 ns at tt (1 MHz range, code 16, 2.6188 µA settled), the branch current on signoff's extraction of hko_rtim exceeds its settled value by:
+
+| Time after the step | 0.69 µm string, w = 4 tree (µA) | 0.35 µm string, w = 1 tree (µA) |
+|---|---|---|
+| 1 µs | 0.221 | 0.082 |
+| 2 µs | 0.140 | 0.019 |
+| 4 µs | 0.055 | 0.001 |
+| 6 µs | 0.021 | 0.00005 |
+
+On the schematic the narrow string leaves 0.003 µA at 2 µs, so most of what remains on the extraction is the wiring of the taps' drops and the tree, about 160 fF on the string's tap and tree nodes.
 
 The idle tree leaks into the running branch when hot. At ff, 1.95 V and 105 °C with core_lf high, the idle 1 MHz tree passes 0.53% of the 32.768 kHz branch current, nearly all of it through its drain and source junctions, against a design target of 0.1% (doc/failures.md).
 

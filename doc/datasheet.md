@@ -267,7 +267,7 @@ The macro is 422.0 × 257.5 µm (108,690 µm²), drawn by layout/hokwakeosc.tcl 
 
 hko_core is 280.7 × 215.4 µm, drawn by layout/hko_core.tcl. The top band is a common-centroid row of lvt PMOS units: the mirror input, the diode-branch mirror and both charging sources, with a dummy at each end. Below it the M1:M2 pair is placed in half units, eight of M2, the two of M1 and eight of M2, with p-taps among them and a dummy at each end, between the start-up devices with the start capacitor on one side and the two pw2nd diodes in their deep n-well rings with the hold and kick capacitors on the other. The two comparators are mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them. The four timing capacitor units are placed a b b a along the bottom. A p-tap ring on vss surrounds the core.
 
-hko_rtim is 122.3 × 72.2 µm: one serpentine of 60 res_high_po strips at 1.41 µm with a dummy strip at each end, each tap dropping on metal2 onto the first switch of the tap tree below the string, and the trim inverters beside the tree. hko_latch is 17.5 × 13.2 µm: eleven pfet-over-nfet columns with the two reset drivers at the ends as mirror images.
+hko_rtim is 122.3 × 146.8 µm: two serpentines of 60 res_high_po strips, the 1 MHz string at 1.41 µm and under it the 32.768 kHz string at 0.35 µm, turned by 180°, each with a dummy strip at each end, each tap dropping on metal2 onto the first switch of its string's tap tree, and the trim inverters beside each tree. hko_latch is 17.5 × 13.2 µm: eleven pfet-over-nfet columns with the two reset drivers at the ends as mirror images.
 
 Every block and the macro pass Magic's full rules and KLayout's DRC deck with no violation and match their schematics in LVS. `make layout` writes the extractions that the benches simulate, with rs_int=0 on each pw2nd diode and the metal4 over metal3 area term of each MIM unit taken off, since the device model already holds that field. The pictures are made by `make layout-png`.
 

@@ -167,3 +167,7 @@ After R(16) and R_lf(16) were centred again on the redrawn core, the resistor gr
 With one mirror unit of each branch and the w = 25, l = 4 source units, clock_lf on the extraction at ff_hot read 2.97 and 3.10% at -40 °C and 7.82 and 8.08% at 105 °C after the trim at 27 °C (1.6 and 1.95 V, code 4), against the row's 5%. A probe of the extracted core with both ramps held, at ff and 1.95 V, split it into the copy ratio of the source (0.2938, 0.2858 and 0.2952 of the branch current at -40, 27 and 105 °C), V_R/V_D (1.069, 1.099 and 1.197) and the resistor (1.969, 2.026 and 2.106 MΩ at code 16). At 105 °C the mirror input's V_SG is 105 mV, about three thermal voltages, and V_D is 0.33 V. There a diode-connected input loses about 4% of its current to its own low V_DS, which a source at a larger V_DS does not, and the PTAT share of V_R grows as 1/V_D.
 
 A schematic estimate of the frequency from the held core (ramp current over V_D) compared the choices at ff, tt and ss at -40, 27 and 105 °C. K = 3 or 2 with the l = 4 source left +7.6 or +6.3% at ff 105 °C and raised the cold end at tt to +3.2 or +3.8%. A source at the mirror's length (w = 12.5, l = 2) removed the cold error but left +10 to +11% hot. Holding the source's drain at vbp with an ideal controlled source left +5.6% at K = 4, and a real cascode of w = 0.5, l = 2 on vcas, with both cascode halves turned off in the range, did the same (cas within 2 mV of vbp at ff 105 °C). Fix: that cascode, the l = 2 source and K = 2, which the estimate put within +1.2% at -40 °C and +2.9% at 105 °C at ff, +1.1 and +1.7% at tt and +1.1 and +2.3% at ss. clock_lf on the schematic at ff_hot then read at most 2.10% (1.95 V, 105 °C).
+
+## Idle 32.768 kHz string charging at a wake
+
+rtop is at 0 V in power-down, so at every wake of the 1 MHz range the idle 32.768 kHz string (2.3 MΩ at 0.69 µm) and its w = 4 tree were charged from rtop. That charge added to the branch current and decayed with a time constant of about 1.8 µs. On the extracted resistor, with rtop stepped to 0.69 V at tt, the excess was 0.221, 0.140, 0.055 and 0.021 µA at 1, 2, 4 and 6 µs against 2.619 µA settled. The 1 MHz periods crept up after a wake, the wake bench found only 7 clean cycles before clock_ok at ff_hot, and the model bench read the held branch 2.4% above V_R/R. The osc bench times rises 4 to 9 after en, which fall inside that charge, so it read 0.991 MHz at tt against 0.971 MHz once settled (rises 15 to 23). Fix: the 32.768 kHz string at 0.35 µm (res_high_po_0p35, its lengths with the model's narrow-width term) and its tree's switches at w = 1, which is enough for a branch 8.7 times smaller. The excess on the extraction fell to 0.082, 0.019, 0.001 and 0.00005 µA, and the wake bench found 8 clean cycles at ff_hot. The first layout of the narrow string at a strip pitch of 0.95 µm brought its rtop riser on metal3 across the macro's metal3 jogs of t0 to t3, and the macro's LVS found t2 and t3 shorted. The 0.35 µm strips now stand at a pitch of 1.17 µm.

@@ -7,13 +7,13 @@ xsrc_a1 cas_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as
 xsrc_a2 cas_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xsrc_a3 cas_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xsrc_a4 cas_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* The 32.768 khz source is a quarter of one mirror unit's w/l at twice its area, so that with
-* one mirror input unit on (a = 1/4) it runs at four times the current density of the big
-* units. At that density the mirror input keeps over 3 u_t of v_sd at ff 105 c.
+* The 32.768 khz source is a quarter of one mirror unit's w/l at its length (a = 1/4), so the
+* copy holds in weak inversion, where a longer unit ran 3% fast at both ends of temperature.
 xhead_a_lf src_a_lf lfenb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrc_a_lf cas_a vbp src_a_lf vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xcas_a1 ramp_a vcas cas_a vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ both halves, eight times the replica cascode in hko_ref
+xsrc_a_lf cas_a vbp src_a_lf vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xcas_a1 ramp_a vcash cas_a vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ both halves, eight times the replica cascode in hko_ref
 xcas_a2 ramp_a vcash cas_a vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcas_a_lf ramp_a vcas cas_a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sized so that cas_a sits at vbp at ff 105 c
 
 * ramp b source
 xhead_b src_b hfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -22,16 +22,16 @@ xsrc_b2 cas_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as
 xsrc_b3 cas_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xsrc_b4 cas_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xhead_b_lf src_b_lf lfenb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrc_b_lf cas_b vbp src_b_lf vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xcas_b1 ramp_b vcas cas_b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsrc_b_lf cas_b vbp src_b_lf vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xcas_b1 ramp_b vcash cas_b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcas_b2 ramp_b vcash cas_b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcas_b_lf ramp_b vcas cas_b vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * cascode halves
-* In the 32.768 khz range the mirror runs so deep in weak inversion that the diode-connected
-* input has under 4 u_t of v_sd at ff 105 c, and a source unit at a larger v_sd copies about
-* 25% more. One cascode half is turned off there, so the cascode runs at the replica's density
-* and holds each source at the mirror input's own v_sd. A leaking off half still passes its
-* current from cas to the ramp, so it costs no accuracy.
+* At ff 105 c the mirror input of the 32.768 khz range has about 3 u_t of v_sd, and a source at
+* a larger v_sd copies 4 to 6% more. Both halves are off in that range and the small lf cascode
+* alone holds cas at about vbp, so each source sees the input's own v_sd. A leaking off half
+* still passes its current from cas to the ramp, so it costs no accuracy.
 xch_n vcas hf vcash vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xch_p vcas hfb vcash vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xch_u vcash hf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -35,11 +35,12 @@ xp2d vbp vbp s2_hf vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5
 * drain-induced shift raised v_r by about 0.5% from 1.6 to 1.95 V
 xm2a vbp vg rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2b vbp vg rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2c vbp vg rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2d vbp vg rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* In the 32.768 khz range four m2 units are turned off at their gates, so that no switch lies
-* in series with the pair. With k = 2, 3 and 4 that range's schematic ran 4.3, 3.7 and 3.3% fast
-* at -40 c against 27 c and -1.4, +0.1 and +1.1% at 105 c, so k = 4 keeps the worst end lowest.
+* In the 32.768 khz range six m2 units are turned off at their gates, so that no switch lies
+* in series with the pair. There the diode sits near 0.33 v at ff 105 c and the ptat share of
+* v_r grows as 1/v_d, so k = 2 keeps the hot end within 3% (schematic, k = 3 and 4 gave 4.2
+* and 5.4% at ff 105 c against 27 c).
+xm2c vbp vgh rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2d vbp vgh rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2e vbp vgh rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2f vbp vgh rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2g vbp vgh rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -10,9 +10,10 @@ file mkdir $out_dir
 set size(mirror)      {w 50 l 2}
 # xp1, each w=100 l=4 drawn as two units of the row's width
 set size(mirror_long) {w 50 l 4}
-set size(source_lf)   {w 25 l 4}
+set size(source_lf)   {w 12.5 l 2}
 # ramp cascodes, drawn as half units of the schematic's w=40
 set size(cascode_half) {w 20 l 2}
+set size(cascode_lf)  {w 0.5 l 2}
 set size(header)      {w 10 l 0.5}
 set size(branch_header)    {w 2.5 l 0.5}
 set size(branch_header_hf) {w 7.5 l 0.5}
@@ -211,15 +212,18 @@ foreach group {1 2 2 3 4 4 3 2 2 1 1 2 2 3 4 4 3 2 2 1} {
 }
 lappend mirror_items [mos pl mirror vdd vdd vdd] [tap n vdd]
 
-# ramp reset switch and cascode, side a as written, side b mirrored; their ramp
+# ramp reset switch and cascodes, side a as written, side b mirrored; their ramp
 # drains leave below the row, next to the capacitors
+# both halves take vcash, which the 32.768 khz range pulls to vdd, and the small cascode
+# on vcas then carries the ramp current alone
 proc ramp_items {side} {
     set items [list \
         [gap 1] \
         [tap p vss] \
         [mos n reset ramp_$side rst_$side vss both] \
         [gap 1] \
-        [mos pl cascode_half ramp_$side vcas cas_$side left] \
+        [mos pl cascode_lf ramp_$side vcas cas_$side left] \
+        [mos pl cascode_half ramp_$side vcash cas_$side left] \
         [mos pl cascode_half cas_$side vcash ramp_$side right]]
     if {$side eq "b"} {set items [mirror $items]}
     return $items
@@ -238,12 +242,12 @@ lappend rows [concat \
     [comp_items a $comp_pmos] [ramp_items a] [list [tap n vdd]] \
     [ramp_items b] [comp_items b $comp_pmos]]
 # the gap sets each comparator's nmos under its own pair and small pmos devices
-lappend rows [concat [comp_items a $comp_nmos] [list [gap 44]] [comp_items b $comp_nmos]]
+lappend rows [concat [comp_items a $comp_nmos] [list [gap 51.48]] [comp_items b $comp_nmos]]
 
 # m2 halves in row order, eight each side of m1; the halves in switched_halves take their
 # gate from vgh, which the 32.768 khz range pulls to vss. The list must stay symmetric about
 # m1, so that both gate groups keep their centroid on the axis.
-set switched_halves {0 1 6 7 8 9 14 15}
+set switched_halves {0 1 2 5 6 7 8 9 10 13 14 15}
 foreach index $switched_halves {
     if {15 - $index ni $switched_halves} {error "switched m2 halves are not symmetric about m1"}
 }

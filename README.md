@@ -2,7 +2,7 @@
 
 hokwakeosc is a 1 MHz relaxation-oscillator hard macro on SKY130 that serves as the always-on system clock of a microcontroller. It runs from 1.6 to 1.95 V over -40 to 105 °C and is trimmed once at 27 °C with a 5-bit code. It draws a few nanoamps in power-down, and a small wake-up block passes the clock on only after eight full cycles, so the core never sees a runt pulse.
 
-Two MIM capacitors are charged in turn by a current that one pw2nd diode voltage sets across a res_high_po timing resistor, and each ramp is compared with that same diode voltage. The diode's spread cancels and the period follows R·C. The pair ratio K = 8 of the self-biased reference adds a PTAT term against the resistor's tempco and the comparator delay's rise with temperature, and the trim taps are geometric (1.95% a step).
+Two MIM capacitors are charged in turn by a current that one pw2nd diode voltage sets across a res_high_po timing resistor, and each ramp is compared with that same diode voltage. The diode's spread cancels and the period follows R·C. The pair ratio K = 8 (2 in the 32.768 kHz range) of the self-biased reference adds a PTAT term against the resistor's tempco and the comparator delay's rise with temperature, and the trim taps are geometric (1.95% a step).
 
 The timing resistor has no res_generic_po segment. In the kit's ngspice models the res_high_po body has a first-order tempco of +0.514e-3/K and res_generic_po one of +0.892e-3/K, so both are positive and a series segment of the second can only add to the first. The null is set instead by the pair ratio K, since V_R = V_D + n·U_T·ln K makes V_D/V_R fall with temperature while R rises.
 
@@ -159,34 +159,34 @@ On the extracted core the supply term is at most 0.67% at any corner and tempera
 
 ![hokwakeosc layout](doc/hokwakeosc.png)
 
-The macro hokwakeosc is 422.0 × 257.5 µm (108,690 µm²), the core's height and the pin channel under it. Its GDS is 0.125 µm larger at the left, bottom and top edges (signoff's area figure is 108,830 µm²), because the p implant that Magic writes around the substrate rings of the core and the resistor reaches past the abstract's outline, so a halo of at least that much is needed around the macro. It holds the core, the timing resistor to its left and the latch under the core's axis, and layout/hokwakeosc.tcl places them from the labels of their built cells and wires them with straight metal. Its lower-left corner is the origin of its layout, so Magic writes the abstract with ORIGIN 0 0. The resistor is mirrored, so that rtop at the start of its upper string faces the core's rtop exit, and stands on the bottom edge, where its lower string fills the height beside the channel. rtop and the resistor's vdd each cross the 2 µm gap between the two on metal3, with a jog in the gap down to the core's exit. The set and reset lines leave the core on metal5 lanes outside the capacitor row, clear of the ramps, and reach the latch over two tracks above its top edge. The resistor's core_lf drops on metal4 from between its inverter columns and runs on metal3 over the lower string to the core's core_lf lane. Under the core, core_lf and core_en step outwards on metal5, so that vdd widens into a pin over their former lanes, while vss widens the other way under the set and reset tracks. The supply pins must be at least 5 µm wide on metal4 or metal5, so that a chip's power grid can strap them, and the script stops otherwise. Magic writes the abstract, which is committed as lef/hokwakeosc.lef and compared with the build by the rebuilt check of signoff/hokwakeosc_macro.toml (`make lef` copies it after a layout change). OpenROAD reads it after the sky130hd technology LEF without an error.
+The macro hokwakeosc is 429.5 × 257.5 µm (110,616 µm²), the core's height and the pin channel under it. Its GDS is 0.125 µm larger at the left, bottom and top edges (signoff's area figure is 110,756 µm²), because the p implant that Magic writes around the substrate rings of the core and the resistor reaches past the abstract's outline, so a halo of at least that much is needed around the macro. It holds the core, the timing resistor to its left and the latch under the core's axis, and layout/hokwakeosc.tcl places them from the labels of their built cells and wires them with straight metal. Its lower-left corner is the origin of its layout, so Magic writes the abstract with ORIGIN 0 0. The resistor is mirrored, so that rtop at the start of its upper string faces the core's rtop exit, and stands on the bottom edge, where its lower string fills the height beside the channel. rtop and the resistor's vdd each cross the 2 µm gap between the two on metal3, with a jog in the gap down to the core's exit. The set and reset lines leave the core on metal5 lanes outside the capacitor row, clear of the ramps, and reach the latch over two tracks above its top edge. The resistor's core_lf drops on metal4 from between its inverter columns and runs on metal3 over the lower string to the core's core_lf lane. Under the core, core_lf and core_en step outwards on metal5, so that vdd widens into a pin over their former lanes, while vss widens the other way under the set and reset tracks. The supply pins must be at least 5 µm wide on metal4 or metal5, so that a chip's power grid can strap them, and the script stops otherwise. Magic writes the abstract, which is committed as lef/hokwakeosc.lef and compared with the build by the rebuilt check of signoff/hokwakeosc_macro.toml (`make lef` copies it after a layout change). OpenROAD reads it after the sky130hd technology LEF without an error.
 
 Every pin is on the bottom edge (x from the macro's lower-left corner):
 
 | Pin | Layer | Width (µm) | x (µm) |
 |---|---|---|---|
-| vdd | metal5 | 8.40 | 203.45 |
-| vss | metal5 | 6.00 | 212.45 |
-| core_en | metal5 | 1.60 | 196.65 |
-| core_lf | metal5 | 1.60 | 193.25 |
+| vdd | metal5 | 8.40 | 207.19 |
+| vss | metal5 | 6.00 | 216.19 |
+| core_en | metal5 | 1.60 | 200.39 |
+| core_lf | metal5 | 1.60 | 196.99 |
 | t0, t1, t2, t3 | metal4 | 0.60 | 65.04, 63.04, 61.04, 59.04 |
 | t4 | metal4 | 0.60 | 30.49 |
 | t_lf0, t_lf1, t_lf2, t_lf3 | metal4 | 0.60 | 80.30, 82.30, 84.30, 86.30 |
 | t_lf4 | metal4 | 0.60 | 104.79 |
-| clk_raw | metal2 | 0.28 | 273.09 |
+| clk_raw | metal2 | 0.28 | 276.83 |
 
 Each block is drawn by its own script from the kit's device generators, and layout/draw.tcl holds the drawing helpers that they share. `make layout` builds the core, the latch, the resistor and then the macro, and writes the project's extractions of the core and of the macro.
 
 | Cell | Size (µm) | Script |
 |---|---|---|
-| hko_core | 297.1 × 234.4 | layout/hko_core.tcl |
+| hko_core | 304.6 × 234.4 | layout/hko_core.tcl |
 | hko_rtim | 122.3 × 213.8 | layout/hko_rtim.tcl |
 | hko_latch | 17.5 × 13.2 | layout/hko_latch.tcl |
-| hokwakeosc | 422.0 × 257.5 | layout/hokwakeosc.tcl |
+| hokwakeosc | 429.5 × 257.5 | layout/hokwakeosc.tcl |
 
 ![hko_core layout](doc/hko_core.png)
 
-The core, from the top: the lvt PMOS row of the mirror input, the diode-branch mirror (each w = 100 unit as two 50 µm halves) and both charging sources in common centroid with a dummy at each end; the M1:M2 row as half units, eight of M2, the two of M1 and eight of M2 with p-taps among them and a dummy at each end, with the start-up devices and the start capacitor on its left and the two pw2nd units in their deep n-well rings and the hold and kick capacitors on its right; the two comparators mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them; and the four timing capacitor units in a b b a. A p-tap ring on vss surrounds the core, and every port is labelled on metal in the top cell. The nets that leave the core are carried to its edges: rtop and a vdd track to the left edge, vbp and vbpm to the right edge (the macro joins them there), and the set, reset, enable and supply nets down to the bottom edge on metal5 lanes. A metal4 strip on vss runs under each set and reset lane, which keeps those lines' coupling into vbp at 0.51 fF (doc/failures.md).
+The core, from the top: the lvt PMOS row of the mirror input, the diode-branch mirror (each w = 100 unit as two 50 µm halves) and both charging sources in common centroid with a dummy at each end; the M1:M2 row as half units, eight of M2, the two of M1 and eight of M2 with p-taps among them and a dummy at each end, with the start-up devices and the start capacitor on its left and the two pw2nd units in their deep n-well rings and the hold and kick capacitors on its right; the two comparators mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them; and the four timing capacitor units in a b b a. Each ramp's 32.768 kHz source (w = 12.5 µm, l = 2 µm) stands beside the centre tap of the mirror row, and its small cascode (w = 0.5 µm, l = 2 µm, gate on vcas) beside its two cascode halves, whose gates are on vcash. Four of the sixteen M2 halves, two each side of M1 and symmetric about it, stay on vg in the 32.768 kHz range, and the other twelve take vgh. A p-tap ring on vss surrounds the core, and every port is labelled on metal in the top cell. The nets that leave the core are carried to its edges: rtop and a vdd track to the left edge, vbp and vbpm to the right edge (the macro joins them there), and the set, reset, enable and supply nets down to the bottom edge on metal5 lanes. A metal4 strip on vss runs under each set and reset lane, which keeps those lines' coupling into vbp at 0.51 fF (doc/failures.md).
 
 ![hko_rtim layout](doc/hko_rtim.png)
 

@@ -6,7 +6,7 @@ Two MIM capacitors are charged in turn by a current that one pw2nd diode voltage
 
     T/2 = C (V_D + V_os - V_0) / (a I) + t_d,   I = V_R / R,   V_R = V_D + n U_T ln K
 
-where V_D is the diode voltage, V_os the comparator's trip offset, V_0 the ramp's level at release, a the copy ratio of the charging source, t_d the comparator and latch delay, and n U_T ln K the PTAT voltage that the 1:K pair of the self-biased reference adds to V_R, with K = 8. V_D cancels to first order and the period follows R·C. The PTAT share of V_R is set against the resistor's positive tempco. The trim taps on the resistor are geometric, 1.95 % a step.
+where V_D is the diode voltage, V_os the comparator's trip offset, V_0 the ramp's level at release, a the copy ratio of the charging source, t_d the comparator and latch delay, and n U_T ln K the PTAT voltage that the 1:K pair of the self-biased reference adds to V_R, with K = 8 (2 in the 32.768 kHz range). V_D cancels to first order and the period follows R·C. The PTAT share of V_R is set against the resistor's positive tempco. The trim taps on the resistor are geometric, 1.95 % a step.
 
 ## Block diagram
 
@@ -36,8 +36,8 @@ where V_D is the diode voltage, V_os the comparator's trip offset, V_0 the ramp'
 
 | Cell | Contents | View |
 |---|---|---|
-| hko_ref | two pw2nd diode units in an isolated p-well, NMOS pair M1:M2 of 1:8, lvt PMOS mirror, replica cascode bias, start-up with its 0.2 pF start capacitor, power-down clamps, 0.5 pF hold and 0.13 pF kick capacitors on vd | in hko_core |
-| hko_ramp | both ramps, each an lvt PMOS charging source with its cascode, an NMOS reset switch and two 22.2 µm cap_mim_m3_1 units (2.0 pF) | in hko_core |
+| hko_ref | two pw2nd diode units in an isolated p-well, NMOS pair M1:M2 of 1:8 (1:2 in the 32.768 kHz range), lvt PMOS mirror, replica cascode bias, start-up with its 0.2 pF start capacitor, power-down clamps, 0.5 pF hold and 0.13 pF kick capacitors on vd | in hko_core |
+| hko_ramp | both ramps, each with an lvt PMOS charging source for each range, a cascode of two halves, a small cascode that alone runs in the 32.768 kHz range, an NMOS reset switch and two 22.2 µm cap_mim_m3_1 units (2.0 pF) | in hko_core |
 | hko_comp | continuous-time comparator with an lvt PMOS input pair (n-well on its common source), folded mirror and second stage, used twice | in hko_core |
 | hko_core | the analog core, hko_ref, hko_ramp and both hko_comp as one cell | layout, extracted |
 | hko_rtim | res_high_po timing resistor at 1.41 µm with 31 geometric taps and a 5-level NMOS tap tree to vss | layout, extracted |
@@ -47,7 +47,7 @@ where V_D is the diode voltage, V_os the comparator's trip offset, V_0 the ramp'
 
 ## Ports
 
-The analog macro hokwakeosc, 422.0 × 257.5 µm, with every pin on its bottom edge (lef/hokwakeosc.lef):
+The analog macro hokwakeosc, 429.5 × 257.5 µm, with every pin on its bottom edge (lef/hokwakeosc.lef):
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -263,9 +263,9 @@ Figure 4. Wake-up at tt with a 50 ns en-low pulse at 16 µs (run W, wake bench w
 
 ![hokwakeosc layout](hokwakeosc.png)
 
-The macro is 422.0 × 257.5 µm (108,690 µm²), drawn by layout/hokwakeosc.tcl from the three drawn blocks with straight metal, with its lower-left corner at the origin of the layout and of the abstract. The timing resistor stands on the bottom edge to the left of the core, mirrored so that rtop faces the core's rtop exit across the 2 µm gap between them, and the latch sits under the core's axis, its top edge facing the core. The set and reset lines leave the core on metal5 lanes outside the capacitor row, each over a metal4 strip on vss that keeps it off the bias lines under it. Every pin is on the bottom edge: t0 to t4 and t_lf0 to t_lf4 on metal4, core_en and core_lf on metal5, vdd (8.4 µm wide) and vss (6.0 µm wide) on metal5, and clk_raw on metal2. Magic writes the abstract, lef/hokwakeosc.lef.
+The macro is 429.5 × 257.5 µm (110,616 µm²), drawn by layout/hokwakeosc.tcl from the three drawn blocks with straight metal, with its lower-left corner at the origin of the layout and of the abstract. The timing resistor stands on the bottom edge to the left of the core, mirrored so that rtop faces the core's rtop exit across the 2 µm gap between them, and the latch sits under the core's axis, its top edge facing the core. The set and reset lines leave the core on metal5 lanes outside the capacitor row, each over a metal4 strip on vss that keeps it off the bias lines under it. Every pin is on the bottom edge: t0 to t4 and t_lf0 to t_lf4 on metal4, core_en and core_lf on metal5, vdd (8.4 µm wide) and vss (6.0 µm wide) on metal5, and clk_raw on metal2. Magic writes the abstract, lef/hokwakeosc.lef.
 
-hko_core is 280.7 × 215.4 µm, drawn by layout/hko_core.tcl. The top band is a common-centroid row of lvt PMOS units: the mirror input, the diode-branch mirror and both charging sources, with a dummy at each end. Below it the M1:M2 pair is placed in half units, eight of M2, the two of M1 and eight of M2, with p-taps among them and a dummy at each end, between the start-up devices with the start capacitor on one side and the two pw2nd diodes in their deep n-well rings with the hold and kick capacitors on the other. The two comparators are mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them. The four timing capacitor units are placed a b b a along the bottom. A p-tap ring on vss surrounds the core.
+hko_core is 304.6 × 234.4 µm, drawn by layout/hko_core.tcl. The top band is a common-centroid row of lvt PMOS units: the mirror input, the diode-branch mirror and both charging sources, with a dummy at each end. Below it the M1:M2 pair is placed in half units, eight of M2, the two of M1 and eight of M2, with p-taps among them and a dummy at each end, between the start-up devices with the start capacitor on one side and the two pw2nd diodes in their deep n-well rings with the hold and kick capacitors on the other. The two comparators are mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them. The four timing capacitor units are placed a b b a along the bottom. Each ramp's 32.768 kHz source (w = 12.5 µm, l = 2 µm) stands beside the centre tap of the mirror row, and its small cascode (w = 0.5 µm, l = 2 µm, gate on vcas) beside its two cascode halves, whose gates are on vcash. Four of the sixteen M2 halves, two each side of M1 and symmetric about it, stay on vg in the 32.768 kHz range, and the other twelve take vgh. A p-tap ring on vss surrounds the core.
 
 hko_rtim is 122.3 × 72.2 µm: one serpentine of 60 res_high_po strips at 1.41 µm with a dummy strip at each end, each tap dropping on metal2 onto the first switch of the tap tree below the string, and the trim inverters beside the tree. hko_latch is 17.5 × 13.2 µm: eleven pfet-over-nfet columns with the two reset drivers at the ends as mirror images.
 

@@ -4,8 +4,8 @@
 import argparse
 import pathlib
 
-R16 = 262.6e3
-R16_LF = 2.339e6
+R16 = 257.0e3
+R16_LF = 1.895e6
 RATIO = 1.0195
 CODES = 32
 

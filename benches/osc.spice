@@ -13,6 +13,8 @@ vlf core_lf 0 0
 .tran 2n {t_stop}
 
 .control
+* one thread, since the default threads take twice the cpu time for no speed
+set num_threads=1
 run
 let vdd_level = v(vdd)[0]
 let half = vdd_level / 2

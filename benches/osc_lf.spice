@@ -14,6 +14,8 @@ rlf lf_drive core_lf 1k
 .tran 100n {t_stop}
 
 .control
+* one thread, since the default threads take twice the cpu time for no speed
+set num_threads=1
 run
 let vdd_level = v(vdd)[0]
 let half = vdd_level / 2

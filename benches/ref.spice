@@ -39,6 +39,8 @@ vloop loop_drive 0 dc 0 ac 1
 .tran 2n {t_stop}
 
 .control
+* one thread, since the default threads take twice the cpu time for no speed
+set num_threads=1
 run
 
 * settled within 1% of the loop copy's operating point

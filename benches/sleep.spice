@@ -31,6 +31,8 @@ cclk_lf31 clk_lf31 0 20f
 .tran 10n {t_stop}
 
 .control
+* one thread, since the default threads take twice the cpu time for no speed
+set num_threads=1
 run
 meas tran idd0 avg i(vsupply0) from=1u to=2u
 meas tran idd16 avg i(vsupply16) from=1u to=2u

@@ -23,6 +23,8 @@ cclk clk_raw 0 20f
 .tran 10n {t_stop}
 
 .control
+* one thread, since the default threads take twice the cpu time for no speed
+set num_threads=1
 run
 
 * drain currents of the devices on vdd in each cell, the rest is the latch, the tap tree and the wells

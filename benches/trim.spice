@@ -11,6 +11,8 @@ vlf core_lf 0 0
 .save v(vdd) v(clk_raw)
 
 .control
+* one thread, since the default threads take twice the cpu time for no speed
+set num_threads=1
 setplot const
 let freq_mhz = vector(32)
 let code = 0

@@ -10,7 +10,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from hokwakeosc import measure, trim
-from hokwakeosc.runner import SimulationError, check_log, read_log, read_wrdata
+from hokwakeosc.runner import SimulationError, read_wrdata
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CLOCK_TEMPS = (-40, 27, 105)
@@ -22,9 +22,6 @@ CODES = trim.HIGHEST - trim.LOWEST + 1
 
 COMMAND_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 POINT_FOLDER = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>-?\d+(?:\.\d+)?)_vdd_(?P<vdd>\d+(?:\.\d+)?)$")
-TABLE_HEADER = re.compile(r"^Index\s+freq_mhz\s*$")
-TABLE_RULE = re.compile(r"^-+\s*$")
-TABLE_ROW = re.compile(r"^(\d+)\s+(\S+)\s*$")
 CELL_NOTE = re.compile(r"^\* (hko_\w+)(, extracted\b)?")
 BLOCKS = ("hko_core", "hko_rtim", "hko_latch")
 DESIGN_PATHS = ("cells/", "layout/", "scripts/gen_rtim.py")
@@ -130,60 +127,20 @@ def read_clock_points(run):
     return sorted(points, key=lambda point: (CORNERS.index(point.corner), point.vdd, point.temp))
 
 
-def read_trim_table(text, where="trim log"):
-    """Frequency in MHz of every code, from the table that the trim deck prints."""
-    lines = text.splitlines()
-    headers = [index for index, line in enumerate(lines) if TABLE_HEADER.match(line)]
-    if len(headers) != 1:
-        raise SimulationError(f"{where}: {len(headers)} freq_mhz tables, expected 1")
-    start = headers[0] + 1
-    if start >= len(lines) or not TABLE_RULE.match(lines[start]):
-        raise SimulationError(f"{where}: no rule under the freq_mhz header")
-
-    freqs = []
-    for number, line in enumerate(lines[start + 1:], start + 2):
-        match = TABLE_ROW.match(line)
-        if not match:
-            break
-        code, token = int(match[1]), match[2]
-        if code != len(freqs):
-            raise SimulationError(f"{where}:{number}: code {code} where {len(freqs)} was expected")
-        try:
-            freqs.append(_positive(f"{where}:{number}", f"code {code}", token))
-        except ValueError:
-            raise SimulationError(f"{where}:{number}: not a number: {line.strip()}") from None
-    if len(freqs) != CODES:
-        raise SimulationError(f"{where}: {len(freqs)} codes in the table, expected {CODES}")
-    if any(upper <= lower for lower, upper in zip(freqs, freqs[1:])):
-        raise SimulationError(f"{where}: frequency does not rise with code")
-    return freqs
-
-
 def read_trim_log(path):
-    """Per-code frequencies of the trim bench's run log, checked against its printed figures."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"no {path}")
-    text = path.read_text(errors="replace")
+    """Per-code frequencies in MHz from the trim bench's command log, checked against its range figures."""
+    names = [f"freq_mhz_{code:02d}" for code in range(CODES)]
+    printed = read_command_log(path, names + ["freq16_mhz", "up_pct", "down_pct", "step_pct"])
+    freqs = [_positive(str(path), name, printed[name]) for name in names]
     try:
-        check_log(text)
-    except SimulationError as error:
+        figures = trim.range_figures(freqs)
+    except ValueError as error:
         raise SimulationError(f"{path}: {error}") from None
-    freqs = read_trim_table(text, str(path))
-
-    printed = read_log(text)
-    steps = max(abs(upper / lower - 1) * 100 for lower, upper in zip(freqs, freqs[1:]))
-    checks = {
-        "freq16_mhz": freqs[16],
-        "up_pct": (freqs[-1] / freqs[16] - 1) * 100,
-        "down_pct": (1 - freqs[0] / freqs[16]) * 100,
-        "step_pct": steps,
-    }
+    checks = {"freq16_mhz": figures["freq16"], "up_pct": figures["up_pct"],
+              "down_pct": figures["down_pct"], "step_pct": figures["step_pct"]}
     for name, value in checks.items():
-        if name not in printed:
-            raise SimulationError(f"{path}: {name} not printed")
         if not math.isclose(printed[name], value, rel_tol=1e-6):
-            raise SimulationError(f"{path}: {name} is {printed[name]}, the table gives {value}")
+            raise SimulationError(f"{path}: {name} is {printed[name]}, the codes give {value}")
     return freqs
 
 

@@ -64,6 +64,23 @@ def rises_after_skip(t, v, level, skip, periods):
 
 
 
+def rise_frequency(t, v, vdd, first, last):
+    """Frequency of v from its rising edge number first to number last, counted from 1.
+
+    v must swing rail to rail between those edges.
+    """
+    if not 1 <= first < last:
+        raise ValueError("edges must be counted from 1, first before last")
+    rises = crossings(t, v, vdd / 2, "rise")
+    if len(rises) < last:
+        raise SimulationError(f"{len(rises)} rising edges, need {last}")
+    t, v = _signal(t, v)
+    window = v[(t >= rises[first - 1]) & (t <= rises[last - 1])]
+    if window.min() > 0.1 * vdd or window.max() < 0.9 * vdd:
+        raise SimulationError(f"swings from {window.min():.3f} V to {window.max():.3f} V, not rail to rail")
+    return (last - first) / (rises[last - 1] - rises[first - 1])
+
+
 def pulse_widths(t, v, level):
     """Widths of the complete high pulses and of the complete low pulses."""
     rises = crossings(t, v, level, "rise")

@@ -153,3 +153,23 @@ def closest_to_end(spares, count=3):
     if len(items) < count:
         raise ValueError(f"{len(items)} entries, need at least {count}")
     return [key for _, key in sorted(items)[:count]]
+
+
+def range_figures(freqs):
+    """Trim range of a part from the frequency of every code, lowest code first.
+
+    Returns the frequency at code 16, the reach above and below it in percent and the
+    largest step between adjacent codes in percent.
+    """
+    freqs = [_positive(f"frequency of code {code}", freq) for code, freq in enumerate(freqs)]
+    if len(freqs) != HIGHEST - LOWEST + 1:
+        raise ValueError(f"{len(freqs)} frequencies, expected {HIGHEST - LOWEST + 1}")
+    if any(upper <= lower for lower, upper in zip(freqs, freqs[1:])):
+        raise ValueError("frequency does not rise with code")
+    middle = freqs[16 - LOWEST]
+    return {
+        "freq16": middle,
+        "up_pct": (freqs[-1] / middle - 1) * 100,
+        "down_pct": (1 - freqs[0] / middle) * 100,
+        "step_pct": max((upper / lower - 1) * 100 for lower, upper in zip(freqs, freqs[1:])),
+    }

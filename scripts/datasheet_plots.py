@@ -196,7 +196,7 @@ def main():
 
     # every source of the chosen plots read before anything is drawn
     points = datasheet.read_clock_points(run)
-    freqs = datasheet.read_trim_log(spec / "trim" / "tt" / "run.log")
+    freqs = datasheet.read_trim_log(spec / "trim" / "tt" / "command.log")
     drawings = []
     if "temperature" in chosen or "supply" in chosen:
         model, codes, label = model_label(run, arguments.records)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hokwakeosc import datasheet
+from hokwakeosc import datasheet, trim
 from hokwakeosc.runner import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -100,60 +100,68 @@ def test_run_without_clock_bench_fails(tmp_path):
         datasheet.read_clock_points(tmp_path)
 
 
-# trim table
+# trim figures
 
-def test_trim_table_reads_back():
-    freqs = datasheet.read_trim_log(CASES / "datasheet_trim.log")
+def trim_freqs(step=1.0195):
+    return [0.99 * step ** (code - 16) for code in range(32)]
+
+
+def trim_log(tmp_path, freqs):
+    figures = trim.range_figures(freqs)
+    lines = [f"freq_mhz_{code:02d} = {freq:.10g}" for code, freq in enumerate(freqs)]
+    lines += [f"freq16_mhz = {figures['freq16']:.10g}", f"up_pct = {figures['up_pct']:.10g}",
+              f"down_pct = {figures['down_pct']:.10g}", f"step_pct = {figures['step_pct']:.10g}"]
+    log = tmp_path / "command.log"
+    log.write_text("\n".join(lines) + "\n")
+    return log
+
+
+def test_trim_log_reads_back(tmp_path):
+    freqs = datasheet.read_trim_log(trim_log(tmp_path, trim_freqs()))
     assert len(freqs) == 32
-    assert freqs[0] == 0.73728496777
-    assert freqs[16] == 1.0030643616
-    assert freqs[31] == 1.3391984272
+    assert freqs[0] == pytest.approx(0.99 * 1.0195 ** -16, rel=1e-9)
+    assert freqs[16] == pytest.approx(0.99, rel=1e-9)
+    assert freqs[31] == pytest.approx(0.99 * 1.0195 ** 15, rel=1e-9)
 
 
-def test_garbled_trim_row_fails():
-    with pytest.raises(SimulationError, match="not a number"):
-        datasheet.read_trim_log(CASES / "datasheet_trim_garbled.log")
+def test_garbled_trim_figure_fails(tmp_path):
+    log = trim_log(tmp_path, trim_freqs())
+    log.write_text(log.read_text().replace("freq_mhz_07 = ", "freq_mhz_07 = x"))
+    with pytest.raises(SimulationError, match="not a"):
+        datasheet.read_trim_log(log)
 
 
 def test_missing_trim_log_fails(tmp_path):
     with pytest.raises(SimulationError, match="no "):
-        datasheet.read_trim_log(tmp_path / "run.log")
+        datasheet.read_trim_log(tmp_path / "command.log")
 
 
-def trim_text():
-    return (CASES / "datasheet_trim.log").read_text()
-
-
-def test_cut_trim_table_fails():
-    text = trim_text()
-    cut = text[: text.index("28\t")]
-    with pytest.raises(SimulationError, match="28 codes"):
-        datasheet.read_trim_table(cut)
-
-
-def test_swapped_trim_rows_fail():
-    text = trim_text().replace("\n3\t", "\nthree\t").replace("\n4\t", "\n3\t").replace("\nthree\t", "\n4\t")
-    with pytest.raises(SimulationError, match="code 4 where 3"):
-        datasheet.read_trim_table(text)
-
-
-def test_falling_trim_table_fails():
-    text = trim_text().replace("17\t1.0225684260e+00", "17\t0.9225684260e+00")
-    with pytest.raises(SimulationError, match="does not rise"):
-        datasheet.read_trim_table(text)
-
-
-def test_table_that_disagrees_with_its_step_fails(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text(trim_text().replace("step_pct = 1.9490247511e+00", "step_pct = 0.9490247511e+00"))
-    with pytest.raises(SimulationError, match="step_pct"):
+def test_trim_log_without_a_code_fails(tmp_path):
+    log = trim_log(tmp_path, trim_freqs())
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("freq_mhz_28")))
+    with pytest.raises(SimulationError, match="missing freq_mhz_28"):
         datasheet.read_trim_log(log)
 
 
-def test_trim_log_without_table_fails():
-    text = trim_text()
-    with pytest.raises(SimulationError, match="0 freq_mhz tables"):
-        datasheet.read_trim_table(text[: text.index("Index")])
+def test_swapped_trim_codes_fail(tmp_path):
+    freqs = trim_freqs()
+    log = trim_log(tmp_path, freqs)
+    text = log.read_text()
+    text = text.replace(f"freq_mhz_03 = {freqs[3]:.10g}", "SWAP").replace(
+        f"freq_mhz_04 = {freqs[4]:.10g}", f"freq_mhz_04 = {freqs[3]:.10g}").replace(
+        "SWAP", f"freq_mhz_03 = {freqs[4]:.10g}")
+    log.write_text(text)
+    with pytest.raises(SimulationError, match="does not rise"):
+        datasheet.read_trim_log(log)
+
+
+def test_trim_log_that_disagrees_with_its_step_fails(tmp_path):
+    log = trim_log(tmp_path, trim_freqs())
+    text = log.read_text()
+    step = next(line for line in text.splitlines() if line.startswith("step_pct"))
+    log.write_text(text.replace(step, "step_pct = 0.95"))
+    with pytest.raises(SimulationError, match="step_pct"):
+        datasheet.read_trim_log(log)
 
 
 # wake waveform

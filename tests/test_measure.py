@@ -408,3 +408,36 @@ def test_ramp_line_of_known_slope():
         measure.ramp_line(t, v, 0.0, 0.6, 0.1)
     with pytest.raises(ValueError):
         measure.ramp_line(t[:-1], v, 0.0, 0.1, 0.6)
+
+
+# frequency between two counted rising edges
+
+def test_rise_frequency_known_answer():
+    t, v = pulse_train([1e-6, 1.3e-6, 2e-6, 2.3e-6, 3e-6, 3.5e-6, 4e-6, 4.7e-6, 5.5e-6, 5.6e-6], 6e-6)
+    # rises at 1, 2, 3, 4 and 5.5 us
+    assert measure.rise_frequency(t, v, HIGH, 1, 4) == pytest.approx(1e6, rel=1e-4)
+    assert measure.rise_frequency(t, v, HIGH, 3, 5) == pytest.approx(2 / 2.5e-6, rel=1e-4)
+    assert measure.rise_frequency(t, v, HIGH, 4, 5) == pytest.approx(1 / 1.5e-6, rel=1e-4)
+
+
+def test_rise_frequency_counts_rising_edges_only():
+    # the falls are far from the middle of each period, so counting them would show
+    t, v = pulse_train([1e-6, 1.1e-6, 2e-6, 2.1e-6, 3e-6, 3.1e-6, 5e-6, 5.1e-6], 6e-6)
+    assert measure.rise_frequency(t, v, HIGH, 2, 4) == pytest.approx(2 / 3e-6, rel=1e-4)
+
+
+def test_rise_frequency_fails_on_missing_or_garbled_input():
+    t, v = pulse_train([1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6, 3.5e-6], 4e-6)
+    with pytest.raises(SimulationError, match="3 rising edges, need 4"):
+        measure.rise_frequency(t, v, HIGH, 1, 4)
+    with pytest.raises(ValueError):
+        measure.rise_frequency(t, v, HIGH, 3, 2)
+    with pytest.raises(ValueError):
+        measure.rise_frequency(t, v, HIGH, 0, 2)
+    with pytest.raises(SimulationError, match="not rail to rail"):
+        measure.rise_frequency(t, 0.4 * v + 0.6, HIGH, 1, 3)
+    with pytest.raises(ValueError):
+        measure.rise_frequency(t[:-1], v, HIGH, 1, 3)
+    v[300] = np.nan
+    with pytest.raises(ValueError):
+        measure.rise_frequency(t, v, HIGH, 1, 3)

@@ -173,3 +173,37 @@ def test_closest_to_end_in_either_order():
 def test_closest_to_end_rejects_bad_input(spares, count):
     with pytest.raises(ValueError):
         trim.closest_to_end(spares, count)
+
+
+# trim range over all codes
+
+def geometric_codes(freq_at_16=1e6, step=1.0195):
+    return [freq_at_16 * step ** (code - 16) for code in range(32)]
+
+
+def test_range_figures_of_a_geometric_trim():
+    figures = trim.range_figures(geometric_codes())
+    assert figures["freq16"] == pytest.approx(1e6)
+    assert figures["up_pct"] == pytest.approx((1.0195 ** 15 - 1) * 100)
+    assert figures["down_pct"] == pytest.approx((1 - 1.0195 ** -16) * 100)
+    assert figures["step_pct"] == pytest.approx(1.95)
+
+
+@pytest.mark.parametrize("where", [1, 30])
+def test_range_figures_find_the_largest_step_at_either_end(where):
+    freqs = geometric_codes()
+    # one step of 3% and the step after it shrunk, so the sequence still rises
+    freqs[where] = freqs[where - 1] * 1.03
+    freqs[where + 1] = max(freqs[where + 1], freqs[where] * 1.001)
+    assert trim.range_figures(freqs)["step_pct"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("freqs", [
+    geometric_codes()[:31],
+    geometric_codes()[::-1],
+    geometric_codes()[:16] + [float("nan")] + geometric_codes()[17:],
+    geometric_codes()[:5] + [0.0] + geometric_codes()[6:],
+])
+def test_range_figures_reject_bad_input(freqs):
+    with pytest.raises(ValueError):
+        trim.range_figures(freqs)

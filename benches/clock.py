@@ -24,7 +24,7 @@ def point_frequency(session, bench, span, code, vdd, temp, label):
 def main(bench, span):
     with open(bench.folder / "clock.txt", "w") as notes, \
             runner.Session(bench.folder, bench.folder / "clock.log") as session:
-        code = search.search(session, bench, notes, span)
+        code = search.search_shared(session, bench, notes, span)
 
         # the 1 mhz row's point comes from signoff, each 32.768 khz point is run here
         if span is stimulus.FAST:

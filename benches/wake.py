@@ -126,7 +126,7 @@ def running_frequency(t, clk_raw, vdd, start, end, span):
 
 
 def fast_wake(session, bench, notes):
-    code = search.search(session, bench, notes)
+    code = search.search_shared(session, bench, notes)
     t, columns = simulate(session, bench, wake_deck(
         bench.header, bench.netlist, bench.vdd, code, 16,
         [(T_ON, 1), (T_PULSE, 0), (T_PULSE + PULSE_WIDTH, 1)], "vlf lf 0 0"), T_STOP, "2n")
@@ -144,8 +144,8 @@ def fast_wake(session, bench, notes):
 
 
 def codes(session, bench, notes):
-    code = search.search(session, bench, notes)
-    code_lf = search.search(session, bench, notes, stimulus.SLOW)
+    code = search.search_shared(session, bench, notes)
+    code_lf = search.search_shared(session, bench, notes, stimulus.SLOW)
     return code, code_lf
 
 

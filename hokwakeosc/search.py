@@ -4,6 +4,10 @@ The code is chosen at 1.8 V and 27 C with the corner's process, and then run at 
 row's own supply and temperature.
 """
 
+import fcntl
+import hashlib
+from pathlib import Path
+
 from hokwakeosc import measure, stimulus, trim
 from hokwakeosc.runner import SimulationError, header_at, read_wrdata
 
@@ -81,3 +85,51 @@ def search_measured(session, bench, log, span=stimulus.FAST):
         log.write(f"search code {each}: {freq / 1e3:.4f} kHz\n")
     log.write(f"chosen code {code}\n")
     return code, measured
+
+
+def share_folder(folder):
+    """Folder whose searches a run folder shares: the nearest spec folder above it, else its own."""
+    folder = Path(folder)
+    for parent in folder.parents:
+        if parent.name == "spec":
+            return parent
+    return folder
+
+
+def search_key(header_text, netlist_text, span=stimulus.FAST):
+    """Key of a search: the range, and the header at the search point with the netlist."""
+    text = "\n".join([span.bus, header_at(header_text, SEARCH_VDD, SEARCH_TEMP), netlist_text])
+    return hashlib.sha256(text.encode()).hexdigest()[:24]
+
+
+def read_shared_code(path):
+    """Code written by an earlier search of the same corner and netlist."""
+    text = Path(path).read_text().strip()
+    try:
+        return trim.checked_code(int(text))
+    except ValueError:
+        raise SimulationError(f"{path}: not a trim code: {text!r}") from None
+
+
+def search_shared(session, bench, log, span=stimulus.FAST, run_search=None):
+    """As search, done once for every bench of a run at the same corner, netlist and range.
+
+    The first bench to take the lock runs the search and the others read its code. Every
+    session is left with numdgt at 12, as after a search.
+    """
+    run_search = run_search or search
+    folder = share_folder(bench.folder)
+    key = search_key(bench.header.read_text(), bench.netlist.read_text(), span)
+    path = folder / f"search_{key}.code"
+    with open(folder / f"search_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            code = read_shared_code(path)
+            session.step("set numdgt=12")
+            log.write(f"code {code} from the shared search {path.name}\n")
+            return code
+        code = run_search(session, bench, log, span)
+        written = path.with_suffix(".part")
+        written.write_text(f"{code}\n")
+        written.replace(path)
+    return code

@@ -34,9 +34,10 @@ module hko_wake (
     localparam logic [4:0] HOLD    = 5'd31;
 
     // edges from a range change to clock_ok
-    // Into 1 MHz the reference current steps up about 8.7 times and settles over two more
-    // edges. Into 32.768 kHz the first half period outlasts that settling.
-    localparam int INTO_FAST_EDGES = 11;
+    // Into 1 MHz the m2 gates switched back onto vg draw their charge from it, and the first
+    // edge and period come late at ff 105 C, so one more edge is counted than after a restart.
+    // Into 32.768 kHz the first half period outlasts that settling.
+    localparam int INTO_FAST_EDGES = 10;
     localparam int INTO_SLOW_EDGES = 9;
     localparam logic [4:0] INTO_FAST = READY + 5'd2 - 5'(INTO_FAST_EDGES);
     localparam logic [4:0] INTO_SLOW = READY + 5'd2 - 5'(INTO_SLOW_EDGES);

@@ -8,7 +8,7 @@ module tb_hko_wake;
     localparam real SHORTEST    = 0.4 * FAST_PERIOD;
     localparam real SETTLE      = 20.0 * SLOW_PERIOD;
     localparam real LONGEST_HANDOFF = 1.5;
-    localparam int  INTO_FAST_EDGES = 11;
+    localparam int  INTO_FAST_EDGES = 10;
     localparam int  INTO_SLOW_EDGES = 9;
 
     // measured times carry the 1 ps rounding of the time precision

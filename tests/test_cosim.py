@@ -32,7 +32,7 @@ def test_core_lf_follows_lf_while_stopped(range_change):
 
 
 # clk_raw runs at 1 MHz throughout, so microseconds count periods and edges
-@pytest.mark.parametrize("direction, edges", [("into_fast", 11), ("into_slow", 9)])
+@pytest.mark.parametrize("direction, edges", [("into_fast", 10), ("into_slow", 9)])
 def test_range_change_each_way(range_change, direction, edges):
     handoff, drop, ready = runner.require(range_change, [f"{direction}_{name}_us" for name in ("handoff", "drop", "ok")])
     assert handoff <= 1.0

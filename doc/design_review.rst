@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation from the kit's model files. Each fault below was shown with a failing case, and the plan carries its fix. A second reading of the plan and the specification added cases 10 to 12, a reading after the first whole run added cases 13 to 17, and a reading of the whole run at commit fa07655, before the whole macro was drawn and the 32.768 kHz range added, gave cases 18 to 24. No limit was eased for any of them.
+The plan was reviewed before design work by hand calculation from the kit's model files. Each fault below was shown with a failing case, and the plan carries its fix. A second reading of the plan and the specification added cases 10 to 12, a reading after the first whole run added cases 13 to 17, and a reading of the whole run at commit fa07655, before the whole macro was drawn and the 32.768 kHz range added, gave cases 18 to 24, and a reading after every block was drawn gave cases 25 to 36, of which this table holds those of the macro and the 32.768 kHz range. No limit was eased for any of them.
 
 The last column names the test or run that covers the fault, or says that it is still to come. "The whole run" is ``signoff run signoff/hokwakeosc.toml`` as ``make check`` runs it on a clean clone (last at commit 9283c56), with every analog block extracted from its layout. Parts still to come stand in signoff/pending.
 
@@ -111,26 +111,56 @@ The last column names the test or run that covers the fault, or says that it is 
      - ``make margins`` prints the start-up branch's current at tt, ss_cold and ff_hot against a design target of 50 nA: 0.64, 0.94 and 0.30 nA (README). ref_start at every corner in the whole run (1.43 to 1.70 µs), and the start-up fault still caught there at 7 µs. The active current at tt is 20.7 µA.
    * - 20
      - serious
-     - The count holds only once busy is set, so a range change before busy lets core_lf follow at once and clock_ok rise after a mixed period. This concerns the 32.768 kHz range, which is not built yet.
-     - Whenever lf differs from core_lf the count is forced to its hold value, and core_lf changes only with the gate closed.
-     - To come with the 32.768 kHz range: the RTL bench's lf sweep and the row lf_switch (signoff/pending).
+     - The count held only once busy was set, so a range change before busy let core_lf follow at once and clock_ok rise after a mixed period.
+     - Whenever lf differs from core_lf the count is forced to its hold value and clock_ok falls, and core_lf changes only with the gate closed.
+     - The RTL bench (``make rtl``) toggles lf at each of the first four edges of a start-up and while running, at 64 phases of clk_raw, in both directions, with clk_raw high for 40% and for 60% of the period, and asserts the edge count from core_lf's change to clock_ok and core_lf equal to lf after every wake. The rows lf_switch_* of the wake bench's range changes (bench switch) at every corner in the whole run (README).
    * - 21
      - serious
-     - One trim bus for both ranges has no code for the new range after a change while running. This concerns the 32.768 kHz range, which is not built yet.
-     - Each range gets its own tap tree and bus (t and t_lf).
-     - To come with the 32.768 kHz range: the row lf_switch (signoff/pending).
+     - One trim bus for both ranges had no code for the new range after a change while running.
+     - Each range has its own tap tree and bus (t and t_lf), so a change moves only core_lf.
+     - The bench switch trims both codes at 1.8 V and 27 °C and changes the range each way while running, rows lf_switch_* at every corner in the whole run. The sleep row reads both strings with core_lf high and low.
    * - 22
      - serious
-     - K = 8 nulls the drift of the 1 MHz range only. At one eighth of the current the reference term and the smaller delay share leave about +2.9% of drift. This concerns the 32.768 kHz range, which is not built yet.
-     - core_lf turns off about four of the eight M2 units at their gates, the count set from low-frequency runs on the extracted core.
-     - To come with the 32.768 kHz range: the row lf_clock at every corner (signoff/pending).
+     - K = 8 nulls the drift of the 1 MHz range only. In the 32.768 kHz range the first cut (K = 4) ran 8.1% fast at ff_hot, 105 °C after trim on the extraction: the mirror input's V_SG is 105 mV there and the diode sits at 0.33 V.
+     - The range's sources at the mirror's length, a small cascode on vcas that holds each source at the mirror input's V_SD, and K = 2 (six of the eight M2 units off at their gates), chosen from schematic estimates at ff, tt and ss at -40, 27 and 105 °C (doc/failures.md).
+     - Row lf_clock at every corner in the whole run (README), after the bench clock_lf on the extraction read at most 2.01% at ff_hot before the last resistor centring.
    * - 23
      - serious
-     - The low-frequency benches and four new analog configurations could take the whole run past its 30 minute aim, above all on two cores. The low-frequency part concerns the 32.768 kHz range, which is not built yet.
-     - Every long transient measures only the edges that it needs, and the README gives each configuration's time in the whole run.
-     - The time of each configuration in the whole run on 8 cores (README): 15.9 minutes for the whole at commit 9283c56, against 25 minutes.
+     - The 32.768 kHz benches and the new configurations could take the whole run past its aim of 25 minutes.
+     - Every deck runs on one thread, the 32.768 kHz clock bench trims once a corner and runs its six points in one session, the benches of a run share each corner's trim search, and the trim bench runs its codes in four sessions.
+     - The time of each configuration in the whole run on 8 cores (README).
    * - 24
      - serious
      - Magic's res_high_po generator draws only the widths 0.35, 0.69, 1.41, 2.85 and 5.73 µm, and every segment of hko_rtim was w = 1, so the timing resistor could not be drawn.
      - scripts/gen_rtim.py types the string at 1.41 µm as sky130_fd_pr__res_high_po_1p41 segments with the same geometric taps, and layout/hko_rtim.tcl draws it as one serpentine beside its tap tree.
      - signoff/hko_rtim.toml passes DRC and LVS, and its osc_typical row runs on the drawn resistor. The trim and clock rows of the whole run use the extracted resistor.
+   * - 26
+     - minor
+     - Magic wrote the macro's LEF with ORIGIN 264.630 27.175, and the supply pins were 1.6 µm stubs on metal5.
+     - The macro's lower-left corner is the origin of its layout, and vdd (8.4 µm) and vss (6.0 µm) reach its bottom edge on metal5.
+     - signoff/hokwakeosc_macro.toml's lef and rebuilt checks, and lef/hokwakeosc.lef reads ORIGIN 0 0.
+   * - 27
+     - minor
+     - signoff runs no antenna rules, while the macro carries lanes up to 175 µm long into gates.
+     - ``make layout-check`` runs Magic's antenna check on the extraction of every drawn cell and fails on any violation or an unfinished run.
+     - CI's ``make layout-check``, with a probe cell that must be caught first (scripts/check_antenna.tcl).
+   * - 30
+     - serious
+     - After a range change the count restarted with the edges sized for an en-low pulse while the reference still moved, and a wake into the other range switched inside the start-up settling.
+     - After core_lf changes the count covers the new range's settling (ten edges into 1 MHz, nine into 32.768 kHz), and core_lf follows lf while the core is stopped, so every wake is a cold start in its own range.
+     - Rows lf_switch_clean_slow and lf_switch_clean_fast (at least 8 clean periods of the new range before clock_ok) and lf_wake_* (a wake after lf flipped while stopped, each way) at every corner in the whole run.
+   * - 31
+     - serious
+     - A range change seen at the next rising edge and passed on at the following fall took T + duty·T, over 1.5 periods for a duty cycle above 50%.
+     - lf is sampled on both clk_raw edges, so the hand-off takes about one period of the old range at any duty cycle.
+     - The RTL bench's lf sweep at 40% and 60% high asserts a hand-off of at most 1.5 periods. Rows lf_switch_handoff_slow and lf_switch_handoff_fast, with one lf edge placed just after a clk_raw rise, at every corner in the whole run.
+   * - 33
+     - serious
+     - The comparator pair's margin at ff_hot would fall to about 57 mV in the 32.768 kHz range against the design target of 80 mV.
+     - The pair is drawn at w = 8.25, l = 2 in place of w = 16.5, l = 1, which raises its common source.
+     - ``make margins RANGE=lf`` at ss_cold and ff_hot at the trimmed codes, and the comparator's delay in both ranges in ``make crossings`` (README).
+   * - 34
+     - minor
+     - Four source units in series would give a = 1/16, not 1/4.
+     - Each ramp's 32.768 kHz source is four units at the mirror's length, two in series by two in parallel, W/L 6.25 against the mirror input unit's 25 (a = 1/4).
+     - Row lf_typical at tt in the whole run.

@@ -65,10 +65,12 @@ The wake-up logic hko_wake:
 |---|---|---|
 | rst_n | input | low clears every flop and the gate latch asynchronously and holds core_en low whatever en is. Asserted by the system while vdd ramps. |
 | en | input | high runs the oscillator and low powers it down. It may be asynchronous to clk_raw. |
+| lf | input | high selects the 32.768 kHz range. It may change at any time and asynchronously to clk_raw. |
 | clk_raw | input | clock from hokwakeosc |
 | core_en | output | enable of hokwakeosc, rst_n AND (en OR busy) |
-| clk_out | output | system clock, low until clock_ok, never a pulse under 40 % of the period |
-| clock_ok | output | high from the twelfth rising edge of clk_raw after core_en rises, and from the ninth after a restart |
+| core_lf | output | range of hokwakeosc, follows lf only with the clock gate closed, and follows it at once while the core is stopped |
+| clk_out | output | system clock, low until clock_ok, never a pulse under 40 % of the shorter period |
+| clock_ok | output | high from the twelfth rising edge of clk_raw after core_en rises, from the ninth after a restart, and after a range change from the tenth edge after core_lf falls or the ninth after it rises |
 
 ## Operating conditions
 
@@ -258,6 +260,14 @@ rst_n low clears every flop and the gate latch and holds core_en low whatever en
 ![Wake-up waveform](datasheet_wake.png)
 
 Figure 4. Wake-up at tt with a 50 ns en-low pulse at 16 µs (run W, wake bench with hko_wake in d_cosim, every block extracted). The dotted lines mark clock_ok rising after en and after en returns.
+
+## The 32.768 kHz range
+
+With lf high, hko_wake drives core_lf high and the core runs at 32.768 kHz on about a tenth of its current, with the same capacitors. The 32.768 kHz string of hko_rtim takes over from the 1 MHz string, six of the eight M2 units turn off at their gates (K = 2), each ramp charges from its own quarter-scale source, and each comparator keeps one tail unit of five. Each range has its own trim bus, t[4:0] at 1 MHz and t_lf[4:0] at 32.768 kHz, with the same geometric taps (1.95 % a step) and the same binary code. Both codes are chosen once for each part at 1.8 V and 27 °C, each as the code nearest its range's frequency, and both must stay static while core_en is high. Only the selected range's bus is read.
+
+lf may change at any time. hko_wake samples it on both edges of clk_raw, drops clock_ok at once and closes the clock gate, and moves core_lf in the next low phase of clk_raw, so the hand-off takes at most about one period of the old range. clk_out stays low from then on, and clock_ok returns after the new range has settled: at the tenth rising edge of clk_raw after core_lf falls, or at the ninth after it rises, so that at least eight clean periods of the new range come first. While the core is stopped core_lf follows lf at once, so a wake in either range is a cold start in that range.
+
+⟨LF_TABLE⟩
 
 ## Layout
 

@@ -7,10 +7,15 @@ xsrc_a1 cas_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as
 xsrc_a2 cas_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xsrc_a3 cas_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xsrc_a4 cas_a vbp src_a vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* The 32.768 khz source is a quarter of one mirror unit's w/l at its length (a = 1/4), so the
-* copy holds in weak inversion, where a longer unit ran 3% fast at both ends of temperature.
+* The 32.768 khz source is four units at the mirror's length, two in series by two in
+* parallel: a quarter of one mirror unit's w/l (a = 1/4), so the copy holds in weak inversion,
+* where one longer unit ran 3% fast at both ends of temperature, and as much gate area as the
+* mirror input unit, where one w=12.5 unit left an untrimmed sigma of 4.5% at ss cold.
 xhead_a_lf src_a_lf lfenb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrc_a_lf cas_a vbp src_a_lf vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xsrc_a_lf1 src_a_lfm vbp src_a_lf vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xsrc_a_lf2 src_a_lfm vbp src_a_lf vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xsrc_a_lf3 cas_a vbp src_a_lfm vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xsrc_a_lf4 cas_a vbp src_a_lfm vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 xcas_a1 ramp_a vcash cas_a vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ both halves, eight times the replica cascode in hko_ref
 xcas_a2 ramp_a vcash cas_a vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcas_a_lf ramp_a vcas cas_a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sized so that cas_a sits at vbp at ff 105 c
@@ -22,7 +27,10 @@ xsrc_b2 cas_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as
 xsrc_b3 cas_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xsrc_b4 cas_b vbp src_b vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xhead_b_lf src_b_lf lfenb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrc_b_lf cas_b vbp src_b_lf vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xsrc_b_lf1 src_b_lfm vbp src_b_lf vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xsrc_b_lf2 src_b_lfm vbp src_b_lf vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xsrc_b_lf3 cas_b vbp src_b_lfm vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xsrc_b_lf4 cas_b vbp src_b_lfm vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 xcas_b1 ramp_b vcash cas_b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcas_b2 ramp_b vcash cas_b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcas_b_lf ramp_b vcas cas_b vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -192,8 +192,21 @@ set mirror_items [list [tap n vdd] [mos pl mirror vdd vdd vdd]]
 # sources, the centroid of every group on the axis and each half of the row symmetric
 # an n-tap after every fifth unit keeps each p-diffusion within 15 um of a tap (LU.3)
 # The 32.768 khz range keeps the xp2 unit left of the axis and the xp1 halves at 9 and 12,
-# so xp1 keeps its centroid on the axis. Each ramp's own source for that range stands
-# beside that xp2 unit, a left of the centre tap and b right of it.
+# so xp1 keeps its centroid on the axis. Each ramp's own source for that range, four units
+# in two series pairs, stands beside that xp2 unit between n-taps, a left of the centre tap
+# and b right of it. The units run ABBA, the pair on src_lf outside and the pair on cas
+# inside, so both series halves share one centroid.
+proc source_lf_items {side} {
+    set items [list \
+        [tap n vdd] \
+        [mos pl source_lf src_${side}_lf vbp src_${side}_lfm] \
+        [mos pl source_lf src_${side}_lfm vbp cas_$side] \
+        [mos pl source_lf cas_$side vbp src_${side}_lfm] \
+        [mos pl source_lf src_${side}_lfm vbp src_${side}_lf]]
+    if {$side eq "b"} {set items [mirror $items]}
+    return $items
+}
+
 set both_ranges {9 10 12}
 set unit 0
 foreach group {1 2 2 3 4 4 3 2 2 1 1 2 2 3 4 4 3 2 2 1} {
@@ -201,13 +214,9 @@ foreach group {1 2 2 3 4 4 3 2 2 1 1 2 2 3 4 4 3 2 2 1} {
     incr unit
     if {$group in {1 2} && $unit ni $both_ranges} {set source ${source}_hf}
     set unit_size [expr {$group == 2 ? "mirror_long" : "mirror"}]
-    if {$unit == 11} {
-        lappend mirror_items [mos pl source_lf cas_b vbp src_b_lf]
-    }
+    if {$unit == 11} {lappend mirror_items {*}[source_lf_items b]}
     lappend mirror_items [mos pl $unit_size $drain $gate $source]
-    if {$unit == 10} {
-        lappend mirror_items [mos pl source_lf cas_a vbp src_a_lf]
-    }
+    if {$unit == 10} {lappend mirror_items {*}[source_lf_items a]}
     if {$unit % 5 == 0 && $unit < 20} {lappend mirror_items [tap n vdd]}
 }
 lappend mirror_items [mos pl mirror vdd vdd vdd] [tap n vdd]
@@ -505,6 +514,14 @@ proc shared_order {r below rest} {
     return {}
 }
 
+# the two comparators' own nets and the middle nodes of the 32.768 khz sources keep to
+# their own sides of the axis, so each b net shares the height of its a net
+proc side_a_net {net} {
+    if {[regexp {^b_(.*)} $net -> name]} {return a_$name}
+    if {$net eq "src_b_lfm"} {return src_a_lfm}
+    return ""
+}
+
 # rows and channels stacked from the bottom
 set y 0
 set trunk_half {}
@@ -570,7 +587,6 @@ for {set r 0} {$r < $row_count} {incr r} {
             incr index $quiet_tracks
             set after_quiet 0
         }
-        # the two comparators' own nets keep to their own sides, so each pair shares a height
         lassign $entry net half
         if {$half eq "both"} {
             set halves [list "$r lo" "$r hi"]
@@ -578,8 +594,9 @@ for {set r 0} {$r < $row_count} {incr r} {
         } else {
             set halves [list $half]
         }
-        if {[regexp {^b_(.*)} $net -> name] && [dict exists $track_y [lindex $halves 0] a_$name]} {
-            foreach other $halves {dict set track_y $other $net [dict get $track_y [lindex $halves 0] a_$name]}
+        set twin [side_a_net $net]
+        if {$twin ne "" && [dict exists $track_y [lindex $halves 0] $twin]} {
+            foreach other $halves {dict set track_y $other $net [dict get $track_y [lindex $halves 0] $twin]}
             continue
         }
         foreach other $halves {dict set track_y $other $net [expr {$base + $index * $track_pitch}]}
@@ -822,9 +839,10 @@ foreach key [lsort [array names trunk_x]] {
 # shared heights must not meet
 foreach key [array names span] {
     lassign $key half net
-    if {![regexp {^a_(.*)} $net -> name] || ![info exists span([list $half b_$name])]} continue
-    if {[lindex $span($key) 1] + 1.5 > [lindex $span([list $half b_$name]) 0]} {
-        error "tracks of $net and b_$name overlap"
+    set twin [side_a_net $net]
+    if {$twin eq "" || ![info exists span([list $half $twin])]} continue
+    if {[lindex $span([list $half $twin]) 1] + 1.5 > [lindex $span($key) 0]} {
+        error "tracks of $twin and $net overlap"
     }
 }
 foreach net [array names riser_y] {

@@ -159,7 +159,7 @@ On the extracted core the supply term is at most 0.67% at any corner and tempera
 
 ![hokwakeosc layout](doc/hokwakeosc.png)
 
-The macro hokwakeosc is 429.5 × 257.5 µm (110,616 µm²), the core's height and the pin channel under it. Its GDS is 0.125 µm larger at the left, bottom and top edges (signoff's area figure is 110,756 µm²), because the p implant that Magic writes around the substrate rings of the core and the resistor reaches past the abstract's outline, so a halo of at least that much is needed around the macro. It holds the core, the timing resistor to its left and the latch under the core's axis, and layout/hokwakeosc.tcl places them from the labels of their built cells and wires them with straight metal. Its lower-left corner is the origin of its layout, so Magic writes the abstract with ORIGIN 0 0. The resistor is mirrored, so that rtop at the start of its upper string faces the core's rtop exit, and stands on the bottom edge, where its lower string fills the height beside the channel. rtop and the resistor's vdd each cross the 2 µm gap between the two on metal3, with a jog in the gap down to the core's exit. The set and reset lines leave the core on metal5 lanes outside the capacitor row, clear of the ramps, and reach the latch over two tracks above its top edge. The resistor's core_lf drops on metal4 from between its inverter columns and runs on metal3 over the lower string to the core's core_lf lane. Under the core, core_lf and core_en step outwards on metal5, so that vdd widens into a pin over their former lanes, while vss widens the other way under the set and reset tracks. The supply pins must be at least 5 µm wide on metal4 or metal5, so that a chip's power grid can strap them, and the script stops otherwise. Magic writes the abstract, which is committed as lef/hokwakeosc.lef and compared with the build by the rebuilt check of signoff/hokwakeosc_macro.toml (`make lef` copies it after a layout change). OpenROAD reads it after the sky130hd technology LEF without an error.
+The macro hokwakeosc is 429.5 × 258.5 µm (111,046 µm²), the core's height and the pin channel under it. Its GDS is 0.125 µm larger at the left, bottom and top edges (signoff's area figure is 111,186 µm²), because the p implant that Magic writes around the substrate rings of the core and the resistor reaches past the abstract's outline, so a halo of at least that much is needed around the macro. It holds the core, the timing resistor to its left and the latch under the core's axis, and layout/hokwakeosc.tcl places them from the labels of their built cells and wires them with straight metal. Its lower-left corner is the origin of its layout, so Magic writes the abstract with ORIGIN 0 0. The resistor is mirrored, so that rtop at the start of its upper string faces the core's rtop exit, and stands on the bottom edge, where its lower string fills the height beside the channel. rtop and the resistor's vdd each cross the 2 µm gap between the two on metal3, with a jog in the gap down to the core's exit. The set and reset lines leave the core on metal5 lanes outside the capacitor row, clear of the ramps, and reach the latch over two tracks above its top edge. The resistor's core_lf drops on metal4 from between its inverter columns and runs on metal3 over the lower string to the core's core_lf lane. Under the core, core_lf and core_en step outwards on metal5, so that vdd widens into a pin over their former lanes, while vss widens the other way under the set and reset tracks. The supply pins must be at least 5 µm wide on metal4 or metal5, so that a chip's power grid can strap them, and the script stops otherwise. Magic writes the abstract, which is committed as lef/hokwakeosc.lef and compared with the build by the rebuilt check of signoff/hokwakeosc_macro.toml (`make lef` copies it after a layout change). OpenROAD reads it after the sky130hd technology LEF without an error.
 
 Every pin is on the bottom edge (x from the macro's lower-left corner):
 
@@ -179,14 +179,14 @@ Each block is drawn by its own script from the kit's device generators, and layo
 
 | Cell | Size (µm) | Script |
 |---|---|---|
-| hko_core | 304.6 × 234.4 | layout/hko_core.tcl |
+| hko_core | 304.6 × 235.4 | layout/hko_core.tcl |
 | hko_rtim | 122.3 × 146.8 | layout/hko_rtim.tcl |
 | hko_latch | 17.5 × 13.2 | layout/hko_latch.tcl |
-| hokwakeosc | 429.5 × 257.5 | layout/hokwakeosc.tcl |
+| hokwakeosc | 429.5 × 258.5 | layout/hokwakeosc.tcl |
 
 ![hko_core layout](doc/hko_core.png)
 
-The core, from the top: the lvt PMOS row of the mirror input, the diode-branch mirror (each w = 100 unit as two 50 µm halves) and both charging sources in common centroid with a dummy at each end; the M1:M2 row as half units, eight of M2, the two of M1 and eight of M2 with p-taps among them and a dummy at each end, with the start-up devices and the start capacitor on its left and the two pw2nd units in their deep n-well rings and the hold and kick capacitors on its right; the two comparators mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them; and the four timing capacitor units in a b b a. Each ramp's 32.768 kHz source (w = 12.5 µm, l = 2 µm) stands beside the centre tap of the mirror row, and its small cascode (w = 0.5 µm, l = 2 µm, gate on vcas) beside its two cascode halves, whose gates are on vcash. Four of the sixteen M2 halves, two each side of M1 and symmetric about it, stay on vg in the 32.768 kHz range, and the other twelve take vgh. A p-tap ring on vss surrounds the core, and every port is labelled on metal in the top cell. The nets that leave the core are carried to its edges: rtop and a vdd track to the left edge, vbp and vbpm to the right edge (the macro joins them there), and the set, reset, enable and supply nets down to the bottom edge on metal5 lanes. A metal4 strip on vss runs under each set and reset lane, which keeps those lines' coupling into vbp at 0.51 fF (doc/failures.md).
+The core, from the top: the lvt PMOS row of the mirror input, the diode-branch mirror (each w = 100 unit as two 50 µm halves) and both charging sources in common centroid with a dummy at each end; the M1:M2 row as half units, eight of M2, the two of M1 and eight of M2 with p-taps among them and a dummy at each end, with the start-up devices and the start capacitor on its left and the two pw2nd units in their deep n-well rings and the hold and kick capacitors on its right; the two comparators mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them; and the four timing capacitor units in a b b a. Each ramp's 32.768 kHz source, four units of w = 12.5 µm and l = 2 µm in two series pairs, is placed ABBA between n-taps beside the centre tap of the mirror row, and its small cascode (w = 0.5 µm, l = 2 µm, gate on vcas) beside its two cascode halves, whose gates are on vcash. Four of the sixteen M2 halves, two each side of M1 and symmetric about it, stay on vg in the 32.768 kHz range, and the other twelve take vgh. A p-tap ring on vss surrounds the core, and every port is labelled on metal in the top cell. The nets that leave the core are carried to its edges: rtop and a vdd track to the left edge, vbp and vbpm to the right edge (the macro joins them there), and the set, reset, enable and supply nets down to the bottom edge on metal5 lanes. A metal4 strip on vss runs under each set and reset lane, which keeps those lines' coupling into vbp at 0.51 fF (doc/failures.md).
 
 ![hko_rtim layout](doc/hko_rtim.png)
 

@@ -37,7 +37,7 @@ where V_D is the diode voltage, V_os the comparator's trip offset, V_0 the ramp'
 | Cell | Contents | View |
 |---|---|---|
 | hko_ref | two pw2nd diode units in an isolated p-well, NMOS pair M1:M2 of 1:8 (1:2 in the 32.768 kHz range), lvt PMOS mirror, replica cascode bias, start-up with its 0.2 pF start capacitor, power-down clamps, 0.5 pF hold and 0.13 pF kick capacitors on vd | in hko_core |
-| hko_ramp | both ramps, each with an lvt PMOS charging source for each range, a cascode of two halves, a small cascode that alone runs in the 32.768 kHz range, an NMOS reset switch and two 22.2 µm cap_mim_m3_1 units (2.0 pF) | in hko_core |
+| hko_ramp | both ramps, each with an lvt PMOS charging source for each range (for 32.768 kHz four units, two in series by two in parallel), a cascode of two halves, a small cascode that alone runs in the 32.768 kHz range, an NMOS reset switch and two 22.2 µm cap_mim_m3_1 units (2.0 pF) | in hko_core |
 | hko_comp | continuous-time comparator with an lvt PMOS input pair (n-well on its common source), folded mirror and second stage, used twice | in hko_core |
 | hko_core | the analog core, hko_ref, hko_ramp and both hko_comp as one cell | layout, extracted |
 | hko_rtim | res_high_po timing resistor at 1.41 µm with 31 geometric taps and a 5-level NMOS tap tree to vss | layout, extracted |
@@ -47,7 +47,7 @@ where V_D is the diode voltage, V_os the comparator's trip offset, V_0 the ramp'
 
 ## Ports
 
-The analog macro hokwakeosc, 429.5 × 257.5 µm, with every pin on its bottom edge (lef/hokwakeosc.lef):
+The analog macro hokwakeosc, 429.5 × 258.5 µm, with every pin on its bottom edge (lef/hokwakeosc.lef):
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -263,9 +263,9 @@ Figure 4. Wake-up at tt with a 50 ns en-low pulse at 16 µs (run W, wake bench w
 
 ![hokwakeosc layout](hokwakeosc.png)
 
-The macro is 429.5 × 257.5 µm (110,616 µm²), drawn by layout/hokwakeosc.tcl from the three drawn blocks with straight metal, with its lower-left corner at the origin of the layout and of the abstract. The timing resistor stands on the bottom edge to the left of the core, mirrored so that rtop faces the core's rtop exit across the 2 µm gap between them, and the latch sits under the core's axis, its top edge facing the core. The set and reset lines leave the core on metal5 lanes outside the capacitor row, each over a metal4 strip on vss that keeps it off the bias lines under it. Every pin is on the bottom edge: t0 to t4 and t_lf0 to t_lf4 on metal4, core_en and core_lf on metal5, vdd (8.4 µm wide) and vss (6.0 µm wide) on metal5, and clk_raw on metal2. Magic writes the abstract, lef/hokwakeosc.lef.
+The macro is 429.5 × 258.5 µm (111,046 µm²), drawn by layout/hokwakeosc.tcl from the three drawn blocks with straight metal, with its lower-left corner at the origin of the layout and of the abstract. The timing resistor stands on the bottom edge to the left of the core, mirrored so that rtop faces the core's rtop exit across the 2 µm gap between them, and the latch sits under the core's axis, its top edge facing the core. The set and reset lines leave the core on metal5 lanes outside the capacitor row, each over a metal4 strip on vss that keeps it off the bias lines under it. Every pin is on the bottom edge: t0 to t4 and t_lf0 to t_lf4 on metal4, core_en and core_lf on metal5, vdd (8.4 µm wide) and vss (6.0 µm wide) on metal5, and clk_raw on metal2. Magic writes the abstract, lef/hokwakeosc.lef.
 
-hko_core is 304.6 × 234.4 µm, drawn by layout/hko_core.tcl. The top band is a common-centroid row of lvt PMOS units: the mirror input, the diode-branch mirror and both charging sources, with a dummy at each end. Below it the M1:M2 pair is placed in half units, eight of M2, the two of M1 and eight of M2, with p-taps among them and a dummy at each end, between the start-up devices with the start capacitor on one side and the two pw2nd diodes in their deep n-well rings with the hold and kick capacitors on the other. The two comparators are mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them. The four timing capacitor units are placed a b b a along the bottom. Each ramp's 32.768 kHz source (w = 12.5 µm, l = 2 µm) stands beside the centre tap of the mirror row, and its small cascode (w = 0.5 µm, l = 2 µm, gate on vcas) beside its two cascode halves, whose gates are on vcash. Four of the sixteen M2 halves, two each side of M1 and symmetric about it, stay on vg in the 32.768 kHz range, and the other twelve take vgh. A p-tap ring on vss surrounds the core.
+hko_core is 304.6 × 235.4 µm, drawn by layout/hko_core.tcl. The top band is a common-centroid row of lvt PMOS units: the mirror input, the diode-branch mirror and both charging sources, with a dummy at each end. Below it the M1:M2 pair is placed in half units, eight of M2, the two of M1 and eight of M2, with p-taps among them and a dummy at each end, between the start-up devices with the start capacitor on one side and the two pw2nd diodes in their deep n-well rings with the hold and kick capacitors on the other. The two comparators are mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them. The four timing capacitor units are placed a b b a along the bottom. Each ramp's 32.768 kHz source, four units of w = 12.5 µm and l = 2 µm in two series pairs, is placed ABBA between n-taps beside the centre tap of the mirror row, and its small cascode (w = 0.5 µm, l = 2 µm, gate on vcas) beside its two cascode halves, whose gates are on vcash. Four of the sixteen M2 halves, two each side of M1 and symmetric about it, stay on vg in the 32.768 kHz range, and the other twelve take vgh. A p-tap ring on vss surrounds the core.
 
 hko_rtim is 122.3 × 146.8 µm: two serpentines of 60 res_high_po strips, the 1 MHz string at 1.41 µm and under it the 32.768 kHz string at 0.35 µm, turned by 180°, each with a dummy strip at each end, each tap dropping on metal2 onto the first switch of its string's tap tree, and the trim inverters beside each tree. hko_latch is 17.5 × 13.2 µm: eleven pfet-over-nfet columns with the two reset drivers at the ends as mirror images.
 

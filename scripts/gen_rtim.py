@@ -5,7 +5,7 @@ import argparse
 import pathlib
 
 R16 = 257.0e3
-R16_LF = 1.895e6
+R16_LF = 1.930e6
 RATIO = 1.0195
 CODES = 32
 

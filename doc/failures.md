@@ -171,3 +171,15 @@ A schematic estimate of the frequency from the held core (ramp current over V_D)
 ## Idle 32.768 kHz string charging at a wake
 
 rtop is at 0 V in power-down, so at every wake of the 1 MHz range the idle 32.768 kHz string (2.3 MΩ at 0.69 µm) and its w = 4 tree were charged from rtop. That charge added to the branch current and decayed with a time constant of about 1.8 µs. On the extracted resistor, with rtop stepped to 0.69 V at tt, the excess was 0.221, 0.140, 0.055 and 0.021 µA at 1, 2, 4 and 6 µs against 2.619 µA settled. The 1 MHz periods crept up after a wake, the wake bench found only 7 clean cycles before clock_ok at ff_hot, and the model bench read the held branch 2.4% above V_R/R. The osc bench times rises 4 to 9 after en, which fall inside that charge, so it read 0.991 MHz at tt against 0.971 MHz once settled (rises 15 to 23). Fix: the 32.768 kHz string at 0.35 µm (res_high_po_0p35, its lengths with the model's narrow-width term) and its tree's switches at w = 1, which is enough for a branch 8.7 times smaller. The excess on the extraction fell to 0.082, 0.019, 0.001 and 0.00005 µA, and the wake bench found 8 clean cycles at ff_hot. The first layout of the narrow string at a strip pitch of 0.95 µm brought its rtop riser on metal3 across the macro's metal3 jogs of t0 to t3, and the macro's LVS found t2 and t3 shorted. The 0.35 µm strips now stand at a pitch of 1.17 µm.
+
+## Untrimmed sigma of the 32.768 kHz range at ss_cold
+
+With one w = 12.5, l = 2 source unit a ramp, 30 mismatch samples of osc_lf at ss_cold on the extraction gave a frequency sigma over mean of 4.49% (limit 4%), and the schematic 4.97%, against 1.53% in the 1 MHz range. The copy ratio of each ramp's source to the single mirror input unit carries most of it, since the source had a quarter of that unit's gate area, where the 1 MHz range copies four big units onto four. Fix: each source is four w = 12.5, l = 2 units, two in series by two in parallel, so the copy keeps W/L 6.25 at the mirror's length, which the drift correction needs, with the input unit's area. The schematic then read 2.69% and the extraction 2.68%, with every sample started and a duty cycle of 48.0 to 52.1%, and the schematic estimate of the drift at ff stayed within -0.2 and +2.7% from 27 °C.
+
+## clock_ok late after a change into the 1 MHz range at ff_hot
+
+Counting eleven edges after core_lf fell, the range change at ff_hot raised clock_ok 12.05 µs after core_lf fell, against the 1 MHz wake time of 12 µs, while ss_cold and tt read 11.60 and 11.13 µs. The M2 units switched back onto vg draw their gate charge, about 4 pF, from it, and at ff_hot the first edge came 1.87 µs after the change and the first period ran 1235 ns against 994 ns. Fix: ten edges are counted into 1 MHz (nine into 32.768 kHz as before), which gave 11.05 µs with 8 clean periods at ff_hot, the least the row allows. At ss_cold and tt eleven edges had left 10 clean periods, so ten leave one to spare there.
+
+## The 32.768 kHz wake bench stalled at power-down
+
+wake_lf at ff_hot stopped with "timestep too small" 0.63 µs after core_en fell, as vd crept down through 0.100 V on the diode after the kick capacitor had pulled it to 0.12 V, the diode model's sidewall charge step of the earlier entries. The runs with gmin at 1e-11, rshunt at 1e12 and trtol at 1 stopped at the same point. The 1 MHz benches never power the core down in a transient, so this had not been met. Fix: a weak clamp (w = 0.42, l = 1, gate on enb) pulls vd to vss in power-down, so vd passes 0.1 V within tens of nanoseconds, and every wake then starts from the same vd.

@@ -30,6 +30,7 @@ set size(startup_n)   {w 2 l 0.5}
 set size(startup_k)   {w 1 l 1}
 set size(small_n)     {w 0.5 l 0.5}
 set size(clamp)       {w 1 l 0.5}
+set size(clamp_vd)    {w 0.42 l 1}
 set size(reset)       {w 4 l 0.5}
 set size(diode)       {w 3 l 3}
 set size(cap_unit)    {w 22.2 l 22.2}
@@ -306,6 +307,7 @@ lappend rows [list \
     [tap p vss] \
     [mos n small_n enb core_en vss] \
     [mos n clamp vg enb vss] \
+    [mos n clamp_vd vd enb vss] \
     [mos n startup_n su vg vss] \
     [mos n startup_d su enb vss] \
     [tap p vss] \

@@ -186,7 +186,7 @@ Each block is drawn by its own script from the kit's device generators, and layo
 
 ![hko_core layout](doc/hko_core.png)
 
-The core, from the top: the lvt PMOS row of the mirror input, the diode-branch mirror (each w = 100 unit as two 50 µm halves) and both charging sources in common centroid with a dummy at each end; the M1:M2 row as half units, eight of M2, the two of M1 and eight of M2 with p-taps among them and a dummy at each end, with the start-up devices and the start capacitor on its left and the two pw2nd units in their deep n-well rings and the hold and kick capacitors on its right; the two comparators mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them; and the four timing capacitor units in a b b a. Each ramp's 32.768 kHz source, four units of w = 12.5 µm and l = 2 µm in two series pairs, is placed ABBA between n-taps beside the centre tap of the mirror row, and its small cascode (w = 0.5 µm, l = 2 µm, gate on vcas) beside its two cascode halves, whose gates are on vcash. Four of the sixteen M2 halves, two each side of M1 and symmetric about it, stay on vg in the 32.768 kHz range, and the other twelve take vgh. A p-tap ring on vss surrounds the core, and every port is labelled on metal in the top cell. The nets that leave the core are carried to its edges: rtop and a vdd track to the left edge, vbp and vbpm to the right edge (the macro joins them there), and the set, reset, enable and supply nets down to the bottom edge on metal5 lanes. A metal4 strip on vss runs under each set and reset lane, which keeps those lines' coupling into vbp at 0.51 fF (doc/failures.md).
+The core, from the top: the lvt PMOS row of the mirror input, the diode-branch mirror (each w = 100 unit as two 50 µm halves) and both charging sources in common centroid with a dummy at each end; the M1:M2 row as half units, eight of M2, the two of M1 and eight of M2 with p-taps among them and a dummy at each end, with the power-down clamps of vg and vd, the start-up devices and the start capacitor on its left and the two pw2nd units in their deep n-well rings and the hold and kick capacitors on its right; the two comparators mirrored about the vertical axis, each input pair interdigitated ABBA between dummies, with the ramp cascodes and reset switches between them; and the four timing capacitor units in a b b a. Each ramp's 32.768 kHz source, four units of w = 12.5 µm and l = 2 µm in two series pairs, is placed ABBA between n-taps beside the centre tap of the mirror row, and its small cascode (w = 0.5 µm, l = 2 µm, gate on vcas) beside its two cascode halves, whose gates are on vcash. Four of the sixteen M2 halves, two each side of M1 and symmetric about it, stay on vg in the 32.768 kHz range, and the other twelve take vgh. A p-tap ring on vss surrounds the core, and every port is labelled on metal in the top cell. The nets that leave the core are carried to its edges: rtop and a vdd track to the left edge, vbp and vbpm to the right edge (the macro joins them there), and the set, reset, enable and supply nets down to the bottom edge on metal5 lanes. A metal4 strip on vss runs under each set and reset lane, which keeps those lines' coupling into vbp at 0.51 fF (doc/failures.md).
 
 ![hko_rtim layout](doc/hko_rtim.png)
 

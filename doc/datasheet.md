@@ -36,7 +36,7 @@ where V_D is the diode voltage, V_os the comparator's trip offset, V_0 the ramp'
 
 | Cell | Contents | View |
 |---|---|---|
-| hko_ref | two pw2nd diode units in an isolated p-well, NMOS pair M1:M2 of 1:8 (1:2 in the 32.768 kHz range), lvt PMOS mirror, replica cascode bias, start-up with its 0.2 pF start capacitor, power-down clamps, 0.5 pF hold and 0.13 pF kick capacitors on vd | in hko_core |
+| hko_ref | two pw2nd diode units in an isolated p-well, NMOS pair M1:M2 of 1:8 (1:2 in the 32.768 kHz range), lvt PMOS mirror, replica cascode bias, start-up with its 0.2 pF start capacitor, power-down clamps on vbp, vg and vd, 0.5 pF hold and 0.13 pF kick capacitors on vd | in hko_core |
 | hko_ramp | both ramps, each with an lvt PMOS charging source for each range (for 32.768 kHz four units, two in series by two in parallel), a cascode of two halves, a small cascode that alone runs in the 32.768 kHz range, an NMOS reset switch and two 22.2 µm cap_mim_m3_1 units (2.0 pF) | in hko_core |
 | hko_comp | continuous-time comparator with an lvt PMOS input pair (n-well on its common source), folded mirror and second stage, used twice | in hko_core |
 | hko_core | the analog core, hko_ref, hko_ramp and both hko_comp as one cell | layout, extracted |

@@ -11,7 +11,7 @@ vlf lf_drive 0 {vdd}
 rlf lf_drive core_lf 1k
 
 .save v(vdd) v(clk_raw) i(vsupply) v(xosc.vd) v(xosc.rtop)
-.tran 100n {t_stop}
+.tran 20n {t_stop}
 
 .control
 * one thread, since the default threads take twice the cpu time for no speed

@@ -28,7 +28,7 @@ class Range(NamedTuple):
 
 FAST = Range("1 MHz", 1e6, "t", "vt", 0, "2n", 14e-6, 3, 4)
 # the 32.768 khz reference settles within the first half period, so one rise is skipped
-SLOW = Range("32.768 kHz", 32768.0, "t_lf", "vtl", 1, "100n", 220e-6, 1, 3)
+SLOW = Range("32.768 kHz", 32768.0, "t_lf", "vtl", 1, "20n", 220e-6, 1, 3)
 RANGES = {"hf": FAST, "lf": SLOW}
 
 

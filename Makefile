@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/hokwakeosc.toml
 JOBS ?= 3
+RANGE ?= hf
 VVP = build/rtl/hko_wake.vvp
 
 .PHONY: check sim lint test rtl flow npn trim-margin model-records crossings margins layout-gds layout layout-check lef layout-png datasheet clean
@@ -47,10 +48,10 @@ model-records: layout
 	$(PYTHON) scripts/model_records.py -j $(JOBS)
 
 crossings:
-	$(PYTHON) scripts/crossings.py -j $(JOBS)
+	$(PYTHON) scripts/crossings.py -j $(JOBS) --range $(RANGE)
 
 margins:
-	$(PYTHON) scripts/margins.py -j $(JOBS)
+	$(PYTHON) scripts/margins.py -j $(JOBS) --range $(RANGE)
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the macro reads the three blocks' built views, so it comes last

@@ -2,30 +2,41 @@ hokwakeosc saturation margins and branch currents, schematic only
 
 .include ../cells/hokwakeosc.spice
 .include oscillator.spice
-.param t_on=1u t_stop=18u code=16 code_lf=16
+.param t_on=1u code=16 code_lf=16 lf=0
 
-* enable edge through the driver's resistance
+* rises 4 to 9 of the range, about 30 us a period in the 32.768 khz range
+.param t_step={lf > 0.5 ? 50n : 2n} t_stop={lf > 0.5 ? 340u : 18u}
+
+* enable edge through the driver's resistance, range pin from the start
 ven en_drive 0 pwl(0 0 {t_on} 0 {t_on+2n} {vdd})
 ren en_drive core_en 1k
-vlf core_lf 0 0
+vlf lf_drive 0 {lf > 0.5 ? vdd : 0}
+rlf lf_drive core_lf 1k
 
-.save v(vdd) v(clk_raw) i(vsupply) v(xosc.vd) v(xosc.ramp_a)
+.save v(vdd) v(core_lf) v(clk_raw) i(vsupply) v(xosc.vd) v(xosc.ramp_a)
+
+* margins
 .save @m.xosc.xcore.xramp.xsrc_a1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xosc.xcore.xramp.xsrc_a1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xosc.xcore.xramp.xcas_a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xosc.xcore.xramp.xcas_a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xosc.xcore.xramp.xsrc_a_lf.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xosc.xcore.xramp.xsrc_a_lf.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xosc.xcore.xramp.xcas_a1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xosc.xcore.xramp.xcas_a1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xosc.xcore.xref.xbs.msky130_fd_pr__nfet_01v8[vds] @m.xosc.xcore.xref.xbs.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xosc.xcore.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xosc.xcore.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xosc.xcore.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xosc.xcore.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xosc.xcore.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xosc.xcore.xref.xp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xosc.xcore.xcomp_a.xtail1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xosc.xcore.xcomp_a.xtail1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xosc.xcore.xcomp_a.xinput_p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xosc.xcore.xcomp_a.xinput_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xosc.xcore.xref.xh1.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xref.xh2.msky130_fd_pr__pfet_01v8[id]
+
+* supply switches of each cell
+.save @m.xosc.xcore.xref.xh1.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xref.xh1_hf.msky130_fd_pr__pfet_01v8[id]
+.save @m.xosc.xcore.xref.xh2.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xref.xh2_hf.msky130_fd_pr__pfet_01v8[id]
 .save @m.xosc.xcore.xref.xbh.msky130_fd_pr__pfet_01v8[id]
 .save @m.xosc.xcore.xramp.xhead_a.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xramp.xhead_b.msky130_fd_pr__pfet_01v8[id]
-.save @m.xosc.xcore.xcomp_a.xtail_switch.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xcomp_a.xgain.msky130_fd_pr__pfet_01v8[id]
+.save @m.xosc.xcore.xramp.xhead_a_lf.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xramp.xhead_b_lf.msky130_fd_pr__pfet_01v8[id]
+.save @m.xosc.xcore.xcomp_a.xtail_switch.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xcomp_a.xtail_switch_hf.msky130_fd_pr__pfet_01v8[id]
+.save @m.xosc.xcore.xcomp_a.xgain.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xcomp_a.xout_p.msky130_fd_pr__pfet_01v8[id]
 .save @m.xosc.xcore.xcomp_a.xmirror_diode.msky130_fd_pr__pfet_01v8[id] @m.xosc.xcore.xcomp_a.xmirror_out.msky130_fd_pr__pfet_01v8[id]
-.save @m.xosc.xcore.xcomp_a.xout_p.msky130_fd_pr__pfet_01v8[id]
 .save @m.xosc.xcore.xref.xsk.msky130_fd_pr__nfet_01v8[id] @m.xosc.xcore.xref.xsn.msky130_fd_pr__nfet_01v8[id]
-.tran 2n {t_stop}
+.tran {t_step} {t_stop}
 
 .control
 run
@@ -33,10 +44,22 @@ let half = v(vdd)[0] / 2
 meas tran t_rise4 when v(clk_raw)=$&half rise=4
 meas tran t_rise9 when v(clk_raw)=$&half rise=9
 
+* charging source that conducts in the range
+if v(core_lf)[0] > half
+  let src_vds = @m.xosc.xcore.xramp.xsrc_a_lf.msky130_fd_pr__pfet_01v8_lvt[vds]
+  let src_vdsat = @m.xosc.xcore.xramp.xsrc_a_lf.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let range_lf = 1
+else
+  let src_vds = @m.xosc.xcore.xramp.xsrc_a1.msky130_fd_pr__pfet_01v8_lvt[vds]
+  let src_vdsat = @m.xosc.xcore.xramp.xsrc_a1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let range_lf = 0
+end
+print range_lf
+
 * saturation margins, the smallest over the running cycles
 * the comparator fires a few mV early by design, so its pair and tail are read with ramp a at 95% of vd
-let src_sat = abs(@m.xosc.xcore.xramp.xsrc_a1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xosc.xcore.xramp.xsrc_a1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let cas_sat = abs(@m.xosc.xcore.xramp.xcas_a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xosc.xcore.xramp.xcas_a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let src_sat = abs(src_vds) - abs(src_vdsat)
+let cas_sat = abs(@m.xosc.xcore.xramp.xcas_a1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xosc.xcore.xramp.xcas_a1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let bias_sat = abs(@m.xosc.xcore.xref.xbs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xosc.xcore.xref.xbs.msky130_fd_pr__nfet_01v8[vdsat])
 let m1_sat = abs(@m.xosc.xcore.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xosc.xcore.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let m2_sat = abs(@m.xosc.xcore.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xosc.xcore.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
@@ -63,10 +86,10 @@ let margin_tail_mv = 1e3 * low_tail
 let margin_pair_mv = 1e3 * low_pair
 print margin_src_mv margin_cas_mv margin_bias_mv margin_tail_mv margin_pair_mv margin_m1_mv margin_m2_mv margin_p1_mv
 
-* branch currents through each cell's supply switches, averaged over the same cycles
-let ref_branches = @m.xosc.xcore.xref.xh1.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xref.xh2.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xref.xbh.msky130_fd_pr__pfet_01v8[id]
-let ramp_branches = @m.xosc.xcore.xramp.xhead_a.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xramp.xhead_b.msky130_fd_pr__pfet_01v8[id]
-let comp_branches = @m.xosc.xcore.xcomp_a.xtail_switch.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xgain.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xmirror_diode.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xmirror_out.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xout_p.msky130_fd_pr__pfet_01v8[id]
+* branch currents through each cell's supply switches of both ranges, averaged over the same cycles
+let ref_branches = @m.xosc.xcore.xref.xh1.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xref.xh1_hf.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xref.xh2.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xref.xh2_hf.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xref.xbh.msky130_fd_pr__pfet_01v8[id]
+let ramp_branches = @m.xosc.xcore.xramp.xhead_a.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xramp.xhead_b.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xramp.xhead_a_lf.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xramp.xhead_b_lf.msky130_fd_pr__pfet_01v8[id]
+let comp_branches = @m.xosc.xcore.xcomp_a.xtail_switch.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xtail_switch_hf.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xgain.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xmirror_diode.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xmirror_out.msky130_fd_pr__pfet_01v8[id] + @m.xosc.xcore.xcomp_a.xout_p.msky130_fd_pr__pfet_01v8[id]
 meas tran ref_mean avg ref_branches from=$&t_rise4 to=$&t_rise9
 meas tran ramp_mean avg ramp_branches from=$&t_rise4 to=$&t_rise9
 meas tran comp_mean avg comp_branches from=$&t_rise4 to=$&t_rise9

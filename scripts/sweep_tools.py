@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 from hokwakeosc.runner import SimulationError, check_log, read_log, require
 
 SWEEPS = "sweeps/hokwakeosc_sweeps.toml"
+RANGES = ("hf", "lf")
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+):")
 NETLIST_LINE = re.compile(r"Not a sign-off\. (.+?); runs in ")
 
@@ -85,6 +86,13 @@ def provenance():
 
 def jobs_argument():
     """The -j count of runs side by side, from the command line."""
+    return arguments().jobs
+
+
+def arguments(argv=None, ranges=False):
+    """-j, the count of runs side by side, and with ranges the oscillator's range, hf or lf."""
     parser = argparse.ArgumentParser()
     parser.add_argument("-j", "--jobs", type=int, default=3)
-    return parser.parse_args().jobs
+    if ranges:
+        parser.add_argument("--range", choices=RANGES, default="hf")
+    return parser.parse_args(argv)

@@ -9,6 +9,9 @@ hko_comp block bench
 .param lf=0
 .temp 27
 .option gmin=1e-15
+* At ss and -40 C the power-down operating point needs more than the default 100 Newton
+* iterations, and with gmin this low the gmin and source stepping after them fail too.
+.option itl1=1000
 
 * reference current at tt and code 16 in the range, of which a ramp takes a quarter in the 32.768 khz range
 .param iref={lf > 0.5 ? 0.29u : 2.5u}

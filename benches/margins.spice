@@ -5,7 +5,9 @@ hokwakeosc saturation margins and branch currents, schematic only
 .param t_on=1u code=16 code_lf=16 lf=0
 
 * rises 4 to 9 of the range, about 30 us a period in the 32.768 khz range
-.param t_step={lf > 0.5 ? 50n : 2n} t_stop={lf > 0.5 ? 340u : 18u}
+* At a 50 ns step the gear method held the latch at its metastable point for whole half periods
+* at ff_hot in that range, with clk_raw near 0.7 V and about 170 uA through the latch, so 10 ns.
+.param t_step={lf > 0.5 ? 10n : 2n} t_stop={lf > 0.5 ? 340u : 18u}
 
 * enable edge through the driver's resistance, range pin from the start
 ven en_drive 0 pwl(0 0 {t_on} 0 {t_on+2n} {vdd})

@@ -19,8 +19,9 @@ rlf lf_drive core_lf 1k
 
 * margins
 .save @m.xosc.xcore.xramp.xsrc_a1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xosc.xcore.xramp.xsrc_a1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xosc.xcore.xramp.xsrc_a_lf.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xosc.xcore.xramp.xsrc_a_lf.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xosc.xcore.xramp.xsrc_a_lf3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xosc.xcore.xramp.xsrc_a_lf3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xosc.xcore.xramp.xcas_a1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xosc.xcore.xramp.xcas_a1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xosc.xcore.xramp.xcas_a_lf.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xosc.xcore.xramp.xcas_a_lf.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xosc.xcore.xref.xbs.msky130_fd_pr__nfet_01v8[vds] @m.xosc.xcore.xref.xbs.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xosc.xcore.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xosc.xcore.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xosc.xcore.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xosc.xcore.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -41,19 +42,26 @@ rlf lf_drive core_lf 1k
 .tran {t_step} {t_stop}
 
 .control
+* one thread, since the default threads take twice the cpu time for no speed
+set num_threads=1
 run
 let half = v(vdd)[0] / 2
 meas tran t_rise4 when v(clk_raw)=$&half rise=4
 meas tran t_rise9 when v(clk_raw)=$&half rise=9
 
-* charging source that conducts in the range
+* charging source and cascode that conduct in the range
+* The 32.768 khz source is two units in series, so it is read at the lower one, whose drain is cas_a.
 if v(core_lf)[0] > half
-  let src_vds = @m.xosc.xcore.xramp.xsrc_a_lf.msky130_fd_pr__pfet_01v8_lvt[vds]
-  let src_vdsat = @m.xosc.xcore.xramp.xsrc_a_lf.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let src_vds = @m.xosc.xcore.xramp.xsrc_a_lf3.msky130_fd_pr__pfet_01v8_lvt[vds]
+  let src_vdsat = @m.xosc.xcore.xramp.xsrc_a_lf3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let cas_vds = @m.xosc.xcore.xramp.xcas_a_lf.msky130_fd_pr__pfet_01v8_lvt[vds]
+  let cas_vdsat = @m.xosc.xcore.xramp.xcas_a_lf.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   let range_lf = 1
 else
   let src_vds = @m.xosc.xcore.xramp.xsrc_a1.msky130_fd_pr__pfet_01v8_lvt[vds]
   let src_vdsat = @m.xosc.xcore.xramp.xsrc_a1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let cas_vds = @m.xosc.xcore.xramp.xcas_a1.msky130_fd_pr__pfet_01v8_lvt[vds]
+  let cas_vdsat = @m.xosc.xcore.xramp.xcas_a1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   let range_lf = 0
 end
 print range_lf
@@ -61,7 +69,7 @@ print range_lf
 * saturation margins, the smallest over the running cycles
 * the comparator fires a few mV early by design, so its pair and tail are read with ramp a at 95% of vd
 let src_sat = abs(src_vds) - abs(src_vdsat)
-let cas_sat = abs(@m.xosc.xcore.xramp.xcas_a1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xosc.xcore.xramp.xcas_a1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let cas_sat = abs(cas_vds) - abs(cas_vdsat)
 let bias_sat = abs(@m.xosc.xcore.xref.xbs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xosc.xcore.xref.xbs.msky130_fd_pr__nfet_01v8[vdsat])
 let m1_sat = abs(@m.xosc.xcore.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xosc.xcore.xref.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let m2_sat = abs(@m.xosc.xcore.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xosc.xcore.xref.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])

@@ -14,7 +14,7 @@ hko_comp block bench
 .option itl1=1000
 
 * reference current at tt and code 16 in the range, of which a ramp takes a quarter in the 32.768 khz range
-.param iref={lf > 0.5 ? 0.29u : 2.5u}
+.param iref={lf > 0.5 ? 0.3u : 2.5u}
 .param iramp={lf > 0.5 ? iref/4 : iref}
 * the diode's small-signal resistance goes as 1/iref
 .param rd={13k * 2.5u / iref}

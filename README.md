@@ -258,7 +258,7 @@ Every sample can be trimmed with at least 0.64 code to spare, so the design targ
 
 R(16) was centred by the method used before the blocks were drawn. The same sweep at R(16) = 261.4 kΩ (commit ddee6dc, the core before its set and reset lanes were shielded) gave ideal codes of 0.61 to 4.41 at ss_passive_low and 27.51 to 31.23 at ff_passive_high, 1.11 and 0.27 code to spare. The codes are geometric, so a move of R(16) by 1.0195^-0.42 shifts every ideal code by -0.42 and splits the spare equally, which set 259.3 kΩ. The run above is at that value and reads 0.75 and 0.64. The earlier spread of 31.31 codes (commit fa07655) came down to about 30.7, because the resistor's body mismatch falls at 1.41 µm and the charging mirror's copy ratio (1.17%) and the comparator delay with its offset (0.95%) set the rest (make model-records, under Records).
 
-`make crossings` ran each block's shortest bench on the schematic at commit 7d75ee8 (the circuit of fa07655). It was not run again after the start-up and the timing resistor changed. The reference starts and loops within its rows, the oscillator starts with a duty cycle of 49.3 to 50.0% and within 0.5 to 2.0 MHz, and the comparator bench's delay stays under 15 ns at every crossing:
+`make crossings` ran each block's shortest bench in the 1 MHz range on the schematic at commit 7d75ee8 (the circuit of fa07655). It was not run again in that range after the start-up, the timing resistor and the comparator's input pair changed, so its comparator delays are those of the former pair. The reference starts and loops within its rows, the oscillator starts with a duty cycle of 49.3 to 50.0% and within 0.5 to 2.0 MHz, and the comparator bench's delay stays under 15 ns at every crossing:
 
 | Crossing | osc (MHz, duty %, µA) | ref (start µs, return ratio dB) | comparator delay (ns) |
 |---|---|---|---|
@@ -273,25 +273,61 @@ R(16) was centred by the method used before the blocks were drawn. The same swee
 
 These are schematic runs at code 16. The schematic's comparator is faster than the extracted one and its delay rises less when hot, so K = 8, chosen on the extraction, overcompensates here: at ss and 1.6 V the frequency at 105 °C is 2.2% above that at -40 °C, where with K = 3 it was 1.8% below.
 
-`make margins` ran on the schematic at commit 9283c56 at the code each corner is trimmed to on the schematic, which runs about 4.5% faster than the extraction. Saturation margins (V_DS − V_DSAT) are the smallest over the running cycles, the comparator's with the ramp at 95% of vd:
+`make crossings RANGE=lf` ran the same eight crossings in the 32.768 kHz range on the schematic at commit 61d4b97, at code_lf 16, with osc_lf as the oscillator bench. The comparator bench runs there with hfb high, so that one tail unit of five conducts, from 0.3 µA through one mirror unit and a ramp current of a quarter of that, which are the range's currents at tt. The ref bench ties core_lf low inside its loaded core, so the reference's start and return ratio were not run in this range. Every crossing starts, and the comparator delay lies between 7.1 ns when hot and 75.7 ns at -40 °C:
 
-| Device | tt, code 14 (mV) | ss_cold, code 26 (mV) | ff_hot, code 0 (mV) |
+| Crossing | osc_lf (kHz, duty %, µA) | comparator delay (ns) |
+|---|---|---|
+| ss, 1.6 V, -40 °C | 26.59, 49.98, 1.99 | 75.4 |
+| ff, 1.6 V, 105 °C | 57.96, 66.76, 8.51 (at a 10 ns step 43.22, 50.00, 1.58) | 7.1 |
+| ss, 1.6 V, 105 °C | 27.34, 49.92, 1.11 | 16.4 |
+| ff, 1.95 V, -40 °C | 43.67, 50.00, 2.79 | 68.6 |
+| ss with res and cap low, 1.6 V, -40 °C | 45.09, 49.96, 2.67 | 75.7 |
+| ss with res and cap low, 1.95 V, 105 °C | 45.76, 49.95, 1.62 | 15.4 |
+| ff with res and cap high, 1.6 V, -40 °C | 25.93, 50.01, 1.95 | 72.7 |
+| ff with res and cap high, 1.95 V, 105 °C | 26.96, 49.99, 18.80 (at a 10 ns step 26.92, 50.00, 1.33) | 9.0 |
+
+osc_lf steps at up to 100 ns. At the two hot crossings marked, the gear method held the latch at its metastable point for whole half periods, with clk_raw near 0.7 V and current flowing across the latch, so the duty cycle at ff, 1.6 V and 105 °C read 66.76% and `make crossings RANGE=lf` failed on the duty limit of 40 to 60%. The same two decks at a 10 ns step run at 50.00% with no such current, so those figures are the integration's and not the circuit's. The 32.768 kHz decks of clock_lf step at up to 100 ns as well (hokwakeosc/stimulus.py). The comparator delays above are the bench's own and are not affected.
+
+`make margins` ran on the schematic in each range at commit 61d4b97, at the code that clock or clock_lf chooses on the schematic at 1.8 V and 27 °C. Saturation margins (V_DS − V_DSAT) are the smallest over rises 4 to 9 of clk_raw, the comparator's with the ramp at 95% of vd. They are read on the devices that conduct in the range: the charging source xsrc_a1, its cascode xcas_a1 and the tail unit xtail1 in the 1 MHz range, and in the 32.768 kHz range the lower of the two series source units (xsrc_a_lf3), the range's own cascode xcas_a_lf and xtail1. The 32.768 kHz run steps at 10 ns, since at 50 ns the latch stalled at ff_hot as in osc_lf above.
+
+| Device, 1 MHz range | tt, code 13 (mV) | ss_cold, code 25 (mV) | ff_hot, code 0 (mV) |
 |---|---|---|---|
-| charging source | 336 | 563 | 88 |
-| its cascode | 705 | 173 | 1265 |
-| cascode bias (xbs) | 768 | 86 | 1454 |
-| comparator tail | 691 | 165 | 1251 |
-| comparator input pair | 486 | 760 | 148 |
-| M1, M2, P1 | 499, 660, 566 | 598, 117, 159 | 379, 1230, 1006 |
+| charging source | 337 | 564 | 91 |
+| its cascode | 707 | 173 | 1269 |
+| cascode bias (xbs) | 769 | 87 | 1458 |
+| comparator tail | 582 | 68 | 1138 |
+| comparator input pair | 539 | 809 | 201 |
+| M1, M2, P1 | 499, 661, 567 | 598, 118, 160 | 379, 1233, 1007 |
 
-Every margin at ss_cold meets the design target of 80 mV, and the pair at ff_hot meets 100 mV. The same run reads the start-up branch's current while the loop runs, the drain currents of xsk and xsn averaged over the same cycles:
+| Device, 32.768 kHz range | tt, code_lf 15 (mV) | ss_cold, code_lf 27 (mV) | ff_hot, code_lf 1 (mV) |
+|---|---|---|---|
+| charging source | 245 | 473 | 16 |
+| its cascode | 835 | 288 | 1415 |
+| cascode bias (xbs) | 864 | 163 | 1579 |
+| comparator tail | 810 | 251 | 1408 |
+| comparator input pair | 490 | 775 | 140 |
+| M1, M2, P1 | 424, 832, 751 | 537, 260, 311 | 283, 1441, 1238 |
+
+The design target is 80 mV for every margin at ss_cold in both ranges, and for the pair at ff_hot 100 mV in the 1 MHz range and 80 mV in the 32.768 kHz range. The comparator tail misses it in the 1 MHz range with 68 mV at ss_cold. It kept 165 mV in the run at 9283c56, before the input pair went from w = 16.5, l = 1 to w = 8.25, l = 2. The pair's larger V_SG at W/L 4 lifts the common source and is the likely cause, but the former pair was not run again to confirm it. Every other margin meets its target. The 32.768 kHz source keeps only 16 mV at ff_hot, where no target applies, because xcas_a_lf holds cas_a near vbp so that the source works at the mirror input's own V_SD.
+
+The same runs read the start-up branch's current while the loop runs, the drain currents of xsk and xsn averaged over the same cycles, against a design target of 50 nA:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| start-up branch (nA) | 0.64 | 0.94 | 0.30 |
-| supply current at the trimmed code (µA) | 19.6 | 24.3 | 14.4 |
+| start-up branch, 1 MHz range (nA) | 0.55 | 0.70 | 0.34 |
+| start-up branch, 32.768 kHz range (nA) | 0.009 | 0.020 | 0.008 |
+| supply current at the trimmed code, 1 MHz range (µA) | 19.4 | 23.9 | 14.5 |
+| supply current at the trimmed code, 32.768 kHz range (µA) | 1.89 | 2.47 | 1.34 |
 
-The former pull-up drew 1.40, 0.72 and 2.06 µA there (schematic probe at fa07655), and the design target is 50 nA. What remains is the leakage of the two nfets. In power-down at ff_hot, code 16, the reference draws 2.95 nA, the ramps nothing measurable, each comparator 0.35 nA and the rest (latch, tap tree and wells) 1.19 nA, 4.85 nA in all.
+What remains of the start-up's current is the leakage of the two nfets. In power-down at ff_hot, code 16 of both buses, each cell's supply switches and every other pfet on vdd are summed:
+
+| Cell | core_lf low (nA) | core_lf high (nA) |
+|---|---|---|
+| reference | 2.99 | 2.72 |
+| ramps | 0.02 | 0.02 |
+| each comparator | 0.35 | 0.35 |
+| rest (latch, tap trees and wells) | 1.38 | 1.38 |
+| all | 5.09 | 4.82 |
 
 ## The deep n-well
 
@@ -315,8 +351,8 @@ With the collector on vdd the current budget is broken several times over. On th
 | `make layout` | draws the core, the latch, the resistor and the macro in Magic (layout/*.tcl), writes the macro's LEF, extracts the core and the macro, writes the project's extractions (build/layout/hko_core.extracted.spice and hokwakeosc.extracted.spice), checks the deep n-well tie and runs Magic's antenna check on every drawn cell |
 | `make sim` | builds the layout and runs the oscillator at tt and code 16, printing frequency, duty cycle and supply current |
 | `make check` | builds the layout, runs the netlist lint, the Python tests and the wake-up logic's bench, then `signoff run` on signoff/hko_core.toml, hko_rtim.toml, hko_latch.toml, hokwakeosc_macro.toml and hokwakeosc.toml, and prints signoff/pending |
-| `make margins` | saturation margins, branch currents and the start-up branch's current at the code each corner is trimmed to, and each cell's power-down current, on the schematic |
-| `make crossings` | the ref, osc and comparator benches at the crossings of process, supply, temperature and passives, on the schematic |
+| `make margins` | saturation margins, branch currents and the start-up branch's current at the code each corner is trimmed to, and each cell's power-down current, on the schematic in the 1 MHz range (RANGE=lf for the 32.768 kHz range) |
+| `make crossings` | the ref, osc and comparator benches at the crossings of process, supply, temperature and passives, on the schematic in the 1 MHz range (RANGE=lf runs osc_lf and the comparator bench in the 32.768 kHz range) |
 | `make trim-margin` | the trim search on 30 mismatch samples at ss_cold, ff_hot and the two passive crossings, on the drawn blocks |
 | `make npn` | the ref bench with npn_05v5 devices standing in for the diode junction, on the schematic |
 | `make model-records` | the model's frequency over temperature and supply at each corner after a trim chosen with the model, the share of each term, and its mismatch sigma beside the transistors', on the extracted core |

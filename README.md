@@ -329,6 +329,8 @@ What remains of the start-up's current is the leakage of the two nfets. In power
 | rest (latch, tap trees and wells) | 1.38 | 1.38 |
 | all | 5.09 | 4.82 |
 
+These runs predate the vd clamp xcv in hko_ref. sleep_cells run again with it (commit e3d9016, schematic) reads the same currents to 0.01 nA, and the runs of the running oscillator were not repeated.
+
 ## The deep n-well
 
 The diode's isolated p-well is also a vertical NPN, so its deep n-well is tied to the anode. `make npn` replaces each 9 µm² diode unit with nine 1 × 1 µm npn_05v5 devices in a copy of the project and runs the ref bench there under `signoff sim` (schematic). It ran on the circuit of commit fa07655 (K = 8), before the start-up changed. The supply current is that of the en-edge copy of the reference, averaged from 7 to 8 µs:

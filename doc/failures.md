@@ -183,3 +183,15 @@ Counting eleven edges after core_lf fell, the range change at ff_hot raised cloc
 ## The 32.768 kHz wake bench stalled at power-down
 
 wake_lf at ff_hot stopped with "timestep too small" 0.63 µs after core_en fell, as vd crept down through 0.100 V on the diode after the kick capacitor had pulled it to 0.12 V, the diode model's sidewall charge step of the earlier entries. The runs with gmin at 1e-11, rshunt at 1e12 and trtol at 1 stopped at the same point. The 1 MHz benches never power the core down in a transient, so this had not been met. Fix: a weak clamp (w = 0.42, l = 1, gate on enb) pulls vd to vss in power-down, so vd passes 0.1 V within tens of nanoseconds, and every wake then starts from the same vd.
+
+## Latch held at its metastable point by large steps
+
+In `make crossings RANGE=lf` at ff, 1.6 V, 105 °C the oscillator read a duty cycle of 66.8%, and at ff with the passives high, 1.95 V and 105 °C a current of 18.8 µA. At a 100 ns step limit the gear method kept the latch near its metastable point for whole half periods, with clk_raw near 0.7 V. osc_lf on the schematic at ff, 1.6 V and 105 °C read 43.45 kHz and 6.75 µA at 100 ns against 43.23 kHz and 1.58 µA at 20 ns. Fix: every 32.768 kHz transient steps at 20 ns at most (the margins deck at 10 ns), which costs about 60% more time a run (osc_lf at tt on the extraction, 78 s against 49 s on one thread).
+
+## Comparator bench not converging in power-down at ss_cold
+
+The comparator bench's power-down operating point fell back to a transient operating point at ss and -40 °C in both ranges. Fix: `.option itl1=1000`, with which all 216 operating points of the crossings converged directly.
+
+## Comparator tail under its margin at ss_cold
+
+`make margins` on the schematic at 61d4b97 read 68.0 mV of saturation margin on the 1 MHz comparator tail at ss_cold (code 25), against the design target of 80 mV; it was 165 mV at 9283c56. The input pair moved from w = 16.5, l = 1 to w = 8.25, l = 2 to raise its common source for the 32.768 kHz range's margin at ff_hot (now 140 mV there), and the tail's drain rose by about as much. No change has been tried; it stands in signoff/pending.

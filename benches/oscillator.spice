@@ -14,7 +14,6 @@ vtl4 t_lf4 0 {vdd * floor(code_lf / 16)}
 xosc vdd 0 core_en core_lf t0 t1 t2 t3 t4 t_lf0 t_lf1 t_lf2 t_lf3 t_lf4 clk_raw hokwakeosc
 cclk clk_raw 0 20f
 
-* vd starts at 0.12 V, where the diode carries picoamps and the core is still off
-* ngspice 45 steps the pw2nd sidewall charge at 0.1 V (it takes the bottom junction's F1 there),
-* and a run whose vd crosses that point can stall with "timestep too small".
-.ic v(xosc.vd)=0.12
+* no initial condition on vd: the power-down clamp holds it at 0 V until en rises, and the kick
+* then carries it past 0.1 V at once, where ngspice 45 steps the pw2nd sidewall charge and a
+* slow crossing stalls with "timestep too small"

@@ -1,16 +1,16 @@
 # hokwakeosc
 
-hokwakeosc is a 1 MHz relaxation-oscillator hard macro on SKY130 that serves as the always-on system clock of a microcontroller. It runs from 1.6 to 1.95 V over -40 to 105 °C and is trimmed once at 27 °C with a 5-bit code. It draws a few nanoamps in power-down, and a small wake-up block passes the clock on only after eight full cycles, so the core never sees a runt pulse.
+hokwakeosc is a relaxation-oscillator hard macro on SKY130 that serves as the always-on system clock of a microcontroller, at 1 MHz or, with the lf pin high, at 32.768 kHz on about a tenth of the current. It runs from 1.6 to 1.95 V over -40 to 105 °C and each range is trimmed once at 27 °C with its own 5-bit code. It draws a few nanoamps in power-down, and a small wake-up block passes the clock on only after eight full cycles, after a wake and after a range change while running, so the system never sees a runt pulse.
 
 Two MIM capacitors are charged in turn by a current that one pw2nd diode voltage sets across a res_high_po timing resistor, and each ramp is compared with that same diode voltage. The diode's spread cancels and the period follows R·C. The pair ratio K = 8 (2 in the 32.768 kHz range) of the self-biased reference adds a PTAT term against the resistor's tempco and the comparator delay's rise with temperature, and the trim taps are geometric (1.95% a step).
 
 The timing resistor has no res_generic_po segment. In the kit's ngspice models the res_high_po body has a first-order tempco of +0.514e-3/K and res_generic_po one of +0.892e-3/K, so both are positive and a series segment of the second can only add to the first. The null is set instead by the pair ratio K, since V_R = V_D + n·U_T·ln K makes V_D/V_R fall with temperature while R rises.
 
 ```
-              t[4:0]
+         t[4:0], t_lf[4:0]
                  |
            +-----v-----+
-           | hko_rtim  |  timing resistor, geometric taps
+           | hko_rtim  |  two timing strings, geometric taps
            +-----^-----+
                  | rtop
            +-----+-----+  vbp, vcas  +-----------+  ramp_a, ramp_b  +-----------+  set_a, set_b
@@ -22,13 +22,17 @@ core_en -->| hko_ref   |------------>| hko_ramp  |----------------->| hko_comp  
                                            +------------------------------------| hko_latch   |
                                                                                 +------+------+
                                                                                        | clk_raw
-                          rst_n, en ---------------------------------------------->+---v---------+
-                                                                     core_en <-----| hko_wake    |--> clk_out
+                      rst_n, en, lf ---------------------------------------------->+---v---------+
+                                                            core_en, core_lf <-----| hko_wake    |--> clk_out
                                                                                    | (RTL)       |--> clock_ok
                                                                                    +-------------+
 ```
 
 ## Results
+
+The 32.768 kHz range is built on the drawn blocks, but its whole run is not green yet. `.ci/run` on a clean clone at commit c2c6bf5 passed hko_core, hko_rtim, hko_latch and hokwakeosc_macro (every block drawn, DRC, LVS, the LEF with ORIGIN 0 0 and the antenna check), and the models configuration failed: the wake bench stopped at two of its three corners, wake_lf at two and switch at one, each with "timestep too small" about 1.6 ns into its transient, because the stimulus still set vd to 0.12 V against the new power-down clamp on vd (doc/failures.md). Every other row of that run was measured, and the stretch rows read 1.68% for clock_stretch, 2.27% for lf_clock_stretch and 0.0905% for jitter at ff_hot (an estimate from .noise). The stimulus is mended in the next commit, and one wake run at tt on the extraction then passed its start; the whole run has not been repeated. The one-corner runs of the range on the extraction during its design gave lf_typical 32.45 kHz and lf_budget 1.93 µA at tt, lf_clock at most 2.29% over the three corners, lf_lowv_sigma 2.68% over 30 samples at ss_cold, and met every lf_wake and lf_switch row at the corners run (doc/failures.md gives the runs).
+
+The rest of this section is the whole run at commit 9283c56, before the range was added.
 
 Every figure in this section is from the whole run of `.ci/run` on a clean clone at commit 9283c56 (`make check`, 15.9 minutes on an idle 8-core machine), in which every analog block is extracted from its layout: the core and the macro from the project's extractions (build/layout/hko_core.extracted.spice and hokwakeosc.extracted.spice), hko_rtim and hko_latch from signoff's, at reltol 1e-4. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, res and cap high) and ff_hot (ff, 1.95 V, 105 °C, res and cap low). Every configuration ends SIGNOFF PASS, and every planted fault is caught.
 
@@ -219,7 +223,7 @@ In the 1 MHz range the idle 32.768 kHz string and its tree are charged from rtop
 
 On the schematic the narrow string leaves 0.003 µA at 2 µs, so most of what remains on the extraction is the wiring of the taps' drops and the tree, about 160 fF on the string's tap and tree nodes.
 
-The idle tree leaks into the running branch when hot. At ff, 1.95 V and 105 °C with core_lf high, the idle 1 MHz tree passes 0.53% of the 32.768 kHz branch current, nearly all of it through its drain and source junctions, against a design target of 0.1% (doc/failures.md).
+The idle tree leaks into the running branch when hot. At ff, 1.95 V and 105 °C with core_lf high, the idle 1 MHz tree drew 1.253 nA, 0.53% of the 235.3 nA that the 32.768 kHz branch carried at R_lf(16) = 2.33 MΩ (schematic, an op deck that is not committed). Its two gated last-level switches pass 31 pA each, 0.026% together, within the plan's 0.1% for the gating switches, and the rest is the reverse current of the tree's other 122 junctions, which no gating reaches. It acts as a small tempco of the resistor in the 32.768 kHz range only, and the clock_lf rows include it (doc/failures.md).
 
 ![hko_latch layout](doc/hko_latch.png)
 
@@ -372,9 +376,11 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
 | vdd, vss | supply | 1.6 to 1.95 V |
 | rst_n | input | low clears the wake-up logic and holds the core off; asserted by the system while vdd ramps |
 | en | input | high runs the oscillator, low is power-down |
-| t[4:0] | input | trim code, 16 at reset; each step raises the frequency by about 1.95%; static while en is high |
-| clk_out | output | 1 MHz clock, low until clock_ok, never a pulse under 40% of the period |
-| clock_ok | output | high from the twelfth rising edge of clk_raw after en, and from the ninth after an en-low pulse while running |
+| lf | input | high selects the 32.768 kHz range; may change at any time |
+| t[4:0] | input | trim code of the 1 MHz range, 16 at reset; each step raises the frequency by about 1.95%; static while en is high |
+| t_lf[4:0] | input | trim code of the 32.768 kHz range, with the same steps; static while en is high |
+| clk_out | output | clock of the selected range, low until clock_ok, never a pulse under 40% of the shorter period |
+| clock_ok | output | high from the twelfth rising edge of clk_raw after en, from the ninth after an en-low pulse while running, and after a range change from the tenth edge into 1 MHz or the ninth into 32.768 kHz |
 
 ## Files
 
@@ -385,7 +391,7 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
 | lef/ | hokwakeosc.lef, the macro's abstract as Magic writes it in `make layout`, committed as a view |
 | rtl/ | hko_wake.sv and its self-checking bench |
 | flow/ | the stock flow's configuration for hko_wake, its SDC and hook scripts |
-| benches/ | ngspice decks (osc, ref, sleep, trim, and the schematic-only margins and sleep_cells), the shared oscillator stimulus, the command benches clock, wake, reach, model, noise, logic and flow, and block benches |
+| benches/ | ngspice decks (osc, osc_lf, ref, sleep, and the schematic-only margins and sleep_cells), the shared oscillator stimulus, the command benches trim, clock (with `lf` for the 32.768 kHz range), wake (with `lf` and `switch` for the range's wakes and changes), reach, model, noise, logic and flow, and block benches |
 | hokwakeosc/ | runner.py (ngspice in batch and in a session, log reading, the command benches' environment), measure.py (waveform readers), stimulus.py (trim sources and the oscillator deck), search.py (trim search), trim.py (code arithmetic), model.py (the period model), blocks.py (the model's block simulations), noise.py (the jitter estimate), logic_report.py (logic and flow report readers) and lint.py |
 | scripts/ | the extraction writer, the deep n-well check, the antenna check, the layout picture, the sweeps, the model records, the flow script, the datasheet plots and the npn stand-in |
 | sweeps/ | the configuration of the sweeps, with the passive crossings as corners |

@@ -207,11 +207,11 @@ At every corner the timing resistor's noise in .noise matched 4kTR (ratio 1.0000
 
 ## Trim
 
-The trim code selects one of 32 taps of the timing resistor, R(k) = R(16) · 1.0195^(16 - k), so a higher code runs faster. R(16) is 259.3 kΩ of res_high_po at typical (1.41 µm strips), centred on the trim spread of 30 mismatch samples at the passive crossings on the drawn blocks, so tt runs at 0.991 MHz at code 16. The code on t[4:0] is binary, code = 16·t4 + 8·t3 + 4·t2 + 2·t1 + t0, and must not change while core_en is high. A change while running is not guaranteed.
+The trim code selects one of 32 taps of the timing resistor, R(k) = R(16) · 1.0195^(16 - k), so a higher code runs faster. R(16) is 257.0 kΩ of res_high_po at 1.41 µm, set so that tt runs at 0.991 MHz at code 16 on the drawn blocks as in run T, where that centred the spread of 30 mismatch samples; run T has not been repeated on the current blocks. The 32.768 kHz range has its own string and bus with the same taps, R_lf(16) = 1.930 MΩ at 0.35 µm, set so that tt runs at 32.45 kHz (0.99 of its target, as in the 1 MHz range); no mismatch sweep of that range's trim reach has been run. The code on t[4:0] (or t_lf[4:0]) is binary, code = 16·t4 + 8·t3 + 4·t2 + 2·t1 + t0, and must not change while core_en is high. A change while running is not guaranteed.
 
 The code is chosen once for each part, at 1.8 V and 27 °C, as the code whose clock frequency is nearest 1.000 MHz. The benches measure code 16, predict the code from the 1.95 % step with 3 % of the period taken as fixed delay, measure that code, and then step to its neighbours towards 1.000 MHz for as long as the frequency stays on the same side, at most four steps. The nearest measured code is kept, which leaves at most half a step (about 1 %) of error at 27 °C. The codes chosen in run W are 16 at tt, 28 at ss_cold and 3 at ff_hot.
 
-Frequency of every code at tt, 1.8 V and 27 °C (run W, trim bench, every block extracted):
+Frequency of every code at tt, 1.8 V and 27 °C (run W, trim bench, every block extracted, at R(16) = 259.3 kΩ on the core before the 32.768 kHz range was added):
 
 | Code | t[4:0] | MHz | Code | t[4:0] | MHz |
 |---|---|---|---|---|---|

@@ -152,7 +152,7 @@ The first cut of the core's exits ran the set and reset lines on metal5 lanes ov
 
 ## Idle tap tree leaking into the 32.768 kHz branch
 
-With core_lf high the idle 1 MHz string drew 1.253 nA at ff, 1.95 V and 105 °C, 0.53% of the 235.3 nA in the 32.768 kHz branch, where the design target is 0.1% (schematic, rtop held at 0.5 V, code 16 on both trees, `.option gmin=1e-15`, a short op deck that is not committed). The idle tree's two last-level switches, standard-Vt at w=4 l=0.5 with their gates low, pass 31 pA each. The other 1.19 nA is the reverse current of the tree's remaining 122 drain and source junctions (ad = 1.16 µm², 9.8 pA each), because no current flows in the idle string and every node of its tree sits near rtop's voltage. Gating the last level cannot reach these junctions. The share falls to 1.1 pA at tt and 27 °C, so it acts as a tempco of the resistor in the 32.768 kHz range only. With core_lf low the idle 32.768 kHz tree draws the same current, 0.069% of the 1 MHz branch. Less junction area on the 1 MHz tree (narrower switches, or drains shared between neighbours) would cut it in proportion, and a switch between rtop and the idle string, which the range's design avoids, would remove it. Neither was tried.
+With core_lf high the idle 1 MHz string drew 1.253 nA at ff, 1.95 V and 105 °C, 0.53% of the 235.3 nA in the 32.768 kHz branch, where the plan's target of 0.1% was set for the gating switches alone (schematic, rtop held at 0.5 V, code 16 on both trees, `.option gmin=1e-15`, a short op deck that is not committed). The idle tree's two last-level switches, standard-Vt at w=4 l=0.5 with their gates low, pass 31 pA each. The other 1.19 nA is the reverse current of the tree's remaining 122 drain and source junctions (ad = 1.16 µm², 9.8 pA each), because no current flows in the idle string and every node of its tree sits near rtop's voltage. Gating the last level cannot reach these junctions. The share falls to 1.1 pA at tt and 27 °C, so it acts as a tempco of the resistor in the 32.768 kHz range only. With core_lf low the idle 32.768 kHz tree draws the same current, 0.069% of the 1 MHz branch. Less junction area on the 1 MHz tree (narrower switches, or drains shared between neighbours) would cut it in proportion, and a switch between rtop and the idle string, which the range's design avoids, would remove it. Neither was tried.
 
 ## 32.768 kHz range running fast when hot
 
@@ -195,3 +195,7 @@ The comparator bench's power-down operating point fell back to a transient opera
 ## Comparator tail under its margin at ss_cold
 
 `make margins` on the schematic at 61d4b97 read 68.0 mV of saturation margin on the 1 MHz comparator tail at ss_cold (code 25), against the design target of 80 mV; it was 165 mV at 9283c56. The input pair moved from w = 16.5, l = 1 to w = 8.25, l = 2 to raise its common source for the 32.768 kHz range's margin at ff_hot (now 140 mV there), and the tail's drain rose by about as much. No change has been tried; it stands in signoff/pending.
+
+## Wake benches stalled at their start after the vd clamp
+
+In the whole run at c2c6bf5 the wake bench stopped at two of its three corners, wake_lf at two and switch at one, each with "timestep too small" about 1.6 ns into the wake transient. benches/oscillator.spice still set vd to 0.12 V with `.ic`, which the earlier stall at 0.1 V had needed, while the new power-down clamp pulls vd to vss as long as en is low, so every run began with vd crossing 0.1 V on its way down. Fix: no initial condition on vd in the oscillator stimulus; the clamp holds vd at 0 V until en rises and the kick then carries it past 0.1 V at once. The whole run has not been repeated with this fix.

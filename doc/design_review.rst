@@ -113,17 +113,17 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - The count held only once busy was set, so a range change before busy let core_lf follow at once and clock_ok rise after a mixed period.
      - Whenever lf differs from core_lf the count is forced to its hold value and clock_ok falls, and core_lf changes only with the gate closed.
-     - The RTL bench (``make rtl``) toggles lf at each of the first four edges of a start-up and while running, at 64 phases of clk_raw, in both directions, with clk_raw high for 40% and for 60% of the period, and asserts the edge count from core_lf's change to clock_ok and core_lf equal to lf after every wake. The rows lf_switch_* of the wake bench's range changes (bench switch) at every corner in the whole run (README).
+     - The RTL bench (``make rtl``) toggles lf at each of the first four edges of a start-up and while running, at 64 phases of clk_raw, in both directions, with clk_raw high for 40% and for 60% of the period, and asserts the edge count from core_lf's change to clock_ok and core_lf equal to lf after every wake. The rows lf_switch_* of the bench switch at every corner; the whole run at c2c6bf5 lost the switch bench at tt to a stall at its start (README), and runs at each corner on the extraction met every row.
    * - 21
      - serious
      - One trim bus for both ranges had no code for the new range after a change while running.
      - Each range has its own tap tree and bus (t and t_lf), so a change moves only core_lf.
-     - The bench switch trims both codes at 1.8 V and 27 °C and changes the range each way while running, rows lf_switch_* at every corner in the whole run. The sleep row reads both strings with core_lf high and low.
+     - The bench switch trims both codes at 1.8 V and 27 °C and changes the range each way while running, rows lf_switch_* at every corner (met in runs at each corner on the extraction; see row 20 for the whole run). The sleep row reads both strings with core_lf high and low.
    * - 22
      - serious
      - K = 8 nulls the drift of the 1 MHz range only. In the 32.768 kHz range the first cut (K = 4) ran 8.1% fast at ff_hot, 105 °C after trim on the extraction: the mirror input's V_SG is 105 mV there and the diode sits at 0.33 V.
      - The range's sources at the mirror's length, a small cascode on vcas that holds each source at the mirror input's V_SD, and K = 2 (six of the eight M2 units off at their gates), chosen from schematic estimates at ff, tt and ss at -40, 27 and 105 °C (doc/failures.md).
-     - Row lf_clock at every corner in the whole run (README), after the bench clock_lf on the extraction read at most 2.01% at ff_hot before the last resistor centring.
+     - Row lf_clock at every corner: at most 2.27% (ff_hot) in the whole run at c2c6bf5 (README).
    * - 23
      - serious
      - The 32.768 kHz benches and the new configurations could take the whole run past its aim of 25 minutes.
@@ -148,12 +148,12 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - After a range change the count restarted with the edges sized for an en-low pulse while the reference still moved, and a wake into the other range switched inside the start-up settling.
      - After core_lf changes the count covers the new range's settling (ten edges into 1 MHz, nine into 32.768 kHz), and core_lf follows lf while the core is stopped, so every wake is a cold start in its own range.
-     - Rows lf_switch_clean_slow and lf_switch_clean_fast (at least 8 clean periods of the new range before clock_ok) and lf_wake_* (a wake after lf flipped while stopped, each way) at every corner in the whole run.
+     - Rows lf_switch_clean_slow and lf_switch_clean_fast (at least 8 clean periods of the new range before clock_ok) and lf_wake_* (a wake after lf flipped while stopped, each way) at every corner, met in runs at each corner on the extraction; the whole run at c2c6bf5 lost some of these runs to a stall at their start (README).
    * - 31
      - serious
      - A range change seen at the next rising edge and passed on at the following fall took T + duty·T, over 1.5 periods for a duty cycle above 50%.
      - lf is sampled on both clk_raw edges, so the hand-off takes about one period of the old range at any duty cycle.
-     - The RTL bench's lf sweep at 40% and 60% high asserts a hand-off of at most 1.5 periods. Rows lf_switch_handoff_slow and lf_switch_handoff_fast, with one lf edge placed just after a clk_raw rise, at every corner in the whole run.
+     - The RTL bench's lf sweep at 40% and 60% high asserts a hand-off of at most 1.5 periods. Rows lf_switch_handoff_slow and lf_switch_handoff_fast, with one lf edge placed just after a clk_raw rise, at every corner (see row 30 for the whole run).
    * - 33
      - serious
      - The comparator pair's margin at ff_hot would fall to about 57 mV in the 32.768 kHz range against the design target of 80 mV.
@@ -163,4 +163,4 @@ The last column names the test or run that covers the fault, or says that it is 
      - minor
      - Four source units in series would give a = 1/16, not 1/4.
      - Each ramp's 32.768 kHz source is four units at the mirror's length, two in series by two in parallel, W/L 6.25 against the mirror input unit's 25 (a = 1/4).
-     - Row lf_typical at tt in the whole run.
+     - Row lf_typical at tt: 32.40 kHz in the whole run at c2c6bf5, and lf_lowv_sigma 2.46% at ss_cold.

@@ -30,7 +30,22 @@ core_en -->| hko_ref   |------------>| hko_ramp  |----------------->| hko_comp  
 
 ## Results
 
-The 32.768 kHz range is built on the drawn blocks, but its whole run is not green yet. `.ci/run` on a clean clone at commit c2c6bf5 passed hko_core, hko_rtim, hko_latch and hokwakeosc_macro (every block drawn, DRC, LVS, the LEF with ORIGIN 0 0 and the antenna check), and the models configuration failed: the wake bench stopped at two of its three corners, wake_lf at two and switch at one, each with "timestep too small" about 1.6 ns into its transient, because the stimulus still set vd to 0.12 V against the new power-down clamp on vd (doc/failures.md). Every other row of that run was measured, and the stretch rows read 1.68% for clock_stretch, 2.27% for lf_clock_stretch and 0.0905% for jitter at ff_hot (an estimate from .noise). The stimulus is mended in the next commit, and one wake run at tt on the extraction then passed its start; the whole run has not been repeated. The one-corner runs of the range on the extraction during its design gave lf_typical 32.45 kHz and lf_budget 1.93 µA at tt, lf_clock at most 2.29% over the three corners, lf_lowv_sigma 2.68% over 30 samples at ss_cold, and met every lf_wake and lf_switch row at the corners run (doc/failures.md gives the runs).
+The 32.768 kHz range is built on the drawn blocks, but its whole run is not green yet. `.ci/run` on a clean clone at commit c2c6bf5 took 89 minutes on this 8-core machine, against an aim of 25. It passed hko_core, hko_rtim, hko_latch and hokwakeosc_macro (every block drawn, DRC, LVS, the LEF with ORIGIN 0 0 and the antenna check) and caught all four planted faults, lf_gate_phase included, and the models configuration failed: the wake bench stopped at two of its three corners, wake_lf at two and switch at one, each with "timestep too small" about 1.6 ns into its transient, because the stimulus still set vd to 0.12 V against the new power-down clamp on vd (doc/failures.md). The stimulus is mended in the next commit, after which one wake run at tt on the extraction passed (clock_ok at 11.04 µs, 10 clean periods); the whole run has not been repeated.
+
+Every other row of that run was measured and met, on the drawn blocks:
+
+| Row | Figure | Row | Figure |
+|---|---|---|---|
+| osc_typical | 0.9918 MHz at tt | lf_typical | 32.40 kHz at tt |
+| budget | 21.01 µA at tt | lf_budget | 1.939 µA at tt |
+| clock, worst of 18 points | 1.68% (stretch met) | lf_clock, worst of 3 corners × 6 points | 2.27% at ff_hot (stretch 2% missed) |
+| lowv_sigma, 30 samples at ss_cold | 1.64% | lf_lowv_sigma, 30 samples at ss_cold | 2.46% |
+| lowv_duty | 48.79 to 50.77% | lf_lowv_duty | 48.26 to 51.42% |
+| trim_up, trim_down, trim_step | 33.57%, 26.49%, 1.960% | model, worst corner | 0.31% at ss_cold |
+| ref_start, worst corner | 1.73 µs at ff_hot | sleep at ff_hot | 5.10 nA |
+| jitter, an estimate from .noise | 0.0905% at ff_hot (stretch 0.05% missed) | flow setup and hold slack | 0 and 0.113 ns |
+
+The flow's setup slack of 0 ns comes from the gate latch's time borrowing, which OpenSTA reports as zero slack at the borrowing latch. Each row names its bench in signoff/hokwakeosc.toml and signoff/hokwakeosc.limits.toml.
 
 The rest of this section is the whole run at commit 9283c56, before the range was added.
 

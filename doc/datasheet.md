@@ -98,6 +98,7 @@ Each figure in this datasheet names one of these runs. In every run but P and M 
 | R | `make model-records` (scripts/model_records.py) on the circuit of commit 9283c56 | model, parameters from the extracted blocks |
 | T | `make trim-margin` on the circuit of commit 9283c56, 30 mismatch samples at each of four crossings | every block extracted |
 | M | `make margins` at commit 9283c56 | schematic |
+| V | whole run of `.ci/run` on a clean clone at commit c2c6bf5, the 32.768 kHz range added; its models configuration failed on the wake benches' start (Unmet and open) | every block extracted |
 | P | `make npn` on the circuit of commit fa07655, before the start-up and the timing resistor changed | schematic |
 
 ## Electrical characteristics
@@ -267,7 +268,15 @@ With lf high, hko_wake drives core_lf high and the core runs at 32.768 kHz on ab
 
 lf may change at any time. hko_wake samples it on both edges of clk_raw, drops clock_ok at once and closes the clock gate, and moves core_lf in the next low phase of clk_raw, so the hand-off takes at most about one period of the old range. clk_out stays low from then on, and clock_ok returns after the new range has settled: at the tenth rising edge of clk_raw after core_lf falls, or at the ninth after it rises, so that at least eight clean periods of the new range come first. While the core is stopped core_lf follows lf at once, so a wake in either range is a cold start in that range.
 
-⟨LF_TABLE⟩
+Figures of the range in the whole run at commit c2c6bf5 (run V, every block extracted). Its wake bench in this range, wake_lf, and its range-change bench, switch, stopped at their start at some corners in that run (see Unmet and open), so their figures are not given here.
+
+| Figure | Limit | Value |
+|---|---|---|
+| frequency at tt, code 16 (kHz) | 31.13 to 34.41 | 32.40 |
+| active supply current at tt (µA) | 2 | 1.939 |
+| worst error after trim, 1.6 and 1.95 V, -40, 27 and 105 °C, any corner (%) | 5 (stretch 2) | 2.27 (ff_hot) |
+| untrimmed sigma over mean, 30 samples at ss_cold (%) | 4 | 2.46 |
+| duty cycle, 30 samples at ss_cold (%) | 40 to 60 | 48.26 to 51.42 |
 
 ## Layout
 
@@ -295,8 +304,12 @@ Every block and the macro pass Magic's full rules and KLayout's DRC deck with no
 
 ## Unmet and open
 
-- The stretch jitter estimate of 0.05 % rms is missed at ff_hot with 0.0665 %, and met at tt (0.0493 %) and ss_cold (0.0346 %) (run W). V_D falls to 0.43 V when hot, so the same threshold noise is a larger share of a smaller swing. The comparator's fold devices carry most of its threshold noise, and no change to them has been tried. The estimate is made at code 16 only, where ff_hot runs at 1.29 MHz, and not at the trimmed code.
-- The 32.768 kHz range is not built yet.
+- Run V ended SIGNOFF FAIL: the wake bench stopped at two of its three corners, wake_lf at two and switch at one, with "timestep too small" about 1.6 ns into the transient, because the stimulus set vd to 0.12 V against the new power-down clamp on vd. The stimulus is mended, and one wake run at tt then passed (clock_ok at 11.04 µs); the whole run has not been repeated.
+- The stretch jitter estimate of 0.05 % rms is missed at ff_hot with 0.0905 % in run V (0.0665 % in run W). The estimate holds the comparator at its trip point for the whole half period.
+- The stretch limit of 2 % on the 32.768 kHz range's error after trim is missed at ff_hot with 2.27 % (run V).
+- The model does not take the 32.768 kHz range yet.
+- The 1 MHz comparator tail keeps 68 mV of saturation margin at ss_cold (schematic, `make margins`), under the design target of 80 mV.
+- Run V took 89 minutes against the aim of 25.
 
 ## Plots
 

@@ -72,3 +72,12 @@ proc device_cell {type params} {
     }
     return $key
 }
+
+# neighbouring drains of one net joined on metal1, at the top of a pmos row or the foot of an nmos row
+proc join_drains {row x1 x2 bottom top} {
+    if {$row eq "p"} {
+        rect m1 [expr {$x1 - 0.115}] [expr {$top - 0.24}] [expr {$x2 + 0.115}] [expr {$top + 0.06}]
+    } else {
+        rect m1 [expr {$x1 - 0.115}] [expr {$bottom - 0.06}] [expr {$x2 + 0.115}] [expr {$bottom + 0.24}]
+    }
+}

@@ -150,11 +150,7 @@ for {set k 0} {$k < $column_count - 1} {incr k} {
         lassign $stripe($row,$k,right) net x1 bottom top
         lassign $stripe($row,[expr {$k + 1}],left) other x2
         if {$net ne $other || $net in {vdd vss}} continue
-        if {$row eq "p"} {
-            rect m1 [expr {$x1 - 0.115}] [expr {$top - 0.24}] [expr {$x2 + 0.115}] [expr {$top + 0.06}]
-        } else {
-            rect m1 [expr {$x1 - 0.115}] [expr {$bottom - 0.06}] [expr {$x2 + 0.115}] [expr {$bottom + 0.24}]
-        }
+        join_drains $row $x1 $x2 $bottom $top
         set inner [expr {abs($x1 - $axis_x) < abs($x2 - $axis_x) ? "$row,$k,right" : "$row,[expr {$k + 1}],left"}]
         set jumpered($inner) 1
     }

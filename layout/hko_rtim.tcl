@@ -183,15 +183,11 @@ proc gating_row {x0 y0 columns outputs track_nets} {
             lassign $stripe($row,$k,right) net x1 bottom top
             lassign $stripe($row,[expr {$k + 1}],left) other x2
             if {$net ne $other || $net in {vdd vss}} continue
-            if {$row eq "p"} {
-                rect m1 [expr {$x1 - 0.115}] [expr {$top - 0.24}] [expr {$x2 + 0.115}] [expr {$top + 0.06}]
-            } else {
-                rect m1 [expr {$x1 - 0.115}] [expr {$bottom - 0.06}] [expr {$x2 + 0.115}] [expr {$bottom + 0.24}]
-                if {[dict exists $outputs $net]} {
-                    set x [expr {($x1 + $x2) / 2}]
-                    stub $x [expr {$bottom + 0.09}] [dict get $outputs $net]
-                    dict lappend result stubs $x
-                }
+            join_drains $row $x1 $x2 $bottom $top
+            if {$row eq "n" && [dict exists $outputs $net]} {
+                set x [expr {($x1 + $x2) / 2}]
+                stub $x [expr {$bottom + 0.09}] [dict get $outputs $net]
+                dict lappend result stubs $x
             }
             set joined($row,$k,right) 1
             set joined($row,[expr {$k + 1}],left) 1

@@ -97,8 +97,13 @@ def share_folder(folder):
 
 
 def search_key(header_text, netlist_text, span=stimulus.FAST):
-    """Key of a search: the range, and the header at the search point with the netlist."""
-    text = "\n".join([span.bus, header_at(header_text, SEARCH_VDD, SEARCH_TEMP), netlist_text])
+    """Key of a search: the range, and the header at the search point with the netlist.
+
+    Comment lines are left out, since signoff names each point of a row in one.
+    """
+    header = "\n".join(line for line in header_at(header_text, SEARCH_VDD, SEARCH_TEMP).splitlines()
+                       if not line.lstrip().startswith("*"))
+    text = "\n".join([span.bus, header, netlist_text])
     return hashlib.sha256(text.encode()).hexdigest()[:24]
 
 

@@ -88,7 +88,8 @@ def counting_search(code, calls):
 def test_shared_search_runs_once_for_one_corner(tmp_path):
     calls = []
     first = bench_at(tmp_path, "tt_temp_-40_vdd_1.6")
-    second = bench_at(tmp_path, "tt_temp_105_vdd_1.95", HEADER.replace("1.6", "1.95").replace("-40", "105"))
+    second = bench_at(tmp_path, "tt_temp_105_vdd_1.95",
+                      HEADER.replace("* tt", "* tt temp=105 vdd=1.95").replace("1.6", "1.95").replace("-40", "105"))
     log = io.StringIO()
     assert search.search_shared(FakeSession(), first, log, run_search=counting_search(21, calls)) == 21
     session = FakeSession()

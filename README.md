@@ -211,7 +211,7 @@ The core, from the top: the lvt PMOS row of the mirror input, the diode-branch m
 
 The resistor holds two serpentines of res_high_po strips, the 1 MHz string at 1.41 µm on top and the 32.768 kHz string at 0.35 µm under it, turned by 180°. Each is the string's 29 equal head units and 31 segments between taps, with a dummy strip on vss at each end. The 1.41 µm strips stand at the generator's pitch. The 0.35 µm strips stand at a pitch of 1.17 µm, so that the lower string's rtop, which rises through the tree band on metal3, stays clear of the macro's metal3 jogs of t0 to t3. Each tap drops on metal2 straight onto its first switch of the string's 5-level tap tree, each level with its true and complement gate rails, and the trim inverters of levels 0 to 3 stand in one n-well column beside the tree. The switches are w = 4 in the 1 MHz tree and w = 1 in the 32.768 kHz tree, at l = 0.15 and l = 0.5 in the last level. The turned string puts its tree into the corner under the upper string's head units, so the two trees share one band and the cell grows only by the lower string's height. Under each tree's last level a gating row holds the inverter of its top bit and the two NOR gates that drive its last level's rails (t4_on and t4b_on, t_lf4_on and t_lf4b_on) from the range signal, which is core_lf for the 1 MHz tree and lfb, from an inverter of core_lf in the same row, for the 32.768 kHz tree. core_lf crosses the band on metal2 between the two inverter columns, and the lower string's rtop rises to the upper one's on metal3.
 
-The script draws each string with its tree from its list of segment lengths, read from cells/hko_rtim.spice, in one call, so the cell follows R_lf(16) when scripts/gen_rtim.py types the string again. It stays 122.3 µm wide and passes DRC and LVS at every value tried:
+The script draws each string with its tree from its list of segment lengths, read from cells/hko_rtim.spice, in one call, so the cell follows R_lf(16) when scripts/gen_rtim.py types the string again. It stays 122.3 µm wide and passed DRC and LVS at every value tried (copies of commit 5a8714c):
 
 | R_lf(16) | Height of hko_rtim |
 |---|---|
@@ -219,7 +219,7 @@ The script draws each string with its tree from its list of segment lengths, rea
 | 2.0 MΩ | 138.0 µm |
 | 2.6 MΩ | 153.7 µm |
 
-The extracted body lengths equal the schematic's, 1478.36 µm at 1.41 µm and 3139.12 µm at 0.35 µm in 60 segments each, since the generator types every length on the 10 nm grid. scripts/gen_rtim.py computes each length with the kit model's narrow-width term, which takes 0.0672 · (0.69 - w) off the body's effective width below 0.69 µm. With R(16) at 262.6 kΩ and R_lf(16) at 2.339 MΩ, the resistance from rtop to vss, with rtop at 0.687 V at tt, is the same on the schematic and on signoff's extraction:
+The extracted body lengths equal the schematic's, 1478.36 µm at 1.41 µm and 3139.12 µm at 0.35 µm in 60 segments each, since the generator types every length on the 10 nm grid. scripts/gen_rtim.py computes each length with the kit model's narrow-width term, which takes 0.0672 · (0.69 - w) off the body's effective width below 0.69 µm. With R(16) at 262.6 kΩ and R_lf(16) at 2.339 MΩ (commit 5a8714c, before both were centred again at 257.0 kΩ and 1.930 MΩ), the resistance from rtop to vss, with rtop at 0.687 V at tt, was the same on the schematic and on signoff's extraction (op runs of a deck that is not committed):
 
 | Code | Through the 1 MHz tree, core_lf low (kΩ) | Through the 32.768 kHz tree, core_lf high (kΩ) |
 |---|---|---|
@@ -227,7 +227,7 @@ The extracted body lengths equal the schematic's, 1478.36 µm at 1.41 µm and 31
 | 16 | 263.479 | 2340.23 |
 | 31 | 197.540 | 1753.23 |
 
-In the 1 MHz range the idle 32.768 kHz string and its tree are charged from rtop at every wake, since rtop is at 0 V in power-down, and that charge adds to the branch current over the first microseconds. The 32.768 kHz string is therefore drawn at the narrowest width, and its tree's switches at w = 1, since its branch current is 8.7 times smaller and w = 1 keeps the tree's share of the path like the 1 MHz tree's. With rtop stepped from 0 to 0.69 V in 10 ns at tt (1 MHz range, code 16, 2.6188 µA settled), the branch current on signoff's extraction of hko_rtim exceeds its settled value by:
+In the 1 MHz range the idle 32.768 kHz string and its tree are charged from rtop at every wake, since rtop is at 0 V in power-down, and that charge adds to the branch current over the first microseconds. The 32.768 kHz string is therefore drawn at the narrowest width, and its tree's switches at w = 1, since its branch current is 8.7 times smaller and w = 1 keeps the tree's share of the path like the 1 MHz tree's. With rtop stepped from 0 to 0.69 V in 10 ns at tt (1 MHz range, code 16, 2.6188 µA settled), the branch current on signoff's extraction of hko_rtim exceeded its settled value by (a transient deck that is not committed, on the resistor of commit 9b7c631 and of 5a8714c):
 
 | Time after the step | 0.69 µm string, w = 4 tree (µA) | 0.35 µm string, w = 1 tree (µA) |
 |---|---|---|

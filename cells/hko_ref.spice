@@ -37,8 +37,8 @@ xm2a vbp vg rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=
 xm2b vbp vg rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * In the 32.768 khz range six m2 units are turned off at their gates, so that no switch lies
 * in series with the pair. There the diode sits near 0.33 v at ff 105 c and the ptat share of
-* v_r grows as 1/v_d, so k = 2 keeps the hot end within 3% (schematic, k = 3 and 4 gave 4.2
-* and 5.4% at ff 105 c against 27 c).
+* v_r grows as 1/v_d, so k = 2 keeps the hot end within 3% (an estimate from the held core on
+* the schematic, where k = 3 gave 4.2% at ff 105 c against 27 c).
 xm2c vbp vgh rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2d vbp vgh rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2e vbp vgh rtop vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -60,8 +60,7 @@ rrst_a rst_a_drive rst_a 1k
 vrst_b rst_b_drive 0 {v}
 rrst_b rst_b_drive rst_b 1k
 {CORE}
-* vd starts above the diode model's 0.1 V charge step, as in benches/oscillator.spice
-.ic v(vd)=0.12
+* no initial value on vd: the power-down clamp holds it at 0 until en rises, as in benches/oscillator.spice
 .save v(rst_a) v(ramp_a) v(set_a) v(vd) v(rtop) v(vbp) v(vg) v(vcas)
 .end
 """

@@ -305,7 +305,7 @@ These are schematic runs at code 16. The schematic's comparator is faster than t
 | ff with res and cap high, 1.6 V, -40 °C | 25.93, 50.01, 1.95 | 72.7 |
 | ff with res and cap high, 1.95 V, 105 °C | 26.96, 49.99, 18.80 (at a 10 ns step 26.92, 50.00, 1.33) | 9.0 |
 
-osc_lf steps at up to 100 ns. At the two hot crossings marked, the gear method held the latch at its metastable point for whole half periods, with clk_raw near 0.7 V and current flowing across the latch, so the duty cycle at ff, 1.6 V and 105 °C read 66.76% and `make crossings RANGE=lf` failed on the duty limit of 40 to 60%. The same two decks at a 10 ns step run at 50.00% with no such current, so those figures are the integration's and not the circuit's. The 32.768 kHz decks of clock_lf step at up to 100 ns as well (hokwakeosc/stimulus.py). The comparator delays above are the bench's own and are not affected.
+At 61d4b97 osc_lf stepped at up to 100 ns. At the two hot crossings marked, the gear method held the latch at its metastable point for whole half periods, with clk_raw near 0.7 V and current flowing across the latch, so the duty cycle at ff, 1.6 V and 105 °C read 66.76% and `make crossings RANGE=lf` failed on the duty limit of 40 to 60%. The same two decks at a 10 ns step run at 50.00% with no such current, so those figures are the integration's and not the circuit's. The 32.768 kHz decks of clock_lf stepped at up to 100 ns as well. Since then every 32.768 kHz transient steps at 20 ns at most (hokwakeosc/stimulus.py, benches/osc_lf.spice; doc/failures.md, "Latch held at its metastable point by large steps"), and the crossings have not been run again at that step. The comparator delays above are the bench's own and are not affected.
 
 `make margins` ran on the schematic in each range at commit 61d4b97, at the code that clock or clock_lf chooses on the schematic at 1.8 V and 27 °C. Saturation margins (V_DS − V_DSAT) are the smallest over rises 4 to 9 of clk_raw, the comparator's with the ramp at 95% of vd. They are read on the devices that conduct in the range: the charging source xsrc_a1, its cascode xcas_a1 and the tail unit xtail1 in the 1 MHz range, and in the 32.768 kHz range the lower of the two series source units (xsrc_a_lf3), the range's own cascode xcas_a_lf and xtail1. The 32.768 kHz run steps at 10 ns, since at 50 ns the latch stalled at ff_hot as in osc_lf above.
 

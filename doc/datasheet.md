@@ -296,7 +296,7 @@ Every block and the macro pass Magic's full rules and KLayout's DRC deck with no
 
 **Deep n-well on the anode.** Each diode's isolated p-well forms a vertical NPN with the deep n-well as its collector. With the deep n-well on vdd the supply current at tt was 160.4 µA against 20.5 µA with the plain diode (run P, npn_05v5 devices standing in for the junction). The deep n-well and its n-tap ring are therefore tied to the anode (vd), where the junction stays a two-terminal diode. LVS cannot show this tie, because Magic extracts no device for it, so `make layout-check` fails unless both deep n-well rings are on vd.
 
-**Kick capacitor from core_en to vd.** A 0.13 pF MIM capacitor kicks vd up by about 0.3 V on the rising edge of core_en, which shortens the start of the self-biased loop. It also carries vd quickly past 0.1 V, where the sidewall depletion charge of ngspice 45's diode model steps by about 0.14 fC a unit and a slow crossing stalls with "timestep too small". That step belongs to the simulator, not to the silicon. The kick does not help on a supply ramp, so every transient bench also starts vd at 0.12 V.
+**Kick capacitor from core_en to vd.** A 0.13 pF MIM capacitor kicks vd up by about 0.3 V on the rising edge of core_en, which shortens the start of the self-biased loop. It also carries vd quickly past 0.1 V, where the sidewall depletion charge of ngspice 45's diode model steps by about 0.14 fC a unit and a slow crossing stalls with "timestep too small". That step belongs to the simulator, not to the silicon. The kick does not help on a supply ramp, so the supply-ramp start of the ref bench sets vd to 0.12 V at its start. Elsewhere the power-down clamp holds vd at 0 V until en rises, and the wake benches, which power the core down and wake it again, run with the trapezoidal method, with which they cross the step where gear stalled (doc/failures.md).
 
 **Jitter as an estimate.** ngspice has no periodic noise analysis and its devices are silent in transient, so no transient run can show jitter. The jitter figures are estimates from .noise at fixed operating points and are labelled as such wherever they appear.
 

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by hand calculation from the kit's model files. Each fault below was shown with a failing case, and the plan carries its fix. A second reading of the plan and the specification added cases 10 to 12, a reading after the first whole run added cases 13 to 17, and a reading of the whole run at commit fa07655, before the whole macro was drawn and the 32.768 kHz range added, gave cases 18 to 24, and a reading after every block was drawn gave cases 25 to 36, of which this table holds those of the macro and the 32.768 kHz range. No limit was eased for any of them.
 
-The last column names the test or run that covers the fault, or says that it is still to come. "The whole run" is ``signoff run signoff/hokwakeosc.toml`` as ``make check`` runs it on a clean clone (last at commit 9283c56), with every analog block extracted from its layout. Parts still to come stand in signoff/pending.
+The last column names the test or run that covers the fault, or says that it is still to come. "The whole run" is ``signoff run signoff/hokwakeosc.toml`` as ``make check`` runs it on a clean clone (last at commit 9f9d19e, with the 32.768 kHz range; rows 1 to 19 cite earlier runs by their commit), with every analog block extracted from its layout. Parts still to come stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -113,22 +113,22 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - The count held only once busy was set, so a range change before busy let core_lf follow at once and clock_ok rise after a mixed period.
      - Whenever lf differs from core_lf the count is forced to its hold value and clock_ok falls, and core_lf changes only with the gate closed.
-     - The RTL bench (``make rtl``) toggles lf at each of the first four edges of a start-up and while running, at 64 phases of clk_raw, in both directions, with clk_raw high for 40% and for 60% of the period, and asserts the edge count from core_lf's change to clock_ok and core_lf equal to lf after every wake. The rows lf_switch_* of the bench switch at every corner; the whole run at c2c6bf5 lost the switch bench at tt to a stall at its start (README), and runs at each corner on the extraction met every row.
+     - The RTL bench (``make rtl``) toggles lf at each of the first four edges of a start-up and while running, at 64 phases of clk_raw, in both directions, with clk_raw high for 40% and for 60% of the period, and asserts the edge count from core_lf's change to clock_ok and core_lf equal to lf after every wake. The rows lf_switch_* of the bench switch at every corner, all met in the whole run at 9f9d19e: hand-off 0.4979 and 0.4997 periods, clock_ok 255.8 µs (ss_cold) and 11.06 µs (ff_hot) after core_lf changes (README).
    * - 21
      - serious
      - One trim bus for both ranges had no code for the new range after a change while running.
      - Each range has its own tap tree and bus (t and t_lf), so a change moves only core_lf.
-     - The bench switch trims both codes at 1.8 V and 27 °C and changes the range each way while running, rows lf_switch_* at every corner (met in runs at each corner on the extraction; see row 20 for the whole run). The sleep row reads both strings with core_lf high and low.
+     - The bench switch trims both codes at 1.8 V and 27 °C and changes the range each way while running, rows lf_switch_* at every corner, met in the whole run at 9f9d19e (row 20). The sleep row reads both strings with core_lf high and low.
    * - 22
      - serious
      - K = 8 nulls the drift of the 1 MHz range only. In the 32.768 kHz range the first cut (K = 4) ran 8.1% fast at ff_hot, 105 °C after trim on the extraction: the mirror input's V_SG is 105 mV there and the diode sits at 0.33 V.
      - The range's sources at the mirror's length, a small cascode on vcas that holds each source at the mirror input's V_SD, and K = 2 (six of the eight M2 units off at their gates), chosen from schematic estimates at ff, tt and ss at -40, 27 and 105 °C (doc/failures.md).
-     - Row lf_clock at every corner: at most 2.27% (ff_hot) in the whole run at c2c6bf5 (README).
+     - Row lf_clock at every corner: at most 2.27% (ff_hot) in the whole run at 9f9d19e (README); the stretch 2% is missed there and stands in signoff/pending.
    * - 23
      - serious
      - The 32.768 kHz benches and the new configurations could take the whole run past its aim of 25 minutes.
      - Every deck runs on one thread, the 32.768 kHz clock bench trims once a corner and runs its six points in one session, the benches of a run share each corner's trim search, and the trim bench runs its codes in four sessions.
-     - The time of each configuration in the whole run on 8 cores (README).
+     - The time of the whole run on 8 cores: 78 minutes at 9f9d19e against the aim of 25, in signoff/pending (ci_time) with the one-thread time of each bench.
    * - 24
      - serious
      - Magic's res_high_po generator draws only the widths 0.35, 0.69, 1.41, 2.85 and 5.73 µm, and every segment of hko_rtim was w = 1, so the timing resistor could not be drawn.
@@ -148,7 +148,7 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - After a range change the count restarted with the edges sized for an en-low pulse while the reference still moved, and a wake into the other range switched inside the start-up settling.
      - After core_lf changes the count covers the new range's settling (ten edges into 1 MHz, nine into 32.768 kHz), and core_lf follows lf while the core is stopped, so every wake is a cold start in its own range.
-     - Rows lf_switch_clean_slow and lf_switch_clean_fast (at least 8 clean periods of the new range before clock_ok) and lf_wake_* (a wake after lf flipped while stopped, each way) at every corner, met in runs at each corner on the extraction; the whole run at c2c6bf5 lost some of these runs to a stall at their start (README).
+     - Rows lf_switch_clean_slow and lf_switch_clean_fast (at least 8 clean periods of the new range before clock_ok) and lf_wake_* (a wake after lf flipped while stopped, each way) at every corner, all met in the whole run at 9f9d19e: 8 clean periods into 32.768 kHz at every corner and 8 to 9 into 1 MHz, the least the rows allow at ff_hot, and lf_wake_clean 10 to 11 (README).
    * - 31
      - serious
      - A range change seen at the next rising edge and passed on at the following fall took T + duty·T, over 1.5 periods for a duty cycle above 50%.
@@ -163,4 +163,4 @@ The last column names the test or run that covers the fault, or says that it is 
      - minor
      - Four source units in series would give a = 1/16, not 1/4.
      - Each ramp's 32.768 kHz source is four units at the mirror's length, two in series by two in parallel, W/L 6.25 against the mirror input unit's 25 (a = 1/4).
-     - Row lf_typical at tt: 32.40 kHz in the whole run at c2c6bf5, and lf_lowv_sigma 2.46% at ss_cold.
+     - Row lf_typical at tt: 32.40 kHz in the whole run at 9f9d19e, and lf_lowv_sigma 2.46% at ss_cold.

@@ -30,20 +30,28 @@ core_en -->| hko_ref   |------------>| hko_ramp  |----------------->| hko_comp  
 
 ## Results
 
-The 32.768 kHz range is built on the drawn blocks, but its whole run is not green yet. `.ci/run` on a clean clone at commit c2c6bf5 took 89 minutes on this 8-core machine, against an aim of 25. It passed hko_core, hko_rtim, hko_latch and hokwakeosc_macro (every block drawn, DRC, LVS, the LEF with ORIGIN 0 0 and the antenna check) and caught all four planted faults, lf_gate_phase included, and the models configuration failed: the wake bench stopped at two of its three corners, wake_lf at two and switch at one, each with "timestep too small" about 1.6 ns into its transient, because the stimulus still set vd to 0.12 V against the new power-down clamp on vd (doc/failures.md). The stimulus is mended in the next commit, after which one wake run at tt on the extraction passed (clock_ok at 11.04 µs, 10 clean periods); the whole run has not been repeated.
+The 32.768 kHz range is built on the drawn blocks, and its whole run is green. `.ci/run` on a clean clone at commit 9f9d19e took 78 minutes on this 8-core machine, against an aim of 25 (signoff/pending, ci_time), and every configuration ended SIGNOFF PASS: hko_core, hko_rtim, hko_latch and hokwakeosc_macro (every block drawn, DRC, LVS, the LEF with ORIGIN 0 0 and the antenna check), and hokwakeosc, whose 40 measured rows were all met on the drawn blocks and whose four planted faults were all caught, lf_gate_phase included. Two stretch rows are missed, jitter and lf_clock_stretch; they stand in signoff/pending with the 32.768 kHz model row, the 1 MHz comparator tail's margin, the wake time's design target and the run time. The run before it, at c2c6bf5, had lost the wake benches to stalls at vd = 0.1 V (doc/failures.md, the last two entries).
 
-Every other row of that run was measured and met, on the drawn blocks:
+Figures of the whole run at 9f9d19e, every block extracted, the worst corner where a row runs at three:
 
-| Row | Figure | Row | Figure |
+| Row | 1 MHz range | Row | 32.768 kHz range |
 |---|---|---|---|
 | osc_typical | 0.9918 MHz at tt | lf_typical | 32.40 kHz at tt |
 | budget | 21.01 µA at tt | lf_budget | 1.939 µA at tt |
-| clock, worst of 18 points | 1.68% (stretch met) | lf_clock, worst of 3 corners × 6 points | 2.27% at ff_hot (stretch 2% missed) |
+| clock, worst of 18 points | 1.73% at ff_hot (stretch 2% met) | lf_clock, worst of 3 corners × 6 points | 2.27% at ff_hot (stretch 2% missed) |
 | lowv_sigma, 30 samples at ss_cold | 1.64% | lf_lowv_sigma, 30 samples at ss_cold | 2.46% |
 | lowv_duty | 48.79 to 50.77% | lf_lowv_duty | 48.26 to 51.42% |
-| trim_up, trim_down, trim_step | 33.57%, 26.49%, 1.960% | model, worst corner | 0.31% at ss_cold |
-| ref_start, worst corner | 1.73 µs at ff_hot | sleep at ff_hot | 5.10 nA |
-| jitter, an estimate from .noise | 0.0905% at ff_hot (stretch 0.05% missed) | flow setup and hold slack | 0 and 0.113 ns |
+| wake_time | 11.53 µs at ss_cold (row 12 µs, design target 11 µs missed) | lf_wake_time | 338.5 µs at ss_cold |
+| wake_clean | 8 at ff_hot, 10 at tt and ss_cold | lf_wake_clean | 10 to 11 |
+| wake_pulse | 0.4993 | lf_wake_pulse | 0.4995 |
+| trim_up, trim_down, trim_step | 33.57%, 26.49%, 1.960% | lf_wake_back, clock_ok after a wake back into 1 MHz | 11.46 µs at ss_cold |
+| model, worst corner | 0.31% at ss_cold | lf_switch_handoff_slow and _fast | 0.4979 and 0.4997 periods of the old range |
+| ref_start, worst corner | 1.73 µs at ff_hot | lf_switch_ready_slow and _fast | 255.8 µs at ss_cold and 11.06 µs at ff_hot |
+| sleep at ff_hot | 5.10 nA | lf_switch_clean_slow and _fast | 8 at every corner, and 8 to 9 |
+| jitter, an estimate from .noise | 0.0905% at ff_hot (stretch 0.05% missed) | lf_switch_pulse | 0.4993 |
+| flow setup and hold slack | 0 and 0.113 ns | | |
+
+Three clean-cycle figures sit at their limit of 8 (wake_clean at ff_hot, lf_switch_clean_slow at every corner, lf_switch_clean_fast at ff_hot), and clock_ok comes 11.53 µs after en at ss_cold, over the 11 µs design target; it was 10.68 µs at 9283c56, before the power-down clamp started every wake from vd = 0 V (at tt 11.04 µs, against 10.25 µs on the same core before the clamp).
 
 The flow's setup slack of 0 ns comes from the gate latch's time borrowing, which OpenSTA reports as zero slack at the borrowing latch. Each row names its bench in signoff/hokwakeosc.toml and signoff/hokwakeosc.limits.toml.
 

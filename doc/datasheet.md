@@ -98,7 +98,7 @@ Each figure in this datasheet names one of these runs. In every run but P and M 
 | R | `make model-records` (scripts/model_records.py) on the circuit of commit 9283c56 | model, parameters from the extracted blocks |
 | T | `make trim-margin` on the circuit of commit 9283c56, 30 mismatch samples at each of four crossings | every block extracted |
 | M | `make margins` at commit 9283c56 | schematic |
-| V | whole run of `.ci/run` on a clean clone at commit c2c6bf5, the 32.768 kHz range added; its models configuration failed on the wake benches' start (Unmet and open) | every block extracted |
+| V | whole run of `.ci/run` on a clean clone at commit 9f9d19e, the 32.768 kHz range added: every configuration SIGNOFF PASS, 78 minutes on 8 cores | every block extracted, estimate from .noise |
 | P | `make npn` on the circuit of commit fa07655, before the start-up and the timing resistor changed | schematic |
 
 ## Electrical characteristics
@@ -268,7 +268,7 @@ With lf high, hko_wake drives core_lf high and the core runs at 32.768 kHz on ab
 
 lf may change at any time. hko_wake samples it on both edges of clk_raw, drops clock_ok at once and closes the clock gate, and moves core_lf in the next low phase of clk_raw, so the hand-off takes at most about one period of the old range. clk_out stays low from then on, and clock_ok returns after the new range has settled: at the tenth rising edge of clk_raw after core_lf falls, or at the ninth after it rises, so that at least eight clean periods of the new range come first. While the core is stopped core_lf follows lf at once, so a wake in either range is a cold start in that range.
 
-Figures of the range in the whole run at commit c2c6bf5 (run V, every block extracted). Its wake bench in this range, wake_lf, and its range-change bench, switch, stopped at their start at some corners in that run (see Unmet and open), so their figures are not given here.
+Figures of the range in the whole run at commit 9f9d19e (run V, every block extracted), the worst of tt, ss_cold and ff_hot where a row runs at all three.
 
 | Figure | Limit | Value |
 |---|---|---|
@@ -277,6 +277,16 @@ Figures of the range in the whole run at commit c2c6bf5 (run V, every block extr
 | worst error after trim, 1.6 and 1.95 V, -40, 27 and 105 °C, any corner (%) | 5 (stretch 2) | 2.27 (ff_hot) |
 | untrimmed sigma over mean, 30 samples at ss_cold (%) | 4 | 2.46 |
 | duty cycle, 30 samples at ss_cold (%) | 40 to 60 | 48.26 to 51.42 |
+| clock_ok after en in this range (µs) | 400 | 338.5 (ss_cold) |
+| clean periods before clock_ok, wake in this range | at least 8 | 10 (tt, ff_hot) |
+| narrowest clk_out pulse over the period, wake in this range | at least 0.4 | 0.4995 |
+| clock_ok after a wake back into 1 MHz (µs) | 12 | 11.46 (ss_cold) |
+| hand-off from lf to core_lf, into 32.768 kHz and into 1 MHz (periods of the old range) | 1.5 | 0.4979 and 0.4997 |
+| clock_ok after core_lf changes, into 32.768 kHz and into 1 MHz (µs) | 400 and 12 | 255.8 (ss_cold) and 11.06 (ff_hot) |
+| clean periods of the new range before clock_ok, into 32.768 kHz and into 1 MHz | at least 8 | 8 (every corner) and 8 (ff_hot) |
+| narrowest clk_out pulse over the shorter period, range change | at least 0.4 | 0.4993 |
+
+The clean-period counts of a range change sit at their limit: the count after core_lf changes (ten edges into 1 MHz, nine into 32.768 kHz) leaves no spare clean period at ff_hot into 1 MHz or at any corner into 32.768 kHz.
 
 ## Layout
 
@@ -304,12 +314,13 @@ Every block and the macro pass Magic's full rules and KLayout's DRC deck with no
 
 ## Unmet and open
 
-- Run V ended SIGNOFF FAIL: the wake bench stopped at two of its three corners, wake_lf at two and switch at one, with "timestep too small" about 1.6 ns into the transient, because the stimulus set vd to 0.12 V against the new power-down clamp on vd. The stimulus is mended, and one wake run at tt then passed (clock_ok at 11.04 µs); the whole run has not been repeated.
+- clock_ok comes 11.53 µs after en at ss_cold in run V, over the design target of 11 µs (the limit is 12 µs). It was 10.68 µs in run W, before the power-down clamp on vd started every wake from 0 V.
+- wake_clean is 8 at ff_hot in run V, the least its row allows, and so are the clean-period counts of a range change named above.
 - The stretch jitter estimate of 0.05 % rms is missed at ff_hot with 0.0905 % in run V (0.0665 % in run W). The estimate holds the comparator at its trip point for the whole half period.
 - The stretch limit of 2 % on the 32.768 kHz range's error after trim is missed at ff_hot with 2.27 % (run V).
 - The model does not take the 32.768 kHz range yet.
 - The 1 MHz comparator tail keeps 68 mV of saturation margin at ss_cold (schematic, `make margins`), under the design target of 80 mV.
-- Run V took 89 minutes against the aim of 25.
+- Run V took 78 minutes on 8 cores against the aim of 25.
 
 ## Plots
 

@@ -198,8 +198,8 @@ The comparator bench's power-down operating point fell back to a transient opera
 
 ## Wake benches stalled at their start after the vd clamp
 
-In the whole run at c2c6bf5 the wake bench stopped at two of its three corners, wake_lf at two and switch at one, each with "timestep too small" about 1.6 ns into the wake transient. benches/oscillator.spice still set vd to 0.12 V with `.ic`, which the earlier stall at 0.1 V had needed, while the new power-down clamp pulls vd to vss as long as en is low, so every run began with vd crossing 0.1 V on its way down. Fix: no initial condition on vd in the oscillator stimulus; the clamp holds vd at 0 V until en rises and the kick then carries it past 0.1 V at once. The whole run has not been repeated with this fix.
+In the whole run at c2c6bf5 the wake bench stopped at two of its three corners, wake_lf at two and switch at one, each with "timestep too small" about 1.6 ns into the wake transient. benches/oscillator.spice still set vd to 0.12 V with `.ic`, which the earlier stall at 0.1 V had needed, while the new power-down clamp pulls vd to vss as long as en is low, so every run began with vd crossing 0.1 V on its way down. Fix: no initial condition on vd in the oscillator stimulus; the clamp holds vd at 0 V until en rises and the kick then carries it past 0.1 V at once. The ref, model and noise decks lost their `.ic` on vd for the same reason, except the ref bench's supply-ramp start, where the clamp is off. That alone did not clear the wake benches (next entry).
 
 ## Wake benches stalled at vd = 0.1 V in power-down
 
-With that fix, wake_lf stopped with "timestep too small" at ss_cold 14.58 µs and at tt 500.17 µs, each about 20 ns after core_en fell, as the clamp pulled vd down through 0.100 V (the diode model's sidewall charge step of the entries above); wake and switch ran through at ss_cold, tt and ff_hot, and wake_lf at ff_hot. In a copy of the ss_cold deck on the extraction, with gear, the run stalled at step limits of 20 and 13 ns and ran through at 19 and 17 ns; `.option itl4=100` and the gear method of order 1 did not help, and a clamp of w = 1, l = 0.5, a clamp of l = 8 or a kick capacitor of 15 x 17 µm only moved the stall. Repeating a stalled run at a smaller step limit was tried in the bench: at tt all three limits (20, 19 and 17 ns) stalled. With the trapezoidal method the ss_cold deck ran through at 13, 17 and 20 ns, the clamp and capacitor variants that had stalled ran through, and the tt deck ran past 505 µs at 20 ns. Fix: the wake decks (benches/wake.py) set `.option method=trap`; every other bench keeps the header's gear.
+With that fix, wake_lf stopped with "timestep too small" at ss_cold 14.58 µs and at tt 500.17 µs, each about 20 ns after core_en fell, as the clamp pulled vd down through 0.100 V (the diode model's sidewall charge step of the entries above); wake and switch ran through at ss_cold, tt and ff_hot, and wake_lf at ff_hot. In a copy of the ss_cold deck on the extraction, with gear, the run stalled at step limits of 20 and 13 ns and ran through at 19 and 17 ns; `.option itl4=100` and the gear method of order 1 did not help, and a clamp of w = 1, l = 0.5, a clamp of l = 8 or a kick capacitor of 15 x 17 µm only moved the stall. Repeating a stalled run at a smaller step limit was tried in the bench: at tt all three limits (20, 19 and 17 ns) stalled. With the trapezoidal method the ss_cold deck ran through at 13, 17 and 20 ns, the clamp and capacitor variants that had stalled ran through, and the tt deck ran past 505 µs at 20 ns. Fix: the wake decks (benches/wake.py) set `.option method=trap`; every other bench keeps the header's gear. In the whole run at 9f9d19e the wake, wake_lf and switch benches then ran through at every corner and met every row; where gear had also run through (wake at every corner, switch at ss_cold, wake_lf at ff_hot), the times moved by at most 2 ns (wake at ff_hot 9.9455 against 9.9467 µs) and the clean-period counts not at all.

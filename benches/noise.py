@@ -60,7 +60,6 @@ rrst_a rst_a_drive rst_a 1k
 vrst_b rst_b_drive 0 {v}
 rrst_b rst_b_drive rst_b 1k
 {CORE}
-* no initial value on vd: the power-down clamp holds it at 0 until en rises, as in benches/oscillator.spice
 .save v(rst_a) v(ramp_a) v(set_a) v(vd) v(rtop) v(vbp) v(vg) v(vcas)
 .end
 """

@@ -32,9 +32,8 @@ cbreak vbpm_loop loop_drive 1
 vloop loop_drive 0 dc 0 ac 1
 .nodeset v(vbp_loop)={vdd-0.42} v(xloop.vg)=1.15 v(vd_loop)=0.6 v(rtop_loop)=0.65
 
-* the en start needs no initial value: the power-down clamp (xcv in cells/hko_ref.spice) holds vd_en at 0
-* until en rises; with the supply at 0 the clamp is off, so the ramp start sets vd at 0.12 V,
-* above the diode model's 0.1 V charge step
+* the ramp start has no clamp on vd at zero supply, so vd starts above the diode model's 0.1 V
+* charge step, where a slow crossing stalls
 .ic v(vd_ramp)=0.12
 
 .save i(vsupply_en) v(vd_en) v(rtop_en) v(vd_ramp) v(rtop_ramp) v(vdd_ramp) v(vbp_loop) v(vbpm_loop) v(vd_loop) v(rtop_loop)

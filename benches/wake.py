@@ -71,11 +71,8 @@ def wake_deck(header, netlist, vdd, code, code_lf, en_steps, lf_source):
 .param code={trim.checked_code(code)} code_lf={trim.checked_code(code_lf)}
 .include {stimulus.OSCILLATOR}
 
-* The trapezoidal method, not the header's gear: ngspice 45's diode model steps the sidewall
-* charge of the pw2nd diodes at vd = 0.1 V (doc/failures.md), and with gear these runs, which
-* power the core down and up again, stalled there with "timestep too small" (wake_lf at ss_cold
-* at step limits of 13 and 20 ns, at tt at 17, 19 and 20 ns). With trap the ss_cold deck ran
-* through at 13, 17 and 20 ns and the tt deck at 20 ns.
+* trap rather than the header's gear, which stalls where a power-down takes vd through the
+* diode model's 0.1 V sidewall charge step (doc/failures.md)
 .option method=trap
 
 vrst rst_n 0 pwl(0 0 {T_RESET:g} 0 {T_RESET + 2e-9:g} {v})

@@ -100,8 +100,7 @@ xsk vbp su vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 * power-down clamps
 xcu vbp core_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcg vg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vd is pulled to vss in power-down, so it passes 0.1 V in tens of nanoseconds after the kick
-* rather than creeping through it on the diode, where the diode model's sidewall charge steps
-* and transient runs stall, and so every wake starts from the same vd
+* vd is pulled to vss in power-down, so every wake starts from the same vd and a run does not
+* creep through the diode model's sidewall charge step at 0.1 V for microseconds
 xcv vd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends hko_ref

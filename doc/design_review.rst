@@ -128,7 +128,7 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - The 32.768 kHz benches and the new configurations could take the whole run past its aim of 25 minutes.
      - Every deck runs on one thread, the 32.768 kHz clock bench trims once a corner and runs its six points in one session, the benches of a run share each corner's trim search, and the trim bench runs its codes in four sessions.
-     - The time of the whole run on 8 cores: 78 minutes at 9f9d19e against the aim of 25, in signoff/pending (ci_time) with the one-thread time of each bench.
+     - The time of the whole run on 8 cores: 78 minutes at 9f9d19e against the aim of 25 (30 in the specification), in signoff/pending (ci_time) with the one-thread time of each bench.
    * - 24
      - serious
      - Magic's res_high_po generator draws only the widths 0.35, 0.69, 1.41, 2.85 and 5.73 µm, and every segment of hko_rtim was w = 1, so the timing resistor could not be drawn.

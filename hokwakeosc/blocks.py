@@ -80,8 +80,6 @@ xlatch vdd 0 core_en enb set_a set_b free_a free_b free_clock hko_latch
 {_enable(vdd)}
 {_pulse("rst_a", vdd, release_a, release_a + span)}
 {_pulse("rst_b", vdd, release_b, stop + 1e-6)}
-
-* no initial value on vd: the power-down clamp holds it at 0 until en rises, as in the oscillator
 .end
 """
 
@@ -116,8 +114,6 @@ vset_a set_a_drive 0 pwl({_set_pulses(vdd, [LATCH_SET_A])})
 rset_a set_a_drive set_a 2k
 vset_b set_b_drive 0 pwl({_set_pulses(vdd, [LATCH_SET_B_FIRST, LATCH_SET_B])})
 rset_b set_b_drive set_b 2k
-
-* no initial value on vd: the power-down clamp holds it at 0 until en rises
 .end
 """
 

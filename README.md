@@ -30,7 +30,7 @@ core_en -->| hko_ref   |------------>| hko_ramp  |----------------->| hko_comp  
 
 ## Results
 
-The 32.768 kHz range is built on the drawn blocks, and its whole run is green. `.ci/run` on a clean clone at commit 9f9d19e took 78 minutes on this 8-core machine, against an aim of 25 (signoff/pending, ci_time), and every configuration ended SIGNOFF PASS: hko_core, hko_rtim, hko_latch and hokwakeosc_macro (every block drawn, DRC, LVS, the LEF with ORIGIN 0 0 and the antenna check), and hokwakeosc, whose 40 measured rows were all met on the drawn blocks and whose four planted faults were all caught, lf_gate_phase included. Two stretch rows are missed, jitter and lf_clock_stretch; they stand in signoff/pending with the 32.768 kHz model row, the 1 MHz comparator tail's margin, the wake time's design target and the run time. The run before it, at c2c6bf5, had lost the wake benches to stalls at vd = 0.1 V (doc/failures.md, the last two entries).
+The 32.768 kHz range is built on the drawn blocks, and its whole run is green. `.ci/run` on a clean clone at commit 9f9d19e took 78 minutes on this 8-core machine, against the specification's aim of 30 and the project's own aim of 25 (signoff/pending, ci_time), and every configuration ended SIGNOFF PASS: hko_core, hko_rtim, hko_latch and hokwakeosc_macro (every block drawn, DRC, LVS, the LEF with ORIGIN 0 0 and the antenna check), and hokwakeosc, whose 40 measured rows were all met on the drawn blocks and whose four planted faults were all caught, lf_gate_phase included. Two stretch rows are missed, jitter and lf_clock_stretch; they stand in signoff/pending with the 32.768 kHz model row and the run time. Two design targets are missed as well, the 1 MHz comparator tail's margin and the wake time at ss_cold (doc/datasheet.md, Unmet and open). The run before it, at c2c6bf5, had lost the wake benches to stalls at vd = 0.1 V (doc/failures.md, the last two entries).
 
 Figures of the whole run at 9f9d19e, every block extracted, the worst corner where a row runs at three:
 

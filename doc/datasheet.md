@@ -320,7 +320,7 @@ Every block and the macro pass Magic's full rules and KLayout's DRC deck with no
 - The stretch limit of 2 % on the 32.768 kHz range's error after trim is missed at ff_hot with 2.27 % (run V).
 - The model does not take the 32.768 kHz range yet.
 - The 1 MHz comparator tail keeps 68 mV of saturation margin at ss_cold (schematic, `make margins`), under the design target of 80 mV.
-- Run V took 78 minutes on 8 cores against the aim of 25.
+- Run V took 78 minutes on 8 cores against the specification's aim of 30 minutes.
 
 ## Plots
 

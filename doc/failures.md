@@ -194,7 +194,7 @@ The comparator bench's power-down operating point fell back to a transient opera
 
 ## Comparator tail under its margin at ss_cold
 
-`make margins` on the schematic at 61d4b97 read 68.0 mV of saturation margin on the 1 MHz comparator tail at ss_cold (code 25), against the design target of 80 mV; it was 165 mV at 9283c56. The input pair moved from w = 16.5, l = 1 to w = 8.25, l = 2 to raise its common source for the 32.768 kHz range's margin at ff_hot (now 140 mV there), and the tail's drain rose by about as much. No change has been tried; it stands in signoff/pending.
+`make margins` on the schematic at 61d4b97 read 68.0 mV of saturation margin on the 1 MHz comparator tail at ss_cold (code 25), against the design target of 80 mV; it was 165 mV at 9283c56. The input pair moved from w = 16.5, l = 1 to w = 8.25, l = 2 to raise its common source for the 32.768 kHz range's margin at ff_hot (now 140 mV there), and the tail's drain rose by about as much. No change has been tried; it is listed under Unmet and open in doc/datasheet.md.
 
 ## Wake benches stalled at their start after the vd clamp
 

@@ -134,6 +134,11 @@ The last column names the test or run that covers the fault, or says that it is 
      - Magic's res_high_po generator draws only the widths 0.35, 0.69, 1.41, 2.85 and 5.73 µm, and every segment of hko_rtim was w = 1, so the timing resistor could not be drawn.
      - scripts/gen_rtim.py types the string at 1.41 µm as sky130_fd_pr__res_high_po_1p41 segments with the same geometric taps, and layout/hko_rtim.tcl draws it as one serpentine beside its tap tree.
      - signoff/hko_rtim.toml passes DRC and LVS, and its osc_typical row runs on the drawn resistor. The trim and clock rows of the whole run use the extracted resistor.
+   * - 25
+     - minor
+     - wake.clean_cycles was 8 at ff_hot, the least the row allows, because the first counted period was 0.9% short.
+     - Still to come: a spare clean period at every corner in both ranges, with clock_ok at or under 11 µs at ss_cold.
+     - Rows wake_clean, lf_wake_clean and lf_switch_clean_* at every corner. In the whole run at 9f9d19e wake_clean is still 8 at ff_hot, lf_switch_clean_slow 8 at every corner and lf_switch_clean_fast 8 at ff_hot, while lf_wake_clean is 10 to 11, and clock_ok comes 11.53 µs after en at ss_cold, over the 11 µs target, since the power-down clamp on vd starts every wake from 0 V (README).
    * - 26
      - minor
      - Magic wrote the macro's LEF with ORIGIN 264.630 27.175, and the supply pins were 1.6 µm stubs on metal5.

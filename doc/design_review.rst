@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation from the kit's model files. Each fault below was shown with a failing case, and the plan carries its fix. A second reading of the plan and the specification added cases 10 to 12, a reading after the first whole run added cases 13 to 17, and a reading of the whole run at commit fa07655, before the whole macro was drawn and the 32.768 kHz range added, gave cases 18 to 24, and a reading after every block was drawn gave cases 25 to 36, of which this table holds those of the macro and the 32.768 kHz range. No limit was eased for any of them.
+The plan was reviewed before design work by hand calculation from the kit's model files. Each fault below was shown with a failing case, and the plan carries its fix. A second reading of the plan and the specification added cases 10 to 12, a reading after the first whole run added cases 13 to 17, and a reading of the whole run at commit fa07655, before the whole macro was drawn and the 32.768 kHz range added, gave cases 18 to 24, and a reading after every block was drawn gave cases 25 to 36, of which this table holds those of the macro and the 32.768 kHz range, and a reading of the datasheet against the RTL gave case 37. No limit was eased for any of them.
 
 The last column names the test or run that covers the fault, or says that it is still to come. "The whole run" is ``signoff run signoff/hokwakeosc.toml`` as ``make check`` runs it on a clean clone (last at commit 9f9d19e, with the 32.768 kHz range; rows 1 to 19 cite earlier runs by their commit), with every analog block extracted from its layout. Parts still to come stand in signoff/pending.
 
@@ -169,3 +169,8 @@ The last column names the test or run that covers the fault, or says that it is 
      - Four source units in series would give a = 1/16, not 1/4.
      - Each ramp's 32.768 kHz source is four units at the mirror's length, two in series by two in parallel, W/L 6.25 against the mirror input unit's 25 (a = 1/4).
      - Row lf_typical at tt: 32.40 kHz in the whole run at 9f9d19e, and lf_lowv_sigma 2.46% at ss_cold.
+   * - 37
+     - minor
+     - An en-low pulse ending just after busy clears reaches core_en as a low pulse of any width.
+     - None, the datasheet states it.
+     - The RTL bench checks clock_ok, clk_out and edge counts after such pulses, not core_en's width.

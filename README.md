@@ -281,9 +281,11 @@ These sweeps run outside CI. `make trim-margin` ran on the drawn blocks of commi
 | ss_passive_low (ss, res and cap low) | 0 to 4 | 0.25 to 4.04 | 0.75 | 1.58 |
 | ff_passive_high (ff, res and cap high) | 27 to 31 | 27.13 to 30.86 | 0.64 | 1.74 |
 
-Every sample can be trimmed with at least 0.64 code to spare, so the design target of 0.5 code is met at all four corners. The three samples nearest each end stay within the clock row's 5% over supply and temperature, and all but one within the stretch limit of 2%: sample 30 at ff_hot, code 2, reads 2.11% at 1.95 V and -40 °C. The samples span about 30.7 codes at the passive crossings.
+In this run every one of the 30 samples at each crossing was trimmable with at least 0.64 code to spare, so the design target of 0.5 code was met at all four crossings. The three samples nearest each end stayed within the clock row's 5% over supply and temperature, and all but one within the stretch limit of 2%: sample 30 at ff_hot, code 2, read 2.11% at 1.95 V and -40 °C. The samples span about 30.7 codes at the passive crossings.
 
 R(16) was centred by the method used before the blocks were drawn. The same sweep at R(16) = 261.4 kΩ (commit ddee6dc, the core before its set and reset lanes were shielded) gave ideal codes of 0.61 to 4.41 at ss_passive_low and 27.51 to 31.23 at ff_passive_high, 1.11 and 0.27 code to spare. The codes are geometric, so a move of R(16) by 1.0195^-0.42 shifts every ideal code by -0.42 and splits the spare equally, which set 259.3 kΩ. The run above is at that value and reads 0.75 and 0.64. The earlier spread of 31.31 codes (commit fa07655) came down to about 30.7, because the resistor's body mismatch falls at 1.41 µm and the charging mirror's copy ratio (1.17%) and the comparator delay with its offset (0.95%) set the rest (make model-records, under Records).
+
+At ff_passive_high the top of the range does not reach every part on the current blocks: a second set of 30 samples, on the macro of commit 7a46b59 extracted as one cell, holds one whose ideal code lies above 31.5 (run S in doc/datasheet.md, under Trim).
 
 `make crossings` ran each block's shortest bench in the 1 MHz range on the schematic at commit 7d75ee8 (the circuit of fa07655). It was not run again in that range after the start-up, the timing resistor and the comparator's input pair changed, so its comparator delays are those of the former pair. The reference starts and loops within its rows, the oscillator starts with a duty cycle of 49.3 to 50.0% and within 0.5 to 2.0 MHz, and the comparator bench's delay stays under 15 ns at every crossing:
 

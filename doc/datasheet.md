@@ -90,13 +90,14 @@ Every figure below is given at three corners, the specification's own (signoff/h
 
 ## Runs behind the figures
 
-Each figure in this datasheet names one of these runs. In every run but P and M each analog block is the extraction of its layout (the core from build/layout/hko_core.extracted.spice, hko_rtim and hko_latch from signoff's extraction), at reltol 1e-4 with ngspice 45.
+Each figure in this datasheet names one of these runs. In every run but P, M and S each analog block is the extraction of its layout (the core from build/layout/hko_core.extracted.spice, hko_rtim and hko_latch from signoff's extraction), at reltol 1e-4 with ngspice 45.
 
 | Run | What was run | Data |
 |---|---|---|
 | W | whole run of `.ci/run` on a clean clone at commit 9283c56: the five signoff configurations, with the model, noise, logic and flow benches, the Python tests and `make rtl` | every block extracted, model, estimate from .noise, RTL and routed logic |
 | R | `make model-records` (scripts/model_records.py) on the circuit of commit 9283c56 | model, parameters from the extracted blocks |
-| T | `make trim-margin` on the circuit of commit 9283c56, 30 mismatch samples at each of four crossings | every block extracted |
+| T | `make trim-margin` on the drawn blocks of commit 9ed49b6 (R(16) = 259.3 kΩ), 30 mismatch samples at each of four crossings | every block extracted |
+| S | the trim search at 1.8 V and 27 °C on 30 fixed-seed mismatch samples at ff with res and cap high, on the macro of commit 7a46b59 extracted as one cell (build/layout/hokwakeosc.extracted.spice), and the sample above the range held at code 31 over 1.6 to 1.95 V and -40 to 105 °C | macro extracted |
 | M | `make margins` at commit 9283c56 | schematic |
 | V | whole run of `.ci/run` on a clean clone at commit 9f9d19e, the 32.768 kHz range added: every configuration SIGNOFF PASS, 78 minutes on 8 cores | every block extracted, estimate from .noise |
 | P | `make npn` on the circuit of commit fa07655, before the start-up and the timing resistor changed | schematic |
@@ -239,7 +240,7 @@ The trim bench times rising edges 3 to 6 of a run cut short for each code and re
 
 Figure 3. Frequency against trim code at tt, and the step between adjacent codes against the specification's 2 % (run W, trim bench, every block extracted).
 
-A part is trimmable while its ideal code, the fractional code that gives 1.000 MHz at 1.8 V and 27 °C, lies within -0.5 to 31.5. Over 30 mismatch samples at each of four crossings (run T) every sample is trimmable with at least 0.64 code to spare, and the three nearest each end meet the clock row within 2.11 % (all but one within 1.74 %), with these spare codes at the near end of the range:
+A part is trimmable while its ideal code, the fractional code that gives 1.000 MHz at 1.8 V and 27 °C, lies within -0.5 to 31.5. In run T every one of the 30 mismatch samples at each of four crossings was trimmable, and the three nearest each end met the clock row within 2.11 % (all but one within 1.74 %), with these spare codes at the near end of the range:
 
 | Corner | Codes chosen | Ideal codes | Spare codes |
 |---|---|---|---|
@@ -248,13 +249,15 @@ A part is trimmable while its ideal code, the fractional code that gives 1.000 M
 | ss, res and cap low | 0 to 4 | 0.25 to 4.04 | 0.75 |
 | ff, res and cap high | 27 to 31 | 27.13 to 30.86 | 0.64 |
 
+At ff with res and cap high the top of the range does not reach every part. Of 30 samples on the current blocks (run S), with ideal codes of 26.47 to 32.22, one lies above 31.5. Held at code 31 that part runs 1.0 to 3.9 % slow over 1.6 to 1.95 V and -40 to 105 °C, inside the clock row's 5 %.
+
 ## Power-down and wake-up
 
 While en is low the core is off. core_en is low, every branch of the core is switched off by a standard-Vt header or footer, both ramps are held in reset and the latch is forced, so clk_raw is low. The macro then draws 4.86 nA at ff_hot (run W, sleep bench).
 
 When en rises, core_en rises with it, the kick capacitor and the start capacitor start the reference, and the ramps leave reset at once, so the first half period overlaps the reference's settling. The start capacitor lifts the gate of the start-up pull-down, which then holds its charge until the loop runs, so the start-up draws no current afterwards. The reference settles over the first three clk_raw periods, so hko_wake counts rising edges of clk_raw and raises clock_ok at the twelfth rising edge after core_en rose, after eight clean cycles. clk_raw itself is not fit for use before then: while the reference settles its first pulses are short, 56 ns high and then 184 ns low at tt in run W (Figure 4), and only clk_out, which stays low until clock_ok, may clock the system. The clock gate is a latch that is transparent only while clk_raw is low, so clk_out starts with the next whole high phase of clk_raw. clock_ok came 10.32 µs after en at tt and 10.68 µs at ss_cold (run W), against the specification's 12 µs and a design target of 11 µs, and the eight periods before it were within 5 % of the settled period at every corner.
 
-When en falls while the clock runs, clock_ok falls at the next rising edge of clk_raw, the gate closes in the low phase that follows, and the last clk_out pulse is whole. At the second rising edge after the fall busy clears, and core_en then follows en. If en is still low the core powers down. If en has returned, core_en stays high, the core keeps running and the count of eight starts again, so clock_ok returns after eight full cycles (10.40 µs after a 50 ns en-low pulse at tt in run W). en is synchronised on clk_raw by two flops, and the logic's asynchronous reset acts only while core_en is low, so an en pulse cannot glitch core_en or release the logic out of step with clk_raw. The RTL bench checks this with en-low pulses of 10 ns to 3 µs at 64 phases of clk_raw, both while running and while counting.
+When en falls while the clock runs, clock_ok falls at the next rising edge of clk_raw, the gate closes in the low phase that follows, and the last clk_out pulse is whole. At the second rising edge after the fall busy clears, and core_en then follows en. If en is still low the core powers down. If en has returned, core_en stays high, the core keeps running and the count of eight starts again, so clock_ok returns after eight full cycles (10.40 µs after a 50 ns en-low pulse at tt in run W). en is synchronised on clk_raw by two flops, and the logic's asynchronous reset acts only while core_en is low. Since core_en follows en from the edge that clears busy, an en-low pulse that ends just after that edge reaches core_en as a shorter low pulse, of any width. The RTL bench runs en-low pulses of 10 ns to 3 µs at 64 phases of clk_raw, both while running and while counting, and checks clock_ok, clk_out and the edge counts to clock_ok after each. It does not check the width of a low pulse on core_en.
 
 rst_n low clears every flop and the gate latch and holds core_en low whatever en is. The system must hold rst_n low while vdd ramps.
 
@@ -319,6 +322,7 @@ Every block and the macro pass Magic's full rules and KLayout's DRC deck with no
 - The stretch jitter estimate of 0.05 % rms is missed at ff_hot with 0.0905 % in run V (0.0665 % in run W). The estimate holds the comparator at its trip point for the whole half period.
 - The stretch limit of 2 % on the 32.768 kHz range's error after trim is missed at ff_hot with 2.27 % (run V).
 - The model does not take the 32.768 kHz range yet.
+- The design target of 0.5 spare code at each end of the trim range is missed at ff with res and cap high, where one of 30 samples lies above the range (run S, under Trim).
 - The 1 MHz comparator tail keeps 68 mV of saturation margin at ss_cold (schematic, `make margins`), under the design target of 80 mV.
 - Run V took 78 minutes on 8 cores against the specification's aim of 30 minutes.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation from the kit's model files. Each fault below was shown with a failing case, and the plan carries its fix. A second reading of the plan and the specification added cases 10 to 12, a reading after the first whole run added cases 13 to 17, and a reading of the whole run at commit fa07655, before the whole macro was drawn and the 32.768 kHz range added, gave cases 18 to 24, and a reading after every block was drawn gave cases 25 to 36, of which this table holds those of the macro and the 32.768 kHz range, and a reading of the datasheet against the RTL gave case 37. No limit was eased for any of them.
+The plan was reviewed before design work by hand calculation from the kit's model files. Each fault below was shown with a failing case, and the plan carries its fix. A second reading of the plan and the specification added cases 10 to 12, a reading after the first whole run added cases 13 to 17, and a reading of the whole run at commit fa07655, before the whole macro was drawn and the 32.768 kHz range added, gave cases 18 to 24, and a reading after every block was drawn gave cases 25 to 36, of which this table holds those of the macro and the 32.768 kHz range. No limit was eased for any of them.
 
 The last column names the test or run that covers the fault, or says that it is still to come. "The whole run" is ``signoff run signoff/hokwakeosc.toml`` as ``make check`` runs it on a clean clone (last at commit 9f9d19e, with the 32.768 kHz range; rows 1 to 19 cite earlier runs by their commit), with every analog block extracted from its layout. Parts still to come stand in signoff/pending.
 
@@ -38,12 +38,12 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - The trim leaves 0.5 to 1.3 spare codes at ff_hot when t_d is 18 ns, so the clock row fails for a fast sample.
      - t_d ≤ 15 ns at tt and ≤ 25 ns at ss_cold, code-16 resistance centred for equal spare codes.
-     - ``make trim-margin`` runs the trim search on 30 mismatch samples at ss_cold, ff_hot and the two passive crossings on the extracted core and records each sample's ideal code, its spare codes and the clock error of the three worst (README).
+     - ``make trim-margin`` runs the trim search on 30 mismatch samples at ss_cold, ff_hot and the two passive crossings on the extracted core and records each sample's ideal code, its spare codes and the clock error of the three worst (README). In run S of the datasheet one sample at ff with res and cap high needs a code above 31 and, held at 31, stays within the clock row.
    * - 6
      - serious
      - A short en-low pulse while running releases the asynchronous reset out of step with clk_raw, so flops can go metastable and clock_ok can rise early.
      - core_en = en OR busy, the reset is the inverse of core_en, en is synchronised on clk_raw.
-     - rtl/tb_hko_wake.sv sweeps en-low widths against clk_raw phases (``make rtl``, 22815 checks, no failure). The wake bench includes one 50 ns en-low pulse, and in the whole run clock_ok returns 10.05 to 10.67 µs after it at every corner. Under signoff the logic bench runs the same testbench (row logic_bench), and the planted fault that opens the gate latch in the high phase of clk_raw is caught there.
+     - rtl/tb_hko_wake.sv sweeps en-low widths against clk_raw phases (``make rtl``, 22815 checks, no failure). The wake bench includes one 50 ns en-low pulse, and in the whole run clock_ok returns 10.05 to 10.67 µs after it at every corner. Under signoff the logic bench runs the same testbench (row logic_bench), and the planted fault that opens the gate latch in the high phase of clk_raw is caught there. The bench does not check the width of a low pulse on core_en, which follows en once busy has cleared, so an en-low pulse ending just after that edge reaches core_en at any width (datasheet, Power-down and wake-up, and doc/failures.md).
    * - 7
      - serious
      - A failed operating point silently becomes a transient one, so a bench with en high from the start never shows the start-up.
@@ -93,7 +93,7 @@ The last column names the test or run that covers the fault, or says that it is 
      - serious
      - Three spare codes at each extreme over 30 samples cannot be had within the 2% step limit, and no code 0 or 31 is stricter than the trim needs.
      - A sample is trimmable while its ideal code lies within -0.5 to 31.5, with 0.5 code to spare at both extremes and both passive crossings, R(16) centred.
-     - ``make trim-margin`` (README).
+     - ``make trim-margin`` on the drawn blocks of commit 9ed49b6 kept at least 0.64 code to spare (README). On the macro of commit 7a46b59 one of 30 samples at ff with res and cap high lies above 31.5 (run S of the datasheet), listed in signoff/pending as trim_spare_codes.
    * - 17
      - serious
      - Model parameters read from separate schematic blocks leave out the ramp's junction and wiring capacitance and the latch delay, so the model is fast at every corner.
@@ -169,8 +169,3 @@ The last column names the test or run that covers the fault, or says that it is 
      - Four source units in series would give a = 1/16, not 1/4.
      - Each ramp's 32.768 kHz source is four units at the mirror's length, two in series by two in parallel, W/L 6.25 against the mirror input unit's 25 (a = 1/4).
      - Row lf_typical at tt: 32.40 kHz in the whole run at 9f9d19e, and lf_lowv_sigma 2.46% at ss_cold.
-   * - 37
-     - minor
-     - An en-low pulse ending just after busy clears reaches core_en as a low pulse of any width.
-     - None, the datasheet states it.
-     - The RTL bench checks clock_ok, clk_out and edge counts after such pulses, not core_en's width.

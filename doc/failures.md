@@ -203,3 +203,11 @@ In the whole run at c2c6bf5 the wake bench stopped at two of its three corners, 
 ## Wake benches stalled at vd = 0.1 V in power-down
 
 With that fix, wake_lf stopped with "timestep too small" at ss_cold 14.58 µs and at tt 500.17 µs, each about 20 ns after core_en fell, as the clamp pulled vd down through 0.100 V (the diode model's sidewall charge step of the entries above); wake and switch ran through at ss_cold, tt and ff_hot, and wake_lf at ff_hot. In a copy of the ss_cold deck on the extraction, with gear, the run stalled at step limits of 20 and 13 ns and ran through at 19 and 17 ns; `.option itl4=100` and the gear method of order 1 did not help, and a clamp of w = 1, l = 0.5, a clamp of l = 8 or a kick capacitor of 15 x 17 µm only moved the stall. Repeating a stalled run at a smaller step limit was tried in the bench: at tt all three limits (20, 19 and 17 ns) stalled. With the trapezoidal method the ss_cold deck ran through at 13, 17 and 20 ns, the clamp and capacitor variants that had stalled ran through, and the tt deck ran past 505 µs at 20 ns. Fix: the wake decks (benches/wake.py) set `.option method=trap`; every other bench keeps the header's gear. In the whole run at 9f9d19e the wake, wake_lf and switch benches then ran through at every corner and met every row; where gear had also run through (wake at every corner, switch at ss_cold, wake_lf at ff_hot), the times moved by at most 2 ns (wake at ff_hot 9.9455 against 9.9467 µs) and the clean-period counts not at all.
+
+## Trim range short of a part at ff with res and cap high
+
+Of 30 mismatch samples at ff with res and cap high, on the macro of 7a46b59 extracted as one cell (run S of doc/datasheet.md), one has an ideal code of 32.22, above the range's 31.5, and the set spans 26.47 to 32.22. Held at code 31 that part runs 1.0 to 3.9% slow over 1.6 to 1.95 V and -40 to 105 °C, inside the clock row. make trim-margin on the drawn blocks of 9ed49b6 had spanned 27.13 to 30.86 there. The cause has not been found. Since that run the 32.768 kHz range was added (the second string, the core_lf switches and the comparator pair at w = 8.25, l = 2) and R(16) moved from 259.3 to 257.0 kΩ, and run S took the macro's extraction, so the two sets cannot be compared sample by sample. No change has been tried. make trim-margin on the current blocks at all four crossings is the run that would separate the mean shift from a wider spread.
+
+## core_en low for less than a period after an en-low pulse
+
+core_en = rst_n && (en || busy), and from the clk_raw edge that clears busy core_en follows en without a register, so an en-low pulse that ends just after that edge reaches core_en shortened to any width. A testbench of rtl/hko_wake.sv around a behavioural 1 MHz oscillator, not committed, gave core_en low pulses of 60 and 13 ns for 2 of 48 en-low pulses. The RTL bench checks clock_ok, clk_out and the edge counts after each pulse, not the width of a low pulse on core_en, so it passed. In runs of the extracted macro outside the repository, core_en low for 5, 13 and 60 ns at tt and 13 ns at ss_cold restarted the core with clk_out low throughout, so no row is missed. Not mended: the datasheet states the behaviour, and holding core_en low for a least time after busy clears has not been tried.
